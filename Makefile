@@ -1,0 +1,42 @@
+# Kiestep: build, main job and tests. Every target runs from the project's root.
+PYTHON ?= python3
+SIGNOFF ?= signoff
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all deps rtl gmid convert test unit signoff handover clean
+
+all: rtl
+
+# Python packages the project imports.
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+# The control logic, compiled for d_cosim (the benches compile their own copy in their run folder).
+rtl: build/rtl/kiestep_ctrl.vvp
+build/rtl/kiestep_ctrl.vvp: rtl/kiestep_ctrl.sv rtl/kiestep_ctrl_cosim.v
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ rtl/kiestep_ctrl_cosim.v rtl/kiestep_ctrl.sv
+
+# gm/ID tables of the kit's devices (generated files, committed with their generator).
+gmid:
+	$(PYTHON) tools/gmid/gmid_tables.py
+
+# The main job: one 95 % conversion at typical on transistors, printing the code.
+convert: rtl
+	$(PYTHON) -m kiestep.convert --x 0.95 --corner tt
+
+# The tests: unit tests of our own measurements and arithmetic, then the whole sign-off.
+test: unit signoff
+
+unit: deps rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run signoff/kiestep.toml
+
+# R1: the hand-over sweep across a coarse boundary on transistors (long; results in doc/runs/).
+handover:
+	$(PYTHON) -m kiestep.handover --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,121 @@
+* comp bench: kiestep_comp decision time, systematic offset, kickback charge and supply current
+* INN is held by a 0.5 pF capacitor and nothing else (the threshold replica's hold, R8 case 0.31 V).
+* INP comes from a bench source through 10 kohm (about the integrator's closed-loop output impedance).
+* CLK: bench pulse, 100 MHz, 100 ps edges, through a kit or2 (bench gate holding the comparator in
+* reset while the input steps, as CMPEN gating does) and a kit buffer, to the comparator's CLK pin.
+* Schedule (CLK falls at 5 ns + k x 10 ns):
+*   0..40 ns      INP = INN - 1 mV, decisions 0
+*   40..80 ns     held in reset, INP steps to INN + 1 mV; decision at 85 ns: t_dec for +1 mV (OUT 0 -> 1)
+*   90..130 ns    held in reset, INP steps to INN - 1 mV; decision at 135 ns: t_dec for -1 mV (OUT 1 -> 0)
+*   140..740 ns   INP ramps INN - 6 mV -> INN + 6 mV (0.2 mV a cycle): upward trip
+*   740..1340 ns  INP ramps back to INN - 6 mV: downward trip; vos = mean of the two (lag cancels)
+*   1340..1510 ns INP = INN + 1 mV; INN sampled at the end of reset in cycles 140 and 150: q_kick;
+*                 supply current averaged over the same 10 cycles: iavg
+.param vinn=0.31
+
+* ---- device under test ----
+xdut VDDA 0 INP INN CLKP OUT IB kiestep_comp
+* OUT drives one kit buffer input, as in the macro
+xload OUTB OUT VDD 0 sg13g2_buf_1
+
+* supplies: VDDA feeds the comparator alone, so its current is the comparator's
+vdda VDDA 0 {vdd}
+vddl VDD  0 {vdd}
+
+* ---- IB: 5 uA sunk by an NMOS mirror like the bias block's output (long L, real output impedance) ----
+iref VDD IBR 5u
+xmbr IBR IBR 0 0 sg13_lv_nmos w=4u l=4u
+xmbo IB  IBR 0 0 sg13_lv_nmos w=4u l=4u
+
+* ---- clock: pulse -> or2 (reset hold) -> buf_1 -> CLKP ----
+vclk CLKS 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+vhold HOLD 0 pwl(0 0 40.5n 0 40.6n {vdd} 80.5n {vdd} 80.6n 0 90.5n 0 90.6n {vdd} 130.5n {vdd} 130.6n 0)
+xor CLKG CLKS HOLD VDD 0 sg13g2_or2_1
+xbuf CLKP CLKG VDD 0 sg13g2_buf_1
+
+* ---- INP: source through 10 kohm ----
+vinp INPS 0 pwl(0 {vinn-1m} 40.5n {vinn-1m} 40.6n {vinn+1m} 90.5n {vinn+1m} 90.6n {vinn-1m}
++ 140n {vinn-1m} 140.1n {vinn-6m} 740n {vinn+6m} 1340n {vinn-6m} 1340.5n {vinn-6m} 1340.6n {vinn+1m})
+rinp INPS INP 10k
+
+* ---- INN: 0.5 pF held by nothing ----
+cinn INN 0 0.5p
+.ic v(INN)={vinn}
+
+.save v(CLKP) v(OUT) v(INP) v(INN) v(VDDA) vdda#branch
+
+.control
+set num_threads=1
+tran 100p 1510n
+* supply value for the thresholds
+meas tran vsup avg v(VDDA) from=1n to=2n
+let vhalf = 0.5*vsup
+let vhi = 0.9*vsup
+let vlo = 0.1*vsup
+* decision time: CLK falling at the pin (50 %) to OUT settled (90 % of its swing)
+meas tran tcp when v(CLKP)=$&vhalf fall=1 td=84n
+meas tran top when v(OUT)=$&vhi rise=1 td=84n
+meas tran tcn when v(CLKP)=$&vhalf fall=1 td=134n
+meas tran ton when v(OUT)=$&vlo fall=1 td=134n
+let tdp = (top - tcp)*1e9
+let tdn = (ton - tcn)*1e9
+* a decision later than the next CLK rising edge is a failure, not a figure
+if tdp > 4.9
+  echo "error: +1 mV decision not settled before the next reset"
+  quit 1
+end
+if tdn > 4.9
+  echo "error: -1 mV decision not settled before the next reset"
+  quit 1
+end
+let t_dec_ns = tdp
+if tdn > tdp
+  let t_dec_ns = tdn
+end
+* systematic offset: input just before the CLK edge of the first decision of each ramp that flips OUT
+* (before that decision's kickback), less half a step; the lag of the preamp cancels in the mean
+meas tran tup when v(OUT)=$&vhalf rise=1 td=141n
+meas tran tdw when v(OUT)=$&vhalf fall=1 td=741n
+let tupw = tup - 10n
+let tdww = tdw - 10n
+meas tran tcu when v(CLKP)=$&vhalf fall=1 td=$&tupw
+meas tran tcd when v(CLKP)=$&vhalf fall=1 td=$&tdww
+let tsu = tcu - 0.2n
+let tsd = tcd - 0.2n
+meas tran dupp find v(INP) at=$&tsu
+meas tran dupn find v(INN) at=$&tsu
+meas tran ddwp find v(INP) at=$&tsd
+meas tran ddwn find v(INN) at=$&tsd
+let dup = dupp - dupn
+let ddw = ddwp - ddwn
+if tup > 740n
+  echo "error: upward trip outside the upward ramp"
+  quit 1
+end
+if tdw > 1340n
+  echo "error: downward trip outside the downward ramp"
+  quit 1
+end
+let vos_mv = 0.5*((dup - 0.1m) + (ddw + 0.1m))*1e3
+let lag_mv = 0.5*((dup - 0.1m) - (ddw + 0.1m))*1e3
+* kickback: net charge per cycle left on the 0.5 pF INN, same phase 10 cycles apart
+meas tran vk1 find v(INN) at=1404.8n
+meas tran vk2 find v(INN) at=1504.8n
+* peak kickback on INN in that window, for information (it returns at the next reset edge)
+meas tran vkmax max v(INN) from=1400n to=1500n
+meas tran vkmin min v(INN) from=1400n to=1500n
+let kick_pp_mv = (vkmax - vkmin)*1e3
+let q_kick_fc = 0.5e-12*(vk2 - vk1)/10*1e15
+* average supply current over those 10 cycles
+meas tran idd avg vdda#branch from=1400n to=1500n
+let iavg_ua = -idd*1e6
+echo "t_dec_ns = $&t_dec_ns"
+echo "t_dec_pos_ns = $&tdp"
+echo "t_dec_neg_ns = $&tdn"
+echo "vos_mv = $&vos_mv"
+echo "lag_mv = $&lag_mv"
+echo "q_kick_fc = $&q_kick_fc"
+echo "iavg_ua = $&iavg_ua"
+echo "kick_pp_mv = $&kick_pp_mv"
+.endc
+.end

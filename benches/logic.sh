@@ -1,0 +1,14 @@
+#!/usr/bin/env bash
+# Command bench `logic`: the control logic's self-checking bench and reset test in Icarus
+# (tests/logic/tb_kiestep_ctrl.sv). Prints failures, unknown_outputs and checks; exits non-zero
+# when the bench cannot be built or run, or does not print its figures.
+set -euo pipefail
+out="${SIGNOFF_DIR:-build/logic}"
+mkdir -p "$out"
+iverilog -g2012 -Wall -o "$out/tb_kiestep_ctrl.vvp" tests/logic/tb_kiestep_ctrl.sv rtl/kiestep_ctrl.sv
+vvp -n "$out/tb_kiestep_ctrl.vvp" > "$out/logic.log"
+grep -E '^(FAIL|UNKNOWN)' "$out/logic.log" | head -20 >&2 || true
+for fig in failures unknown_outputs checks; do
+  line=$(grep -E "^$fig = [0-9]+$" "$out/logic.log" | tail -1) || { echo "logic: no '$fig' in $out/logic.log" >&2; exit 1; }
+  echo "$line"
+done

@@ -1,0 +1,106 @@
+Kiestep design review
+=====================
+
+The plan (blocks, ports, sequence, budgets) was reviewed before design by reviews that worked
+concrete cases through it by hand (first round: R1..R8; second round: S1, S2). Nothing in those
+reviews was simulated. This table keeps each failing case, its severity, the fix (or the reason for
+none) and the test or run that covers it. "pending" names a run that is not built yet; it stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 32 24
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run that covers it
+   * - R1
+     - Integrator lag during coarse (Ic x tau, 0.53..0.83 Qc at 30 MHz) with a ladder threshold of
+       +-20 % drives the residue negative: missing codes, 95 % reading 511.
+     - serious
+     - Coarse threshold from a charge replica (one unit into C_r = C/8 for N_THR = 11 cycles),
+       tracking C, If and T; GBW >= 40 MHz; residue (0.35, 2.05] Qc.
+     - conv5_tt, conv95_tt, conv5, conv95 (``adc``); hand-over sweep across a coarse boundary on
+       transistors (``make handover``, results in doc/runs/); model DNL (pending).
+   * - R2
+     - Rundown buses parked at VSSA with triode switches swing about VG at each coarse start
+       (5..20 fC), read as gain; off NMOS switches leak at 105 C.
+     - serious
+     - PMOS steering switches with the on-gate at VSSA and the off-gate at VDDA, saturated in both
+       states, so the bus sits at Vsg; budget: bus < 10 mV, charge per pair <= 1 fC.
+     - ``steer`` bench (bus_move_mv, q_pair_fc) at tt, slow, fast; conv rows at the fast corner.
+   * - R3
+     - The error budget did not close (noise counted twice, integer offset word, trim residual,
+       fine-current error at 5 %).
+     - serious
+     - Budget rewritten: no device noise in the transient rows, offset word in 1/4 LSB, dithered
+       trim reads; 1.29 LSB at typical, 2.69 LSB at the corners.
+     - conv5_tt, conv95_tt, conv5, conv95.
+   * - R4
+     - Unit mismatch underestimated (width mismatch per device; gm/ID 9..9.5 at -40 C): a 2 x 10 um
+       unit fails the 100-run ratio check with 5..30 % probability.
+     - serious
+     - Unit W 4 um, L 2 x 10 um. The kit's gm/ID table (doc/gmid) gives gm/ID 9 at tt and 10 at ss,
+       -40 C for this unit at 0.39 uA, above the plan's 7; the ratio row is judged by Monte Carlo.
+     - ratio_mc (``ratio``, 100 seeded samples at slow, ratio_err_pct printed for the spread).
+   * - R5
+     - Integer c90 - c10 reads the gain only to 0.24 %, so the half-step test fires on every die.
+     - moderate
+     - Four conversions per trim point (10 %, 90 %, each also 1/2 LSB higher), acceptance 0.17 %,
+       one corrective step at most, offset word in 1/4 LSB.
+     - tests/test_trim.py (known code sets, both orders, out-of-range trim, garbled input);
+       conv rows at typical.
+   * - R6
+     - The trim chain cannot overlap two-conversion runs: 9..12 min a corner.
+     - moderate
+     - Single-conversion runs side by side, comparator clock gated, only measured nodes saved,
+       each conversion stops when DONE rises.
+     - ``adc`` prints conversion_wall_max_s and bench_wall_s; .ci/run prints each bench's time.
+   * - R7
+     - Edges aligned to CLK within 100 ps cannot hold (flop clock-to-output 0.19..0.29 ns).
+     - moderate
+     - Budget the on-time error (<= 50 ps) and CLK-to-current delay (<= 1 ns, counted in the lag).
+     - ``steer`` bench (t_on_err_ps).
+   * - R8
+     - A coarse threshold up to 0.384 V leaves a PMOS preamp tail about 50 mV at slow, -40 C.
+     - moderate
+     - VG = 0.2 VDDA; VTH = VG + 86 mV <= 0.31 V at 1.08 V; comparator INN 0.2..0.36 V.
+     - ``comp`` bench at slow with INN at 0.31 V (t_dec_ns); crossings run (pending).
+   * - S1
+     - The comparators reset on the clock edge on which the logic samples them; with a clock tree
+       on silicon the logic may read the reset level (every code 511 with OVR), and nothing times
+       the comparator-to-logic path.
+     - serious
+     - A set-reset latch after each comparator's latch holds the decision through the whole reset
+       phase, so CTH/CZC change only at a decision; the comparator clock is NAND(NOT CLK, CMPEN), so
+       it rests high (reset) when disabled and CMPEN cannot clip a strobe. The flow constrains
+       CTH/CZC with their earliest (5.4 ns) and latest (8.0 ns) arrival after the rising edge: the
+       clock's fall at 5 ns, the slowest decision from the comparator bench (1.65 ns for 1 mV at
+       slow, schematic) with 0.85 ns for smaller overdrives, and 0.5 ns of clock gate and buffer.
+     - ``comp`` bench (the output held through the reset phase); ``flow`` (flow_slack with the
+       CTH/CZC arrival windows in flow/constraint.sdc).
+   * - S2
+     - The code saturates at 511 before the host subtracts the offset: a die with a +6 LSB offset
+       reads 1.99 uA as 505 with a false over-range.
+     - serious
+     - CODE is the unsaturated count 32 Nc + Nf on ten bits; the host subtracts the offset word,
+       rounds, then saturates to nine bits and judges over range; OVR only for a count at its cap.
+     - tests/logic/tb_kiestep_ctrl.sv (codes up to 1.02 of full scale read unsaturated; OVR only
+       at a cap); tests/test_trim.py (host_code).
+
+Interface changes made during design
+------------------------------------
+
+These change the plan's ports or sequence; each was checked against the cases above.
+
+- CODE is CODE[9:0], unsaturated (S2). It is registered at the end of a load cycle after the
+  rundown and DONE rises a cycle later, so CODE is stable a whole cycle before DONE:
+  t95 = (103 + Nc + Nf) cycles, one more than the plan counts (1.56 us at 95 %). The load cycle keeps
+  CTH and CZC off the CODE register's input: the first flow run had CTH, arriving 9.3 ns after the
+  edge, five gates deep into CODE, and missed setup by 0.36 ns at the slow corner.
+- The coarse and fine counters count every cycle of their phase; the caps are decoded from the
+  registered counts, so CTH and CZC reach only the phase registers.
+- DONE stays high from the end of a conversion until the next START (a level, not a pulse).
+- The comparators' clock is made in the core from kit cells as NAND(NOT CLK, CMPEN) (S1).

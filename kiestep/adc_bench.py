@@ -1,0 +1,138 @@
+"""Command bench `adc`: the trim procedure at the die's 1.2 V and 27 C, then the 5 % and 95 %
+conversions at the corner, all on transistors (plan sections 5 and 6).
+
+signoff runs it once a corner from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER (the kit's
+corner lines), SIGNOFF_NETLIST (the listed leaf cells), SIGNOFF_VDD and SIGNOFF_TEMP set. It prints
+err5_lsb, err95_lsb, t95_us, iavdd_ua and the trim's own figures as "name = number", and exits
+non-zero when any conversion fails or the trim is out of range.
+"""
+import concurrent.futures
+import os
+import subprocess
+import sys
+import time
+
+from kiestep import conversion, trim
+
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
+X5, X95 = 0.05, 0.95
+
+
+def fail(msg):
+    print(f"adc: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def compile_logic(outdir):
+    vvp = os.path.join(outdir, "kiestep_ctrl.vvp")
+    src = [os.path.join(conversion.ROOT, "rtl", f) for f in ("kiestep_ctrl_cosim.v", "kiestep_ctrl.sv")]
+    res = subprocess.run(["iverilog", "-g2012", "-o", vvp] + src, capture_output=True, text=True)
+    if res.returncode != 0:
+        fail(f"iverilog failed:\n{res.stdout}{res.stderr}")
+    return vvp
+
+
+class Runner:
+    def __init__(self, base, header, netlist, vvp, pdk_root, jobs):
+        self.base, self.header, self.netlist, self.vvp = base, header, netlist, vvp
+        self.pdk_root, self.jobs = pdk_root, jobs
+        self.done = {}
+        self.walls = []
+
+    def wave(self, points):
+        """points: list of (x, trim, vdd, temp); runs those not yet run, side by side."""
+        todo = [p for p in points if p not in self.done]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            futs = {}
+            for p in todo:
+                x, t, vdd, temp = p
+                wd = os.path.join(self.base, f"conv_x{x:.6f}_t{t}_v{vdd:g}_T{temp:g}")
+                futs[pool.submit(self._one, wd, p)] = p
+            for fut in concurrent.futures.as_completed(futs):
+                p = futs[fut]
+                try:
+                    self.done[p] = fut.result()
+                except conversion.ConversionError as e:
+                    fail(f"conversion x={p[0]:.6f} trim={p[1]} at {p[2]:g} V {p[3]:g} C: {e}")
+        return [self.done[p] for p in points]
+
+    def _one(self, wd, p):
+        t0 = time.time()
+        x, t, vdd, temp = p
+        r = conversion.run(wd, self.header, self.netlist, self.vvp, x, t, vdd, temp, self.pdk_root)
+        self.walls.append(time.time() - t0)
+        return r
+
+
+def main():
+    base = env("SIGNOFF_DIR")
+    header = open(env("SIGNOFF_HEADER")).read()
+    netlist = env("SIGNOFF_NETLIST")
+    vdd = float(env("SIGNOFF_VDD"))
+    temp = float(env("SIGNOFF_TEMP"))
+    pdk_root = env("PDK_ROOT")
+    jobs = int(os.environ.get("KIESTEP_JOBS", "6"))
+    vvp = compile_logic(base)
+    run = Runner(base, header, netlist, vvp, pdk_root, jobs)
+    t_begin = time.time()
+
+    def reads_at(t, extra=()):
+        pts = [(x, t, TRIM_VDD, TRIM_TEMP) for x in trim.TRIM_READS] + list(extra)
+        res = run.wave(pts)
+        return {x: r["code"] for x, r in zip(trim.TRIM_READS, res)}
+
+    corner_pts = lambda t: [(X5, t, vdd, temp), (X95, t, vdd, temp)]
+
+    # 1. TRIM = 32: gain
+    r32 = reads_at(trim.TRIM_NOMINAL)
+    g32 = trim.gain(r32)
+    print(f"gain_trim32 = {g32:.6f}")
+    # 2. trim from the gain (a trim out of range is a reported failure, never clamped)
+    try:
+        t1 = trim.trim_from_gain(g32)
+    except trim.TrimError as e:
+        fail(f"trim failure: {e}")
+    # 3. reads at t (the corner's conversions at t run in the same wave)
+    r1 = reads_at(t1, corner_pts(t1))
+    g1 = trim.gain(r1)
+    candidates = [(t1, g1, r1)]
+    if not trim.accepted(g1):
+        try:
+            t2 = trim.step_toward_one(t1, g1)
+        except trim.TrimError as e:
+            fail(f"trim failure: {e}")
+        r2 = reads_at(t2, corner_pts(t2))
+        candidates.append((t2, trim.gain(r2), r2))
+    t_kept, g_kept = trim.better([(c[0], c[1]) for c in candidates])
+    r_kept = {c[0]: c[2] for c in candidates}[t_kept]
+    off = trim.offset_word(r_kept)
+    # 4. the corner's conversions at the kept trim
+    c5, c95 = run.wave(corner_pts(t_kept))
+    err5 = trim.error_lsb(X5, c5["code"], off)
+    err95 = trim.error_lsb(X95, c95["code"], off)
+
+    print(f"trim_code = {t_kept}")
+    print(f"gain_trimmed = {g_kept:.6f}")
+    print(f"offset_word_lsb = {off:.2f}")
+    print(f"code5 = {c5['code']}")
+    print(f"code95 = {c95['code']}")
+    print(f"ovr95 = {c95['ovr']}")
+    print(f"err5_lsb = {err5:.3f}")
+    print(f"err95_lsb = {err95:.3f}")
+    print(f"t95_us = {c95['t_conv_us']:.4f}")
+    print(f"iavdd_ua = {c95['iavdd_ua']:.2f}")
+    print(f"conversions = {len(run.done)}")
+    print(f"conversion_wall_max_s = {max(run.walls):.1f}")
+    print(f"bench_wall_s = {time.time() - t_begin:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,186 @@
+"""One Kiestep conversion on transistors in ngspice: the whole circuit (kiestep_core with every analog
+block as transistors, kit buffer cells between logic and analog) and the control logic as d_cosim of
+the SystemVerilog behind bridges with 50 ps edges.
+
+The bench around the macro: supplies through 0.5 ohm; the 100 MHz clock from a source with 100 ps
+edges through 50 ohm into a kit clock buffer; RST_N and START through 1 kohm; the sense current
+and the reference as Norton sources (1 Gohm, 0.3 pF) sinking out of IIN and IREF; trim pins through
+1 kohm. Each conversion runs in its own folder, one ngspice thread, and stops when DONE rises.
+"""
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FULL_SCALE_A = 2e-6
+IREF_A = 3.125e-6
+T_CLK = 10e-9
+T_START = 33e-9            # START falls mid-cycle; the conversion starts on the edge at 40 ns
+MAX_CYCLES = 3 + 14 + 100 + 1 + 17 + 127 + 2   # the longest conversion (both caps)
+
+
+class ConversionError(RuntimeError):
+    """A conversion that did not finish or could not be read: never a code."""
+
+
+def spiceinit(pdk_root):
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for osdi in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi/{osdi}")
+    return "\n".join(lines) + "\n"
+
+
+def corner_header(header_text, vdd, temp):
+    """The kit's corner lines from signoff's header, at this run's supply and temperature."""
+    out = []
+    for line in header_text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".temp") or low.startswith(".param vdd"):
+            continue
+        out.append(line)
+    out.append(f".temp {temp:g}")
+    out.append(f".param vdd={vdd:g}")
+    return "\n".join(out) + "\n"
+
+
+CORE = """.include {netlist}
+.include {root}/spice/kiestep_core.spice
+xcore VDDA 0 VDD 0 CLK IIN IREF RSTL WINL CENL FENL TENL TRSTL CMPENL CTH CZC
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_core
+"""
+
+
+def deck(header, netlist, vvp, x, trim, vdd, temp, t_stop=None, dut=None):
+    """The deck of one conversion of an input at fraction x of full scale with trim code `trim`.
+
+    dut replaces the macro's core (the leaf cells and kiestep_core) with other lines; the tests of
+    this bench's measurements use it to put comparator decisions at known times."""
+    if not 0 <= trim <= 63:
+        raise ValueError(f"trim {trim} outside 0..63")
+    if not 0.0 <= x <= 1.2:
+        raise ValueError(f"input fraction {x} outside 0..1.2")
+    half = vdd / 2
+    t_stop = t_stop or (T_START + (MAX_CYCLES + 5) * T_CLK)
+    bits = [(trim >> k) & 1 for k in range(6)]
+    trims = "\n".join(f"vtrim{k} trim{k}_s 0 {b * vdd:g}\nrtrim{k} trim{k}_s TRIM{k} 1k"
+                      for k, b in enumerate(bits))
+    codes = " ".join(f"c{k}" for k in range(10))
+    dcodes = " ".join(f"dc{k}" for k in range(10))
+    return f"""* Kiestep conversion: x = {x:.6f} of full scale, TRIM = {trim}, {vdd:g} V, {temp:g} C
+{corner_header(header, vdd, temp)}
+{dut if dut is not None else CORE.format(netlist=netlist, root=ROOT)}
+
+* supplies through the bench's 0.5 ohm
+vdda vdda_s 0 {vdd:g}
+rvdda vdda_s VDDA 0.5
+vddd vddd_s 0 {vdd:g}
+rvddd vddd_s VDD 0.5
+
+* 100 MHz clock: 100 ps edges, 50 ohm, a kit clock buffer standing for the chip's clock tree
+vclk clk_s 0 pulse(0 {vdd:g} 0 100p 100p 4.9n 10n)
+rclk clk_s clk_r 50
+xclkbuf CLK clk_r VDD 0 sg13g2_buf_4
+
+* RST_N rises at 13 ns, START is high from 23 ns to {T_START * 1e9:g} ns
+vrstn rstn_s 0 pwl(0 0 13n 0 13.1n {vdd:g})
+rrstn rstn_s RSTN 1k
+crstn RSTN 0 10f
+vstart start_s 0 pwl(0 0 23n 0 23.1n {vdd:g} {T_START * 1e9:g}n {vdd:g} {T_START * 1e9 + 0.1:g}n 0)
+rstart start_s START 1k
+cstart START 0 10f
+
+* the sense mirror and the reference, as Norton sources sinking out of the macro
+iin IIN 0 dc {x * FULL_SCALE_A:.6e}
+riin IIN 0 1G
+ciin IIN 0 0.3p
+iref IREF 0 dc {IREF_A:.6e}
+rref IREF 0 1G
+cref IREF 0 0.3p
+
+* trim pins
+{trims}
+
+* control logic: Icarus through d_cosim; bridges at VDD/2 with 50 ps edges
+abin [CLK RSTN START CTH CZC] [dclk drstn dstart dcth dczc] abr
+.model abr adc_bridge in_low={half:g} in_high={half:g} rise_delay=50p fall_delay=50p
+adut [dclk drstn dstart dcth dczc] [drst dwin dcen dfen dten dtrst dcmpen {dcodes} ddone dovr dbusy] dut
+.model dut d_cosim simulation="ivlng" sim_args=["{vvp}"]
+about [drst dwin dcen dfen dten dtrst dcmpen {dcodes} ddone dovr dbusy]
++ [RSTL WINL CENL FENL TENL TRSTL CMPENL {codes} DONE OVR BUSY] dbr
+.model dbr dac_bridge out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p
+
+.control
+save v(RSTL) v(TRSTL) v(DONE) v(OVR) {" ".join(f"v({c})" for c in codes.split())} i(vdda)
+stop when v(DONE) > {half:g}
+tran 20p {t_stop:.4e} 0 0.5n
+meas tran t_start when v(TRSTL)={half:g} rise=1
+meas tran t_e0 when v(RSTL)={half:g} fall=1
+meas tran t_done when v(DONE)={half:g} rise=1
+let t_read = t_done - 3n
+{chr(10).join(f"meas tran b{k} find v(c{k}) at=$&t_read" for k in range(10))}
+meas tran ovr find v(OVR) at=$&t_read
+meas tran i_avdd avg i(vdda) from=t_start to=t_done
+let code = 0
+{chr(10).join(f"let code = code + {2 ** k} * (b{k} gt {half:g})" for k in range(10))}
+let ovr_bit = ovr gt {half:g}
+let t_conv_us = (t_done - t_e0) * 1e6
+let iavdd_ua = -i_avdd * 1e6
+echo "KIESTEP code = $&code"
+echo "KIESTEP ovr = $&ovr_bit"
+echo "KIESTEP t_conv_us = $&t_conv_us"
+echo "KIESTEP iavdd_ua = $&iavdd_ua"
+.endc
+.end
+"""
+
+
+RESULT = re.compile(r"^KIESTEP (\w+) = (\S+)\s*$")
+
+
+def parse(log):
+    """Figures from a conversion's log; every one must be present and a number."""
+    found = {}
+    for line in log.splitlines():
+        m = RESULT.match(line.strip())
+        if m:
+            try:
+                found[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise ConversionError(f"unreadable figure in line: {line.strip()!r}")
+    need = ("code", "ovr", "t_conv_us", "iavdd_ua")
+    missing = [k for k in need if k not in found]
+    if missing:
+        raise ConversionError(f"conversion log lacks {', '.join(missing)}")
+    code = found["code"]
+    if code != int(code) or not 0 <= code <= 1023:
+        raise ConversionError(f"code {code} is not a 10-bit count")
+    if found["t_conv_us"] <= 0:
+        raise ConversionError(f"conversion time {found['t_conv_us']} us is not positive")
+    found["code"] = int(code)
+    found["ovr"] = int(found["ovr"])
+    return found
+
+
+def run(workdir, header, netlist, vvp, x, trim, vdd, temp, pdk_root, timeout_s=900, dut=None):
+    """Run one conversion in workdir; returns its figures or raises ConversionError."""
+    os.makedirs(workdir, exist_ok=True)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write(spiceinit(pdk_root))
+    path = os.path.join(workdir, "conversion.sp")
+    with open(path, "w") as f:
+        f.write(deck(header, netlist, vvp, x, trim, vdd, temp, dut=dut))
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
+    try:
+        res = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=workdir, env=env,
+                             capture_output=True, text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired:
+        raise ConversionError(f"conversion in {workdir} timed out after {timeout_s} s")
+    log = res.stdout + res.stderr
+    with open(os.path.join(workdir, "conversion.log"), "w") as f:
+        f.write(log)
+    if res.returncode != 0:
+        raise ConversionError(f"ngspice exited {res.returncode} in {workdir}")
+    for bad in ("Error:", "error:", "Timestep too small", "failed!"):
+        if bad in log:
+            raise ConversionError(f"ngspice reported '{bad.strip(':')}' in {workdir}/conversion.log")
+    return parse(log)

@@ -1,0 +1,54 @@
+"""The main job: one conversion on transistors at a corner, printing its code.
+
+    python3 -m kiestep.convert [--x 0.95] [--trim 32] [--corner tt]
+
+Runs the whole circuit (spice/*.spice leaf blocks, spice/kiestep_core.spice, the control logic as
+d_cosim) in build/convert/, one ngspice thread, and prints the raw 10-bit code, the host's 9-bit code
+with the nominal offset word 0, the conversion time and the analog supply current.
+"""
+import argparse
+import os
+import subprocess
+import sys
+
+from kiestep import conversion, corners, trim
+
+CELLS = ("kiestep_bias", "kiestep_integ", "kiestep_srcarray", "kiestep_steer", "kiestep_comp")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--x", type=float, default=0.95, help="input, fraction of full scale (2 uA)")
+    ap.add_argument("--trim", type=int, default=32, help="trim code 0..63")
+    ap.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    a = ap.parse_args(argv)
+    if not 0 <= a.trim <= 63:
+        ap.error("--trim must be 0..63")
+    if not 0.0 <= a.x <= 1.2:
+        ap.error("--x must be 0..1.2")
+    out = os.path.join(conversion.ROOT, "build", "convert", f"{a.corner}_x{a.x:g}_t{a.trim}")
+    os.makedirs(out, exist_ok=True)
+    netlist = os.path.join(out, "cells.spice")
+    with open(netlist, "w") as f:
+        for cell in CELLS:
+            f.write(open(os.path.join(conversion.ROOT, "spice", f"{cell}.spice")).read() + "\n")
+    vvp = os.path.join(out, "kiestep_ctrl.vvp")
+    src = [os.path.join(conversion.ROOT, "rtl", f) for f in ("kiestep_ctrl_cosim.v", "kiestep_ctrl.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", vvp] + src, check=True)
+    vdd, temp = corners.CORNERS[a.corner][5:7]
+    try:
+        r = conversion.run(out, corners.header(a.corner), netlist, vvp, a.x, a.trim, vdd, temp,
+                           corners.pdk_root())
+    except conversion.ConversionError as e:
+        sys.exit(f"convert: {e}")
+    host, over = trim.host_code(r["code"], 0.0)
+    print(f"input {a.x:g} of full scale ({a.x * 2:g} uA), TRIM {a.trim}, corner {a.corner}")
+    print(f"code = {r['code']}  (ideal {trim.ideal_code(a.x):.1f}; host code {host}"
+          f"{', over range' if over else ''}; OVR {r['ovr']})")
+    print(f"t_conv_us = {r['t_conv_us']:.3f}")
+    print(f"iavdd_ua = {r['iavdd_ua']:.1f}")
+    print(f"run folder: {os.path.relpath(out, conversion.ROOT)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,211 @@
+// Kiestep conversion control: the sequence of the plan's section 3.
+//
+// One conversion, from START sampled high in IDLE:
+//   RESET   14 cycles  RST = 1; TRST = 1 in cycles 0..1; TEN = 1 in cycles 2..2+N_THR-1 (the charge
+//                      replica builds the coarse threshold VTH); the last cycle holds.
+//   WINDOW 100 cycles  WIN = 1, RST = 0: the input charge is integrated (E0..E100).
+//   CHECK    1 cycle   comparators clocked (CMPEN); CTH is strobed on the falling edge.
+//   COARSE  Nc cycles  CEN = 1 while CTH still says OUT > VTH; at most NC_MAX, else OVR.
+//   FINE    Nf cycles  FEN = 1 while CZC still says OUT > VG; at most NF_MAX, else OVR.
+//   LOAD     1 cycle   RST = 1; CODE = 32 Nc + Nf is registered at its end.
+//   DONE     1 cycle   DONE rises at its end, so CODE is stable a whole cycle before DONE; then
+//                      IDLE with DONE held until the next START.
+// DONE rises 103 + Nc + Nf cycles after RST opens.
+// CODE is the unsaturated count 32 Nc + Nf on ten bits (at most 32 x 17 + 127 = 671): the host
+// subtracts its offset word first and saturates to nine bits afterwards, so a die with a positive
+// offset still reads inputs near full scale. OVR reports only a count that reached its cap.
+// The comparator decisions CTH and CZC arrive late in the cycle (up to 9.3 ns after the rising
+// edge), so they reach only the phase registers, through a gate or two: the counters count every
+// cycle of their phase whatever the decision, and the caps are decoded from the registered counts.
+// Every output is a register clocked by CLK's rising edge; RST_N clears all of them at once.
+`timescale 1ns / 1ps
+module kiestep_ctrl #(
+    parameter int N_THR = 11,     // replica charging cycles: VTH - VG = N_THR x If x T / C_r
+    parameter int NC_MAX = 17,    // coarse cap (full scale is 16 coarse steps)
+    parameter int NF_MAX = 127    // fine cap
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cth,       // threshold comparator: 1 while OUT > VTH
+    input  logic       czc,       // zero-crossing comparator: 1 while OUT > VG
+    output logic       rst,       // integrator reset switch and C_r hold
+    output logic       win,       // input window
+    output logic       cen,       // coarse source to X
+    output logic       fen,       // fine source to X
+    output logic       ten,       // replica leg charges C_r
+    output logic       trst,      // C_r reset to VG
+    output logic       cmpen,     // comparator clock enable
+    output logic [9:0] code,      // 32 Nc + Nf, unsaturated
+    output logic       done,      // CODE valid; held until the next START
+    output logic       ovr,       // a count reached its cap
+    output logic       busy       // a conversion is under way
+);
+  localparam int RESET_CYCLES = 2 + N_THR + 1;
+  localparam int WINDOW_CYCLES = 100;
+
+  typedef enum logic [2:0] {
+    S_IDLE, S_RESET, S_WINDOW, S_CHECK, S_COARSE, S_FINE, S_LOAD, S_DONE
+  } state_t;
+
+  state_t     state;
+  logic [6:0] cnt;   // cycle counter within RESET and WINDOW
+  logic [4:0] nc;    // completed coarse cycles
+  logic [6:0] nf;    // completed fine cycles
+  wire nc_cap = (nc == 5'(NC_MAX - 1));   // the coarse cycle now ending is the last allowed
+  wire nf_cap = (nf == 7'(NF_MAX - 1));   // the fine cycle now ending is the last allowed
+
+  // The decision that matters in this state (CZC in fine, CTH otherwise), and the next values of
+  // the phase registers for either decision, from early signals only. The late decision is the
+  // last select before those registers.
+  wire late = (state == S_FINE) ? czc : cth;
+  typedef struct packed {
+    state_t st;
+    logic   rst, cen, fen, cmpen, ovr;
+  } phase_t;
+  phase_t now, if_hi, if_lo;
+  assign now = {state, rst, cen, fen, cmpen, ovr};
+
+  always_comb begin
+    if_hi = now;
+    if_lo = now;
+    case (state)
+      S_IDLE: begin
+        if_hi.rst = 1'b1;
+        if (start) begin
+          if_hi.st  = S_RESET;
+          if_hi.ovr = 1'b0;
+        end
+        if_lo = if_hi;
+      end
+      S_RESET: begin
+        if (cnt == 7'(RESET_CYCLES - 1)) begin
+          if_hi.st  = S_WINDOW;
+          if_hi.rst = 1'b0;
+        end
+        if_lo = if_hi;
+      end
+      S_WINDOW: begin
+        if (cnt == 7'(WINDOW_CYCLES - 1)) begin
+          if_hi.st    = S_CHECK;
+          if_hi.cmpen = 1'b1;
+        end
+        if_lo = if_hi;
+      end
+      S_CHECK: begin
+        // above the threshold: coarse; below: straight to fine
+        if_hi.st  = S_COARSE;
+        if_hi.cen = 1'b1;
+        if_lo.st  = S_FINE;
+        if_lo.fen = 1'b1;
+      end
+      S_COARSE: begin
+        if (nc_cap) begin  // still above at the cap: over range
+          if_hi.st    = S_LOAD;
+          if_hi.cen   = 1'b0;
+          if_hi.cmpen = 1'b0;
+          if_hi.ovr   = 1'b1;
+          if_hi.rst   = 1'b1;
+        end
+        if_lo.st  = S_FINE;
+        if_lo.cen = 1'b0;
+        if_lo.fen = 1'b1;
+      end
+      S_FINE: begin
+        if (nf_cap) begin  // still above zero at the cap: over range
+          if_hi.st    = S_LOAD;
+          if_hi.fen   = 1'b0;
+          if_hi.cmpen = 1'b0;
+          if_hi.ovr   = 1'b1;
+          if_hi.rst   = 1'b1;
+        end
+        if_lo.st    = S_LOAD;
+        if_lo.fen   = 1'b0;
+        if_lo.cmpen = 1'b0;
+        if_lo.rst   = 1'b1;
+      end
+      S_LOAD: begin
+        if_hi.st = S_DONE;
+        if_lo = if_hi;
+      end
+      S_DONE: begin
+        if_hi.st = S_IDLE;
+        if_lo = if_hi;
+      end
+      default: begin
+        if_hi.st = S_IDLE;
+        if_lo = if_hi;
+      end
+    endcase
+  end
+
+  // phase registers
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= S_IDLE;
+      rst   <= 1'b1;
+      cen   <= 1'b0;
+      fen   <= 1'b0;
+      cmpen <= 1'b0;
+      ovr   <= 1'b0;
+    end else begin
+      {state, rst, cen, fen, cmpen, ovr} <= late ? if_hi : if_lo;
+    end
+  end
+
+  // counters, window and replica controls, result: early signals only
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cnt  <= '0;
+      nc   <= '0;
+      nf   <= '0;
+      win  <= 1'b0;
+      ten  <= 1'b0;
+      trst <= 1'b0;
+      code <= '0;
+      done <= 1'b0;
+      busy <= 1'b0;
+    end else begin
+      // the counters count every cycle of their phase, independent of the decisions
+      if (state == S_COARSE) nc <= nc + 5'd1;
+      if (state == S_FINE) nf <= nf + 7'd1;
+      case (state)
+        S_IDLE: if (start) begin
+          cnt  <= '0;
+          nc   <= '0;
+          nf   <= '0;
+          done <= 1'b0;
+          busy <= 1'b1;
+          trst <= 1'b1;  // reset cycle 0
+        end
+        S_RESET: begin
+          // cnt is the number of the cycle now ending; outputs set here hold in cycle cnt + 1.
+          if (cnt == 7'(RESET_CYCLES - 1)) begin
+            cnt  <= '0;
+            win  <= 1'b1;
+            ten  <= 1'b0;
+            trst <= 1'b0;
+          end else begin
+            cnt  <= cnt + 7'd1;
+            trst <= (cnt + 7'd1) < 7'd2;
+            ten  <= ((cnt + 7'd1) >= 7'd2) && ((cnt + 7'd1) < 7'(2 + N_THR));
+          end
+        end
+        S_WINDOW: begin
+          if (cnt == 7'(WINDOW_CYCLES - 1)) begin
+            cnt <= '0;
+            win <= 1'b0;
+          end else begin
+            cnt <= cnt + 7'd1;
+          end
+        end
+        S_LOAD: code <= {nc, 5'd0} + {3'd0, nf};
+        S_DONE: begin
+          done <= 1'b1;
+          busy <= 1'b0;
+        end
+        default: ;
+      endcase
+    end
+  end
+endmodule

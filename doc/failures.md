@@ -1,0 +1,55 @@
+# Design failures met, with cause and fix
+
+Each entry: what failed, its cause, its fix. Newest last.
+
+- **Logic counted extra clock edges under d_cosim.** The reset phase of the control logic ran 9
+  cycles of TEN instead of 11 when the clock reached Icarus through an adc_bridge with in_low 0.4 VDD
+  and in_high 0.6 VDD. Cause: between the two thresholds the bridge passes an unknown state, and
+  Verilog counts 0 to X and X to 1 each as a rising edge. Fix: the bridges of the conversion deck
+  switch at one threshold, VDD/2 (`kiestep/conversion.py`).
+- **Conversion deck read every code as 0.** ngspice's `let` rejected `(b0 > 0.6)`; the log held the
+  error and the code stayed 0. Cause: the control language's comparison operator is `gt`. Fix: `gt`,
+  and the bench fails any conversion whose log holds an error (tests/test_conversion.py covers both).
+- **Logic missed setup in the flow by 0.36 ns at the slow corner.** CTH, constrained to arrive
+  9.3 ns after the rising edge, reached the CODE register five gates deep. Cause: the code was
+  assembled on the same edge as the last decision, and the counters' enables depended on the
+  decisions. Fix: the counters count every cycle of their phase, CODE loads in a cycle of its own
+  (DONE one cycle later), and the late decision is the last select before the phase registers;
+  the latest arrival was then set from the comparator bench (8.0 ns, flow/constraint.sdc).
+
+Integrator (`spice/kiestep_integ.spice`):
+
+- **Input pair in triode at tt.** A 0.2 V drop on the self-biased cascode resistor stacked on a
+  strong-inversion Vgs put the diode-side drain 0.08 V below the pair's source: 13 mV offset,
+  GBW 18 MHz. Fix: wider weak-inversion load devices, 0.15 V drop.
+- **Cascode load out of saturation at fast, 105 C** (A0 50 dB): the first-stage output, the second
+  stage's Vgs, is only 0.23 V there. Fix: narrower second-stage device, wider loads: A0 59.6 dB.
+  Still short of the 70 dB target (open, below).
+- **Dump could not take 2 uA at slow.** A series PMOS switch under the dump diode had too little
+  gate drive; IIN fell below ground and 70 fC left X after the window. Fix: no switch in the dump
+  current's path; small switches move only the dump device's gate (diode or off).
+- **Reset switch R_on 327 ohm at slow** (budget 300). Fix: W 5 -> 6 um (265 ohm).
+- **Open: A0 62 / 62 / 60 dB (tt / slow / fast) against the 70 dB target.** The NMOS second stage
+  at Vds = VG gives gm/gds of about 17; a longer device costs 10..30 degrees of margin. About 0.1 %
+  gain error, trimmed; its drift over corners about 0.05 % against 0.03 % budgeted.
+- **Open: GBW 36 MHz at fast with a fixed 10 uA bias** (target 40 MHz); the bias block's current
+  rises when hot.
+
+Bias and comparator (`spice/kiestep_bias.spice`, `spice/kiestep_comp.spice`):
+
+- **Comparator bench took 106 s a corner.** `tran 10p` fixed the maximum step at 10 ps. Fix:
+  `tran 100p`; the step control still resolves the edges (t_dec moved < 1 ps); 24 s.
+- **Offset read 2 mV high.** The inputs were read when OUT crossed, after the decision's own
+  kickback had moved them. Fix: read 0.2 ns before the deciding clock edge.
+- **Offset drifted with corner (0.5 / 0.9 / 1.5 mV).** The latch tail's swing coupled through the
+  latch inputs onto the preamp outputs and through the pair's Cgd onto the held INN. Fix: latch
+  inputs halved and PMOS gate-capacitor neutralisers from the preamp outputs to CLK: 0.09 / 0.24 /
+  0.30 mV.
+- **Offset ramp too narrow for mismatch samples** (+-3 mV). Fix: +-6 mV.
+- **Bias core never started.** The K = 4 device's drains went to an unused node: the loop was open.
+  Fix: joined to the PMOS diode.
+- **Bias output cascodes in triode.** The cascode gate resistor sat on the supply side and added
+  nothing. Fix: resistor between the cascode gate node and the diode, 90 kohm.
+- **VCAS spread 0.65..0.85 V below VDDA** (limit 0.75 +- 0.06 V). The core current spreads
+  0.68x..1.44x over corners while rppd barely moves. Fix: a PMOS diode near its zero-TC point plus
+  an rhigh drop whose temperature and corner spread oppose the current's: 0.710 / 0.753 / 0.792 V.
