@@ -104,3 +104,11 @@ These change the plan's ports or sequence; each was checked against the cases ab
   registered counts, so CTH and CZC reach only the phase registers.
 - DONE stays high from the end of a conversion until the next START (a level, not a pulse).
 - The comparators' clock is made in the core from kit cells as NAND(NOT CLK, CMPEN) (S1).
+- N_THR = 14, not 11 (reset 17 cycles), from the lag measured at typical on the whole circuit: the
+  threshold comparator's preamp lag and the fall of the held VTH during coarse were not in the
+  plan's lag budget. VTH - VG is then about 0.11 V at tt, within the comparator's INN range
+  (0.2 .. 0.36 V absolute) at every corner; t95 grows by 3 cycles.
+- The VG ladder runs at 13 uA (plan: 1 to 2 uA) so that the replica's reset kick decays before the
+  window opens; the analog supply stays well under the 240 uA row.
+- The source array's netlist writes each leg's units as one device a stack position (the layout joins
+  the units' midpoints, and LVS merges them the same way) and leaves out the shorted dummy units.

@@ -3,7 +3,7 @@
     python3 -m kiestep.convert [--x 0.95] [--trim 32] [--corner tt]
 
 Runs the whole circuit (spice/*.spice leaf blocks, spice/kiestep_core.spice, the control logic as
-d_cosim) in build/convert/, one ngspice thread, and prints the raw 10-bit code, the host's 9-bit code
+d_cosim) in a folder of its own under build/convert/, one ngspice thread, and prints the raw 10-bit code, the host's 9-bit code
 with the nominal offset word 0, the conversion time and the analog supply current.
 """
 import argparse
@@ -26,7 +26,7 @@ def main(argv=None):
         ap.error("--trim must be 0..63")
     if not 0.0 <= a.x <= 1.2:
         ap.error("--x must be 0..1.2")
-    out = os.path.join(conversion.ROOT, "build", "convert", f"{a.corner}_x{a.x:g}_t{a.trim}")
+    out = os.path.join(conversion.ROOT, "build", "convert", f"{a.corner}_x{a.x:g}_t{a.trim}_{os.getpid()}")
     os.makedirs(out, exist_ok=True)
     netlist = os.path.join(out, "cells.spice")
     with open(netlist, "w") as f:

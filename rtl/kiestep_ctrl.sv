@@ -1,7 +1,7 @@
 // Kiestep conversion control: the sequence of the plan's section 3.
 //
 // One conversion, from START sampled high in IDLE:
-//   RESET   14 cycles  RST = 1; TRST = 1 in cycles 0..1; TEN = 1 in cycles 2..2+N_THR-1 (the charge
+//   RESET  17 cycles  RST = 1; TRST = 1 in cycles 0..1; TEN = 1 in cycles 2..2+N_THR-1 (the charge
 //                      replica builds the coarse threshold VTH); the last cycle holds.
 //   WINDOW 100 cycles  WIN = 1, RST = 0: the input charge is integrated (E0..E100).
 //   CHECK    1 cycle   comparators clocked (CMPEN); CTH is strobed on the falling edge.
@@ -20,7 +20,12 @@
 // Every output is a register clocked by CLK's rising edge; RST_N clears all of them at once.
 `timescale 1ns / 1ps
 module kiestep_ctrl #(
-    parameter int N_THR = 11,     // replica charging cycles: VTH - VG = N_THR x If x T / C_r
+    // Replica charging cycles: VTH - VG = N_THR x If x T / C_r, 0.25 Qc a cycle. Set from the lag
+    // measured at typical (whole circuit, schematic): the integrator's lag (0.6 Qc), the threshold
+    // comparator's preamp lag (about 19 mV at the coarse slope) and the fall of the held VTH during
+    // coarse (about 1.3 mV a strobe) took the effective threshold to about 1.5 Qc at N_THR = 11;
+    // 14 puts it near the plan's 2.2 Qc, the middle of the residue window.
+    parameter int N_THR = 14,
     parameter int NC_MAX = 17,    // coarse cap (full scale is 16 coarse steps)
     parameter int NF_MAX = 127    // fine cap
 ) (

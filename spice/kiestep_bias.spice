@@ -68,13 +68,16 @@ xmvc  VCAS VCN OV VSSA sg13_lv_nmos w=4u l=0.5u
 xcvc  VCAS VDDA cap_cmim w=20u l=20u
 
 * ---- VG = 0.2 VDDA: five equal rhigh units, one below VG, four above ----
-* each unit 185 kohm (rhigh 1360 ohm/sq, 136 squares): 0.92 Mohm total, 1.3 uA at tt
-xrg1  VG   VSSA VSSA rhigh w=0.5u l=63u
-xrg2  VG   G2   VSSA rhigh w=0.5u l=63u
-xrg3  G2   G3   VSSA rhigh w=0.5u l=63u
-xrg4  G3   G4   VSSA rhigh w=0.5u l=63u
-xrg5  G4   VDDA VSSA rhigh w=0.5u l=63u
-* decoupling: cap_cmim 55 x 55 um (about 4.6 pF); a 0.5 pF reset by 86 mV moves VG by 9 mV
+* each unit 18.5 kohm (rhigh 1360 ohm/sq, w 1 um, 12.6 squares plus heads): 92 kohm total, 13 uA at
+* tt. The ladder's Thevenin resistance (15 kohm) with the decoupling below sets tau = 68 ns, so the
+* 9 mV that each reset of the 0.5 pF threshold replica takes from VG has decayed to about 1 mV when
+* the window opens, 150 ns later (at 185 kohm units, tau was 0.68 us and VG drifted 6.8 mV through
+* the window: about 2.6 LSB through the 1.5 pF at X).
+xrg1  VG   VSSA VSSA rhigh w=1u l=12.6u
+xrg2  VG   G2   VSSA rhigh w=1u l=12.6u
+xrg3  G2   G3   VSSA rhigh w=1u l=12.6u
+xrg4  G3   G4   VSSA rhigh w=1u l=12.6u
+xrg5  G4   VDDA VSSA rhigh w=1u l=12.6u
 xcvg  VG   VSSA cap_cmim w=55u l=55u
 
 .ends kiestep_bias

@@ -11,7 +11,7 @@
 
 * --- analog blocks
 xbias  VDDA VSSA ibi ibc1 ibc2 vcas vg kiestep_bias
-xinteg VDDA VSSA x out vg ibi rst win IIN kiestep_integ
+xinteg VDDA VSSA x out vg ibi rst IIN win kiestep_integ
 xsrc   VDDA VSSA IREF vcas dc df dr dt0 dt1 dt2 dt3 dt4 dt5 kiestep_srcarray
 xsteer VDDA VSSA dc df dr dt0 dt1 dt2 dt3 dt4 dt5 x vg vth cen fen ten trst
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_steer

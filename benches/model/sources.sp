@@ -1,0 +1,80 @@
+* model parameters: rundown currents of kiestep_srcarray through kiestep_steer, biased by kiestep_bias
+*
+* Filled in and run by kiestep/model_params.py (the fields between at signs) with the corner's model
+* lines and the listed cells. Operating points only:
+*   CEN = 1, FEN = 0 at TRIM codes 0, 1, 2, 4, 8, 16, 32 and 63: the coarse current into X, from
+*   which each trim leg's weight w_k = Ic(2^k) - Ic(0) and every code's current by superposition
+*   (code 63 checks it)
+*   CEN = 0, FEN = 1: the fine current If;  CEN = FEN = 0: the current into X while both are off
+* X is held at 0.2 VDDA (the virtual ground) by a bench source through a kit resistor; vx measures
+* the current into X (positive: the direction in which the rundown sources run the charge down).
+* IREF: the bench sinks 3.125 uA out of it, a Norton source as in the conversion deck. VCAS comes
+* from kiestep_bias; its current outputs are tied to VDDA (they only sink).
+@HEADER@
+.include @NETLIST@
+.option rshunt=1e12
+
+vdda VDDA 0 {vdd}
+xbias VDDA 0 VDDA VDDA VDDA VCAS VGB kiestep_bias
+iref IREF 0 dc 3.125u
+rref IREF 0 1G
+
+* virtual ground X
+vx nx 0 {0.2*vdd}
+xrx X nx 0 rppd w=1u l=1u
+vvg nvg 0 {0.2*vdd}
+xrvg VG nvg 0 rppd w=0.5u l=4u
+
+* logic inputs through kit resistors
+vcen ncen 0 {vdd}
+xrcen CEN ncen 0 rppd w=0.5u l=4u
+vfen nfen 0 0
+xrfen FEN nfen 0 rppd w=0.5u l=4u
+vten TEN 0 0
+vtrst TRST 0 0
+* trim pins: the code is vcode's value; a bench decoder gives bit k at VDDA (bit k of vcode + 0.5),
+* through kit resistors
+vcode ncode 0 dc 32
+btr0 ntr0 0 v = {vdd}*(floor((v(ncode)+0.5)/1) - 2*floor((v(ncode)+0.5)/2))
+btr1 ntr1 0 v = {vdd}*(floor((v(ncode)+0.5)/2) - 2*floor((v(ncode)+0.5)/4))
+btr2 ntr2 0 v = {vdd}*(floor((v(ncode)+0.5)/4) - 2*floor((v(ncode)+0.5)/8))
+btr3 ntr3 0 v = {vdd}*(floor((v(ncode)+0.5)/8) - 2*floor((v(ncode)+0.5)/16))
+btr4 ntr4 0 v = {vdd}*(floor((v(ncode)+0.5)/16) - 2*floor((v(ncode)+0.5)/32))
+btr5 ntr5 0 v = {vdd}*(floor((v(ncode)+0.5)/32) - 2*floor((v(ncode)+0.5)/64))
+xrtr0 TRIM0 ntr0 0 rppd w=0.5u l=4u
+xrtr1 TRIM1 ntr1 0 rppd w=0.5u l=4u
+xrtr2 TRIM2 ntr2 0 rppd w=0.5u l=4u
+xrtr3 TRIM3 ntr3 0 rppd w=0.5u l=4u
+xrtr4 TRIM4 ntr4 0 rppd w=0.5u l=4u
+xrtr5 TRIM5 ntr5 0 rppd w=0.5u l=4u
+
+xsa VDDA 0 IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 kiestep_srcarray
+xst VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X VG VTH CEN FEN TEN TRST
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_steer
+* C_r's node: a kit resistor to VG keeps the operating point defined (TEN and TRST are off)
+xrvth VTH VG 0 rppd w=0.5u l=40u
+
+.control
+set num_threads=1
+save i(vx) v(VDDA)
+op
+set vhi = "$&v(VDDA)"
+foreach c 0 1 2 4 8 16 32 63
+  alter vcode dc = $c
+  op
+  let ic_na = i(vx)*1e9
+  echo "MODEL ic_na_$c = $&ic_na"
+end
+* fine alone (TRIM back to 32; the fine leg does not depend on it), then both off
+alter vcode dc = 32
+alter vcen dc = 0
+alter vfen dc = $vhi
+op
+let if_na = i(vx)*1e9
+echo "MODEL if_na = $&if_na"
+alter vfen dc = 0
+op
+let ioff_na = i(vx)*1e9
+echo "MODEL ioff_na = $&ioff_na"
+.endc
+.end

@@ -53,3 +53,24 @@ Bias and comparator (`spice/kiestep_bias.spice`, `spice/kiestep_comp.spice`):
 - **VCAS spread 0.65..0.85 V below VDDA** (limit 0.75 +- 0.06 V). The core current spreads
   0.68x..1.44x over corners while rppd barely moves. Fix: a PMOS diode near its zero-TC point plus
   an rhigh drop whose temperature and corner spread oppose the current's: 0.710 / 0.753 / 0.792 V.
+
+Whole circuit (`spice/kiestep_core.spice`, conversion at typical):
+
+- **Every code read about 1.** The core wired the integrator's ports as `... RST WIN IIN` where
+  the block's order is `RST IIN WIN`: IIN floated (ngspice put it at -1898 V) and X railed. Fix:
+  the port order in kiestep_core.spice.
+- **A conversion took 3 minutes.** Each clock edge costs 60 to 80 time steps (with the clock held
+  the same deck took 686 steps in 0.2 us against 3915), over about 450 devices at reltol 1e-4. The
+  source array's 35 shorted dummy units and its per-unit series stacks were 150 of them; they are
+  now written as one device a stack position a leg (the kit's mismatch scales as 1/sqrt(w l m), so
+  the statistics are those of the drawn units) and the shorted dummies, which LVS drops, are left
+  out. The edges themselves remain the cost: about 2 to 3 minutes a conversion.
+- **Residue after coarse about 0.3 Qc at 95 % (plan: 0.35 to 2.05 Qc).** The effective coarse
+  threshold was about 1.5 Qc, not 2.2: the integrator's lag (0.6 Qc), the threshold comparator's
+  preamp lag (about 19 mV at the coarse slope of 3.1 mV/ns) and a fall of the held VTH during coarse
+  (about 1.3 mV a strobe, coupled from OUT's slew through the comparator's input pair) all lower it.
+  Fix: N_THR = 14 (0.25 Qc a cycle), set from this typical run as the plan prescribes.
+- **VG drifted 6.8 mV through the window.** Each reset of the 0.5 pF replica takes 9 mV from VG,
+  which recovered through the 148 kohm ladder and 4.6 pF with tau = 0.68 us, through the whole window:
+  about 2.6 LSB through the 1.5 pF at X, and a corner-dependent offset. Fix: ladder units of
+  18.5 kohm (13 uA), tau = 68 ns.
