@@ -31,6 +31,8 @@ none) and the test or run that covers it. "pending" names a run that is not buil
      - PMOS steering switches with the on-gate at VSSA and the off-gate at VDDA, saturated in both
        states, so the bus sits at Vsg; budget: bus < 10 mV, charge per pair <= 1 fC.
      - ``steer`` bench (bus_move_mv, q_pair_fc) at tt, slow, fast; conv rows at the fast corner.
+       ``signoff sim signoff/kiestep.toml steer --corner tt|slow|fast`` (schematic): bus moves
+       3.4 / 2.7 / 4.7 mV (coarse), charge per pair -0.01 / 0.13 / -0.12 fC (spread 0.24 fC).
    * - R3
      - The error budget did not close (noise counted twice, integer offset word, trim residual,
        fine-current error at 5 %).
@@ -45,6 +47,8 @@ none) and the test or run that covers it. "pending" names a run that is not buil
      - Unit W 4 um, L 2 x 10 um. The kit's gm/ID table (doc/gmid) gives gm/ID 9 at tt and 10 at ss,
        -40 C for this unit at 0.39 uA, above the plan's 7; the ratio row is judged by Monte Carlo.
      - ratio_mc (``ratio``, 100 seeded samples at slow, ratio_err_pct printed for the spread).
+       ``signoff sim signoff/kiestep.toml ratio --corner slow --samples 100`` (schematic): 100 of
+       100 within 1 %, sigma 0.265 %, worst -0.77 %.
    * - R5
      - Integer c90 - c10 reads the gain only to 0.24 %, so the half-step test fires on every die.
      - moderate
@@ -62,12 +66,15 @@ none) and the test or run that covers it. "pending" names a run that is not buil
      - Edges aligned to CLK within 100 ps cannot hold (flop clock-to-output 0.19..0.29 ns).
      - moderate
      - Budget the on-time error (<= 50 ps) and CLK-to-current delay (<= 1 ns, counted in the lag).
-     - ``steer`` bench (t_on_err_ps).
+     - ``steer`` bench (t_on_err_ps). ``signoff sim ... steer`` (schematic): coarse 4 / 18 / -8 ps
+       at tt / slow / fast (spread 26 ps against the 20 ps asked: open); fine -107 ps at slow, which
+       is 0.012 LSB of charge (open, listed in doc/failures.md).
    * - R8
      - A coarse threshold up to 0.384 V leaves a PMOS preamp tail about 50 mV at slow, -40 C.
      - moderate
      - VG = 0.2 VDDA; VTH = VG + 86 mV <= 0.31 V at 1.08 V; comparator INN 0.2..0.36 V.
      - ``comp`` bench at slow with INN at 0.31 V (t_dec_ns); crossings run (pending).
+       ``signoff sim ... comp`` (schematic): 1.0 / 1.65 / 0.84 ns at tt / slow / fast.
    * - S1
      - The comparators reset on the clock edge on which the logic samples them; with a clock tree
        on silicon the logic may read the reset level (every code 511 with OVR), and nothing times
@@ -103,6 +110,10 @@ These change the plan's ports or sequence; each was checked against the cases ab
 - The coarse and fine counters count every cycle of their phase; the caps are decoded from the
   registered counts, so CTH and CZC reach only the phase registers.
 - DONE stays high from the end of a conversion until the next START (a level, not a pulse).
+- The integrator's reset leaves the logic active low (RSTN, register reset value 0) and reaches the
+  reset switch through a kit inverter: a logic output at 0, at power-up and at the simulator's
+  operating point, holds the integrator in reset with a DC path at X (the slow corner found no
+  operating point with RST active high).
 - The comparators' clock is made in the core from kit cells as NAND(NOT CLK, CMPEN) (S1).
 - N_THR = 14, not 11 (reset 17 cycles), from the lag measured at typical on the whole circuit: the
   threshold comparator's preamp lag and the fall of the held VTH during coarse were not in the

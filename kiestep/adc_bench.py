@@ -1,9 +1,10 @@
 """Command bench `adc`: the trim procedure at the die's 1.2 V and 27 C, then the 5 % and 95 %
-conversions at the corner, all on transistors (plan sections 5 and 6).
+conversions at the corner, all on transistors (plan sections 5 and 6), and the model's codes for
+the same two conversions from parameters that block simulations give at the same corner.
 
 signoff runs it once a corner from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER (the kit's
 corner lines), SIGNOFF_NETLIST (the listed leaf cells), SIGNOFF_VDD and SIGNOFF_TEMP set. It prints
-err5_lsb, err95_lsb, t95_us, iavdd_ua and the trim's own figures as "name = number", and exits
+err5_lsb, err95_lsb, t95_us, iavdd_ua, agree5_lsb, agree95_lsb and the trim's own figures as "name = number", and exits
 non-zero when any conversion fails or the trim is out of range.
 """
 import concurrent.futures
@@ -12,7 +13,7 @@ import subprocess
 import sys
 import time
 
-from kiestep import conversion, trim
+from kiestep import conversion, model, model_params, trim
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
@@ -79,7 +80,8 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     temp = float(env("SIGNOFF_TEMP"))
     pdk_root = env("PDK_ROOT")
-    jobs = int(os.environ.get("KIESTEP_JOBS", "6"))
+    # signoff runs the three corners side by side: a third of the cores each, unless set
+    jobs = int(os.environ.get("KIESTEP_JOBS", str(max(1, (os.cpu_count() or 1) // 3))))
     vvp = compile_logic(base)
     run = Runner(base, header, netlist, vvp, pdk_root, jobs)
     t_begin = time.time()
@@ -90,6 +92,12 @@ def main():
         return {x: r["code"] for x, r in zip(trim.TRIM_READS, res)}
 
     corner_pts = lambda t: [(X5, t, vdd, temp), (X95, t, vdd, temp)]
+
+    # The model's parameters come from block simulations at this corner (two ngspice runs at a
+    # time), made beside the first wave of conversions.
+    params_pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    params_future = params_pool.submit(model_params.params_at_corner, header, netlist, vdd, temp,
+                                       os.path.join(base, "model"), pdk_root)
 
     # 1. TRIM = 32: gain
     r32 = reads_at(trim.TRIM_NOMINAL)
@@ -118,6 +126,14 @@ def main():
     c5, c95 = run.wave(corner_pts(t_kept))
     err5 = trim.error_lsb(X5, c5["code"], off)
     err95 = trim.error_lsb(X95, c95["code"], off)
+    # 5. the model's raw codes at the same trim, against the transistors'
+    try:
+        params = params_future.result()
+        m5, _ = model.predict(params, X5, t_kept)
+        m95, _ = model.predict(params, X95, t_kept)
+    except (model_params.ParamError, model.ModelError) as e:
+        fail(f"model: {e}")
+    params_pool.shutdown()
 
     print(f"trim_code = {t_kept}")
     print(f"gain_trimmed = {g_kept:.6f}")
@@ -127,6 +143,10 @@ def main():
     print(f"ovr95 = {c95['ovr']}")
     print(f"err5_lsb = {err5:.3f}")
     print(f"err95_lsb = {err95:.3f}")
+    print(f"model_code5 = {m5}")
+    print(f"model_code95 = {m95}")
+    print(f"agree5_lsb = {abs(m5 - c5['code'])}")
+    print(f"agree95_lsb = {abs(m95 - c95['code'])}")
     print(f"t95_us = {c95['t_conv_us']:.4f}")
     print(f"iavdd_ua = {c95['iavdd_ua']:.2f}")
     print(f"conversions = {len(run.done)}")

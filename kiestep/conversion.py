@@ -45,16 +45,23 @@ def corner_header(header_text, vdd, temp):
 
 CORE = """.include {netlist}
 .include {root}/spice/kiestep_core.spice
-xcore VDDA 0 VDD 0 CLK IIN IREF RSTL WINL CENL FENL TENL TRSTL CMPENL CTH CZC
+xcore VDDA 0 VDD 0 CLK IIN IREF RSTNL WINL CENL FENL TENL TRSTL CMPENL CTH CZC
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_core
 """
 
 
-def deck(header, netlist, vvp, x, trim, vdd, temp, t_stop=None, dut=None):
+WAVE_NODES = ("v(xcore.out)", "v(xcore.vg)", "v(xcore.vth)", "v(RSTNL)", "v(WINL)", "v(CENL)",
+              "v(FENL)", "v(DONE)")
+
+
+def deck(header, netlist, vvp, x, trim, vdd, temp, t_stop=None, dut=None, wave=None):
     """The deck of one conversion of an input at fraction x of full scale with trim code `trim`.
 
     dut replaces the macro's core (the leaf cells and kiestep_core) with other lines; the tests of
-    this bench's measurements use it to put comparator decisions at known times."""
+    this bench's measurements use it to put comparator decisions at known times. wave names a file
+    to which the integrator's output, VG, VTH and the phase controls are also written."""
+    wave_save = " ".join(WAVE_NODES) if wave else ""
+    wave_write = f"wrdata {wave} {' '.join(WAVE_NODES)}" if wave else ""
     if not 0 <= trim <= 63:
         raise ValueError(f"trim {trim} outside 0..63")
     if not 0.0 <= x <= 1.2:
@@ -103,18 +110,18 @@ cref IREF 0 0.3p
 * control logic: Icarus through d_cosim; bridges at VDD/2 with 50 ps edges
 abin [CLK RSTN START CTH CZC] [dclk drstn dstart dcth dczc] abr
 .model abr adc_bridge in_low={half:g} in_high={half:g} rise_delay=50p fall_delay=50p
-adut [dclk drstn dstart dcth dczc] [drst dwin dcen dfen dten dtrst dcmpen {dcodes} ddone dovr dbusy] dut
+adut [dclk drstn dstart dcth dczc] [drstn_o dwin dcen dfen dten dtrst dcmpen {dcodes} ddone dovr dbusy] dut
 .model dut d_cosim simulation="ivlng" sim_args=["{vvp}"]
-about [drst dwin dcen dfen dten dtrst dcmpen {dcodes} ddone dovr dbusy]
-+ [RSTL WINL CENL FENL TENL TRSTL CMPENL {codes} DONE OVR BUSY] dbr
+about [drstn_o dwin dcen dfen dten dtrst dcmpen {dcodes} ddone dovr dbusy]
++ [RSTNL WINL CENL FENL TENL TRSTL CMPENL {codes} DONE OVR BUSY] dbr
 .model dbr dac_bridge out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p
 
 .control
-save v(RSTL) v(TRSTL) v(DONE) v(OVR) {" ".join(f"v({c})" for c in codes.split())} i(vdda)
+save v(RSTNL) v(TRSTL) v(DONE) v(OVR) {" ".join(f"v({c})" for c in codes.split())} i(vdda) {wave_save}
 stop when v(DONE) > {half:g}
 tran 20p {t_stop:.4e} 0 0.5n
 meas tran t_start when v(TRSTL)={half:g} rise=1
-meas tran t_e0 when v(RSTL)={half:g} fall=1
+meas tran t_e0 when v(RSTNL)={half:g} rise=1
 meas tran t_done when v(DONE)={half:g} rise=1
 let t_read = t_done - 3n
 {chr(10).join(f"meas tran b{k} find v(c{k}) at=$&t_read" for k in range(10))}
@@ -129,6 +136,7 @@ echo "KIESTEP code = $&code"
 echo "KIESTEP ovr = $&ovr_bit"
 echo "KIESTEP t_conv_us = $&t_conv_us"
 echo "KIESTEP iavdd_ua = $&iavdd_ua"
+{wave_write}
 .endc
 .end
 """
@@ -161,14 +169,15 @@ def parse(log):
     return found
 
 
-def run(workdir, header, netlist, vvp, x, trim, vdd, temp, pdk_root, timeout_s=900, dut=None):
+def run(workdir, header, netlist, vvp, x, trim, vdd, temp, pdk_root, timeout_s=900, dut=None,
+        wave=None):
     """Run one conversion in workdir; returns its figures or raises ConversionError."""
     os.makedirs(workdir, exist_ok=True)
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
         f.write(spiceinit(pdk_root))
     path = os.path.join(workdir, "conversion.sp")
     with open(path, "w") as f:
-        f.write(deck(header, netlist, vvp, x, trim, vdd, temp, dut=dut))
+        f.write(deck(header, netlist, vvp, x, trim, vdd, temp, dut=dut, wave=wave))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
     try:
         res = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=workdir, env=env,

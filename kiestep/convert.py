@@ -21,6 +21,7 @@ def main(argv=None):
     ap.add_argument("--x", type=float, default=0.95, help="input, fraction of full scale (2 uA)")
     ap.add_argument("--trim", type=int, default=32, help="trim code 0..63")
     ap.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
+    ap.add_argument("--wave", help="also write OUT, VG, VTH and the phase controls to this file")
     a = ap.parse_args(argv)
     if not 0 <= a.trim <= 63:
         ap.error("--trim must be 0..63")
@@ -38,7 +39,8 @@ def main(argv=None):
     vdd, temp = corners.CORNERS[a.corner][5:7]
     try:
         r = conversion.run(out, corners.header(a.corner), netlist, vvp, a.x, a.trim, vdd, temp,
-                           corners.pdk_root())
+                           corners.pdk_root(),
+                           wave=os.path.abspath(a.wave) if a.wave else None)
     except conversion.ConversionError as e:
         sys.exit(f"convert: {e}")
     host, over = trim.host_code(r["code"], 0.0)

@@ -33,7 +33,7 @@ def header(corner):
         f".lib {models}/cornerCAP.lib cap_{cap}",
         f".lib {models}/cornerHBT.lib hbt_{hbt}",
         f".lib {models}/cornerDIO.lib dio_{dio}",
-        ".option seed=1 method=gear reltol=1e-4",
+        ".option seed=1 method=gear reltol=1e-4 rshunt=1e12 itl1=300 itl4=100",
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
         f'.include "{cells}"',

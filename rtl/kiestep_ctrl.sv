@@ -1,7 +1,7 @@
 // Kiestep conversion control: the sequence of the plan's section 3.
 //
 // One conversion, from START sampled high in IDLE:
-//   RESET  17 cycles  RST = 1; TRST = 1 in cycles 0..1; TEN = 1 in cycles 2..2+N_THR-1 (the charge
+//   RESET  17 cycles  RST = 1 (RSTN = 0); TRST = 1 in cycles 0..1; TEN = 1 in cycles 2..2+N_THR-1 (the charge
 //                      replica builds the coarse threshold VTH); the last cycle holds.
 //   WINDOW 100 cycles  WIN = 1, RST = 0: the input charge is integrated (E0..E100).
 //   CHECK    1 cycle   comparators clocked (CMPEN); CTH is strobed on the falling edge.
@@ -17,7 +17,9 @@
 // The comparator decisions CTH and CZC arrive late in the cycle (up to 9.3 ns after the rising
 // edge), so they reach only the phase registers, through a gate or two: the counters count every
 // cycle of their phase whatever the decision, and the caps are decoded from the registered counts.
-// Every output is a register clocked by CLK's rising edge; RST_N clears all of them at once.
+// Every output is a register clocked by CLK's rising edge; RST_N clears all of them at once. The
+// integrator's reset is active low (RSTN) so that the register's power-up value, and a logic output
+// that has not yet been driven, both hold the integrator in reset with a DC path at X.
 `timescale 1ns / 1ps
 module kiestep_ctrl #(
     // Replica charging cycles: VTH - VG = N_THR x If x T / C_r, 0.25 Qc a cycle. Set from the lag
@@ -34,7 +36,7 @@ module kiestep_ctrl #(
     input  logic       start,
     input  logic       cth,       // threshold comparator: 1 while OUT > VTH
     input  logic       czc,       // zero-crossing comparator: 1 while OUT > VG
-    output logic       rst,       // integrator reset switch and C_r hold
+    output logic       rstn,      // integrator reset, active low: 0 closes the reset switch
     output logic       win,       // input window
     output logic       cen,       // coarse source to X
     output logic       fen,       // fine source to X
@@ -66,17 +68,17 @@ module kiestep_ctrl #(
   wire late = (state == S_FINE) ? czc : cth;
   typedef struct packed {
     state_t st;
-    logic   rst, cen, fen, cmpen, ovr;
+    logic   rstn, cen, fen, cmpen, ovr;
   } phase_t;
   phase_t now, if_hi, if_lo;
-  assign now = {state, rst, cen, fen, cmpen, ovr};
+  assign now = {state, rstn, cen, fen, cmpen, ovr};
 
   always_comb begin
     if_hi = now;
     if_lo = now;
     case (state)
       S_IDLE: begin
-        if_hi.rst = 1'b1;
+        if_hi.rstn = 1'b0;
         if (start) begin
           if_hi.st  = S_RESET;
           if_hi.ovr = 1'b0;
@@ -86,7 +88,7 @@ module kiestep_ctrl #(
       S_RESET: begin
         if (cnt == 7'(RESET_CYCLES - 1)) begin
           if_hi.st  = S_WINDOW;
-          if_hi.rst = 1'b0;
+          if_hi.rstn = 1'b1;
         end
         if_lo = if_hi;
       end
@@ -110,7 +112,7 @@ module kiestep_ctrl #(
           if_hi.cen   = 1'b0;
           if_hi.cmpen = 1'b0;
           if_hi.ovr   = 1'b1;
-          if_hi.rst   = 1'b1;
+          if_hi.rstn  = 1'b0;
         end
         if_lo.st  = S_FINE;
         if_lo.cen = 1'b0;
@@ -122,12 +124,12 @@ module kiestep_ctrl #(
           if_hi.fen   = 1'b0;
           if_hi.cmpen = 1'b0;
           if_hi.ovr   = 1'b1;
-          if_hi.rst   = 1'b1;
+          if_hi.rstn  = 1'b0;
         end
         if_lo.st    = S_LOAD;
         if_lo.fen   = 1'b0;
         if_lo.cmpen = 1'b0;
-        if_lo.rst   = 1'b1;
+        if_lo.rstn  = 1'b0;
       end
       S_LOAD: begin
         if_hi.st = S_DONE;
@@ -148,13 +150,13 @@ module kiestep_ctrl #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= S_IDLE;
-      rst   <= 1'b1;
+      rstn  <= 1'b0;
       cen   <= 1'b0;
       fen   <= 1'b0;
       cmpen <= 1'b0;
       ovr   <= 1'b0;
     end else begin
-      {state, rst, cen, fen, cmpen, ovr} <= late ? if_hi : if_lo;
+      {state, rstn, cen, fen, cmpen, ovr} <= late ? if_hi : if_lo;
     end
   end
 

@@ -2,11 +2,11 @@
 * kit cells between the logic and the analog blocks and estimated wire loads. It is not a listed
 * cell: decks include it after the leaf cells.
 *
-* Logic-side ports (0/VDD levels): RSTL WINL CENL FENL TENL TRSTL CMPENL come from the control
-* logic's registers; CTH CZC go back to it. CLK is the 100 MHz clock as it reaches the macro.
+* Logic-side ports (0/VDD levels): RSTNL WINL CENL FENL TENL TRSTL CMPENL come from the control
+* logic's registers (RSTNL is the integrator's reset, active low); CTH CZC go back to it. CLK is the 100 MHz clock as it reaches the macro.
 * Analog ports: IIN (the sense mirror sinks 0..2 uA out of it), IREF (the reference sinks 3.125 uA
 * out of it), TRIM0..5 (static trim pins, 0/VDD).
-.subckt kiestep_core VDDA VSSA VDD VSS CLK IIN IREF RSTL WINL CENL FENL TENL TRSTL CMPENL CTH CZC
+.subckt kiestep_core VDDA VSSA VDD VSS CLK IIN IREF RSTNL WINL CENL FENL TENL TRSTL CMPENL CTH CZC
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 * --- analog blocks
@@ -20,7 +20,8 @@ xcth   VDDA VSSA out vth cclk cth_a ibc1 kiestep_comp
 xczc   VDDA VSSA out vg  cclk czc_a ibc2 kiestep_comp
 
 * --- logic to analog: kit buffers drive the switch controls
-xbrst  rst  RSTL  VDD VSS sg13g2_buf_2
+* the reset is active low at the logic, so that a logic output at 0 (power-up) holds the reset
+xbrst  rst  RSTNL VDD VSS sg13g2_inv_2
 xbwin  win  WINL  VDD VSS sg13g2_buf_2
 xbcen  cen  CENL  VDD VSS sg13g2_buf_2
 xbfen  fen  FENL  VDD VSS sg13g2_buf_2

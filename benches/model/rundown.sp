@@ -19,7 +19,7 @@
 .include @CORE@
 .option rshunt=1e12
 
-xcore VDDA 0 VDD 0 CLK IIN IREF RSTL WINL CENL FENL TENL TRSTL CMPENL CTH CZC
+xcore VDDA 0 VDD 0 CLK IIN IREF RSTNL WINL CENL FENL TENL TRSTL CMPENL CTH CZC
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_core
 
 vdda vdda_s 0 {vdd}
@@ -53,14 +53,14 @@ vtrim0 ntr0 0 0
 rtrim0 ntr0 TRIM0 1k
 
 * the scripted logic
-vrst nrst 0 pwl(0 {vdd} 210.1n {vdd} 210.15n 0)
+vrst nrst 0 pwl(0 0 210.1n 0 210.15n {vdd})
 vtrst ntrst 0 pwl(0 0 @TRST_ON@.1n 0 @TRST_ON@.15n {vdd} @TEN_ON@.1n {vdd} @TEN_ON@.15n 0)
 vten nten 0 pwl(0 0 @TEN_ON@.1n 0 @TEN_ON@.15n {vdd} 200.1n {vdd} 200.15n 0)
 vwin nwin 0 pwl(0 0 210.1n 0 210.15n {vdd} @WIN_END@.1n {vdd} @WIN_END@.15n 0)
 vcmpen ncmpen 0 pwl(0 0 @WIN_END@.1n 0 @WIN_END@.15n {vdd})
 vcen ncen 0 pwl(0 0 490.1n 0 490.15n {vdd} 520.1n {vdd} 520.15n 0)
 vfen nfen 0 pwl(0 0 600.1n 0 600.15n {vdd} 760.1n {vdd} 760.15n 0)
-xrrst RSTL nrst 0 rppd w=1u l=1u
+xrrst RSTNL nrst 0 rppd w=1u l=1u
 xrtrst TRSTL ntrst 0 rppd w=1u l=1u
 xrten TENL nten 0 rppd w=1u l=1u
 xrwin WINL nwin 0 rppd w=1u l=1u

@@ -15,7 +15,8 @@
 module tb_kiestep_ctrl;
   localparam real QTH = 70.4;   // effective coarse threshold, 2.2 Qc (plan section 1)
   logic clk = 0, rst_n = 0, start = 0, cth = 0, czc = 0;
-  logic rst, win, cen, fen, ten, trst, cmpen, done, ovr, busy;
+  logic rstn, win, cen, fen, ten, trst, cmpen, done, ovr, busy;
+  wire  rst = ~rstn;   // the integrator's reset, as the analog core sees it
   logic [9:0] code;
   int failures = 0, unknown_outputs = 0, checks = 0;
 
@@ -50,18 +51,18 @@ module tb_kiestep_ctrl;
   // unknown outputs at any clock edge once the first reset has been applied
   bit reset_seen = 0;
   always @(posedge clk) if (reset_seen) begin
-    if (^{rst, win, cen, fen, ten, trst, cmpen, code, done, ovr, busy} === 1'bx) begin
+    if (^{rstn, win, cen, fen, ten, trst, cmpen, code, done, ovr, busy} === 1'bx) begin
       unknown_outputs++;
-      $display("UNKNOWN t=%0t outputs %b", $time, {rst, win, cen, fen, ten, trst, cmpen, code, done, ovr, busy});
+      $display("UNKNOWN t=%0t outputs %b", $time, {rstn, win, cen, fen, ten, trst, cmpen, code, done, ovr, busy});
     end
   end
 
   task automatic check_reset_values(input string when);
     checks++;
-    if (^{rst, win, cen, fen, ten, trst, cmpen, code, done, ovr, busy} === 1'bx) begin
+    if (^{rstn, win, cen, fen, ten, trst, cmpen, code, done, ovr, busy} === 1'bx) begin
       unknown_outputs++;
       $display("UNKNOWN after reset (%s)", when);
-    end else if (!(rst === 1 && win === 0 && cen === 0 && fen === 0 && ten === 0 && trst === 0 &&
+    end else if (!(rstn === 0 && win === 0 && cen === 0 && fen === 0 && ten === 0 && trst === 0 &&
                    cmpen === 0 && code === 0 && done === 0 && ovr === 0 && busy === 0))
       fail($sformatf("outputs after reset (%s) not at reset values", when));
   endtask

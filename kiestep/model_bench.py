@@ -1,0 +1,85 @@
+"""Command bench `model`: the behavioural model's linearity at the corner (stretch row model_dnl).
+
+signoff runs it once a corner from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST (the listed leaf cells), SIGNOFF_VDD and SIGNOFF_TEMP set. It extracts the model's
+parameters from block simulations at the corner (kiestep/model_params.py), runs the model over a
+sweep of the input, 8 points per LSB from 0 to full scale, at TRIM = 32, and prints
+  dnl_lsb        worst |DNL| over the codes 1..510 whose both edges lie in the sweep (code widths)
+  inl_lsb        worst |INL|, end-point line
+  missing_codes  codes of 1..510 that no input reads (within the sweep)
+and the parameters, as "name = number". It exits non-zero when a simulation or the model fails.
+"""
+import os
+import sys
+import time
+
+import numpy as np
+
+from kiestep import model, model_params
+
+PER_LSB = 8
+TRIM = 32
+
+
+def fail(msg):
+    print(f"model: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def linearity(params, trim=TRIM, per_lsb=PER_LSB):
+    """(dnl_lsb, inl_lsb, missing codes, codes) from the sweep 0..1 of full scale."""
+    xs = (np.arange(512 * per_lsb + 1) + 0.5) / (512.0 * per_lsb)
+    xs = xs[xs <= 1.0]
+    codes, _ = model.predict_many(params, xs, trim)
+    widths = model.code_widths(codes, per_lsb)
+    missing = [c for c, w in widths.items() if w == 0]
+    d = model.dnl(widths)
+    _, dnl_worst = model.worst(d)
+    _, inl_worst = model.worst(model.inl(d))
+    return abs(dnl_worst), abs(inl_worst), missing, codes
+
+
+def main():
+    workdir = env("SIGNOFF_DIR")
+    header = open(env("SIGNOFF_HEADER")).read()
+    netlist = env("SIGNOFF_NETLIST")
+    vdd = float(env("SIGNOFF_VDD"))
+    temp = float(env("SIGNOFF_TEMP"))
+    pdk_root = env("PDK_ROOT")
+    t0 = time.time()
+    try:
+        p = model_params.params_at_corner(header, netlist, vdd, temp, workdir, pdk_root)
+    except model_params.ParamError as e:
+        fail(f"parameter simulation failed: {e}")
+    t1 = time.time()
+    try:
+        dnl_lsb, inl_lsb, missing, codes = linearity(p)
+        c5, _ = model.predict(p, 0.05, TRIM)
+        c95, ovr95 = model.predict(p, 0.95, TRIM)
+    except model.ModelError as e:
+        fail(f"model failed: {e}")
+    for k in ("c", "c_r", "i_f", "q_reset", "dt_win", "a_fast", "tau_s", "t_on_c", "t_on_f",
+              "q_pair_c", "q_pair_f", "v_th", "v_th_window_start", "v_th_replica", "dvg_th", "tau_vg",
+              "dv_th_strobe",
+              "tau_p", "vos_zc", "vos_th", "t_strobe"):
+        print(f"param_{k} = {p[k]:.6g}")
+    print(f"param_i_c32 = {p['i_c'][32]:.6g}")
+    print(f"ratio_err_pct = {(32 * p['i_f'] / p['i_c'][32] - 1) * 100:.4f}")
+    print(f"model_code5 = {c5}")
+    print(f"model_code95 = {c95}")
+    print(f"dnl_lsb = {dnl_lsb:.4f}")
+    print(f"inl_lsb = {inl_lsb:.4f}")
+    print(f"missing_codes = {len(missing)}")
+    print(f"params_wall_s = {t1 - t0:.1f}")
+    print(f"model_wall_s = {time.time() - t1:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,227 @@
+"""Tests of the behavioural model (kiestep.model) and of its parameter arithmetic
+(kiestep.model_params): cases with answers worked by hand from the logic's counting rules."""
+import math
+
+import numpy as np
+import pytest
+
+from kiestep import model, model_params
+
+LSB_A = 0.390625e-6          # one unit, the fine current
+T = 10e-9
+
+
+def ideal(**over):
+    """Ideal parameters: C 4 pF, If one unit, Ic 32 units at every trim, no lag, no offsets, the
+    strobe exactly mid-cycle, VTH - VG = 88 LSB (the replica's 11 cycles on C/8)."""
+    c = 4e-12
+    p = {
+        "t_clk": T, "c": c, "i_c": [32 * LSB_A] * 64, "i_f": LSB_A, "i_off": 0.0,
+        "q_reset": 0.0, "dt_win": 0.0, "t_on_c": 0.0, "t_on_f": 0.0, "q_pair_c": 0.0,
+        "a_fast": 1.0, "tau_s": 1e-9, "tau_p": 1e-15, "v_th": 88 * LSB_A * T / c, "t_th": 0.0,
+        "dvg_th": 0.0, "tau_vg": 1e-6, "dv_th_strobe": 0.0, "vos_zc": 0.0, "vos_th": 0.0, "t_strobe": T / 2,
+    }
+    p.update(over)
+    return p
+
+
+def by_hand(x):
+    """The code the logic counts for an ideal circuit, worked by hand: Q = 512 x LSB after the
+    window. Coarse cycle n strobes at (n - 1/2) coarse steps run down, and stops after the first
+    strobe with Q - (n - 1/2) 32 < 88; the residue r = Q - 32 Nc is then run down by fine cycles
+    whose m-th strobe sees r - (m - 1/2) < 0 first. So Nf = floor(r + 1/2) + 1 and the code is
+    32 Nc + Nf = floor(512 x + 1/2) + 1 (whatever Nc is, as long as r > -1/2)."""
+    return math.floor(512 * x + 0.5) + 1
+
+
+@pytest.mark.parametrize("x", [0.0, 0.01, 0.05, 0.1, 0.171, 0.5, 0.9, 0.95, 0.999])
+def test_ideal_code_by_hand(x):
+    code, ovr = model.predict(ideal(), x, 32)
+    assert code == by_hand(x)
+    assert ovr == 0
+
+
+def test_ideal_95_percent_counts():
+    # 95 %: Q = 486.4 LSB. Coarse: strobe n sees 486.4 - 32 (n - 0.5) < 88 first at n = 13
+    # (486.4 - 400 = 86.4); residue 486.4 - 416 = 70.4: Nf = 71. Code 32 x 13 + 71 = 487.
+    code, _ = model.predict(ideal(), 0.95, 32)
+    assert code == 487
+
+
+def test_ratio_error_moves_95_percent_code_up():
+    # Coarse current 1 % low (31.68 LSB a step): strobe n sees 486.4 - 31.68 (n - 0.5) < 88 first
+    # at n = 14; residue 486.4 - 443.52 = 42.88, Nf = 44: code 492, up by 5 from 487, not down.
+    # 1 % high (32.32 LSB): n = 13, residue 66.24, Nf = 67: code 483, down by 4.
+    base, _ = model.predict(ideal(), 0.95, 32)
+    assert base == 487
+    low, _ = model.predict(ideal(i_c=[32 * LSB_A * 0.99] * 64), 0.95, 32)
+    assert low == 492
+    high, _ = model.predict(ideal(i_c=[32 * LSB_A * 1.01] * 64), 0.95, 32)
+    assert high == 483
+
+
+def test_trim_code_selects_its_coarse_current():
+    ic = [32 * LSB_A] * 64
+    ic[40] = 32 * LSB_A * 0.99
+    assert model.predict(ideal(i_c=ic), 0.95, 40)[0] == 492
+    assert model.predict(ideal(i_c=ic), 0.95, 39)[0] == model.predict(ideal(), 0.95, 32)[0]
+
+
+def test_offsets_have_their_sign():
+    # zero-crossing offset +2 LSB at OUT (2 x 0.977 mV): the fine phase stops 2 cycles earlier
+    lsb_v = LSB_A * T / 4e-12
+    base, _ = model.predict(ideal(), 0.3, 32)
+    assert model.predict(ideal(vos_zc=2 * lsb_v), 0.3, 32)[0] == base - 2
+    # charge left by the reset: +3 LSB reads 3 codes higher
+    assert model.predict(ideal(q_reset=3 * LSB_A * T), 0.3, 32)[0] == base + 3
+    # fine current late by one cycle: one more fine cycle
+    assert model.predict(ideal(t_on_f=T), 0.3, 32)[0] == base + 1
+
+
+def test_lag_delays_the_zero_crossing():
+    # a slow lag of 5 ns on the whole response (a = 0): the fine ramp seen at OUT runs 5 ns late,
+    # 0.5 LSB, so an input 0.3 LSB below a code edge reads one code higher
+    x = (200 + 0.5 - 0.3) / 512
+    base, _ = model.predict(ideal(), x, 32)
+    late, _ = model.predict(ideal(a_fast=0.0, tau_s=5e-9), x, 32)
+    assert late == base + 1
+
+
+def test_overrange_sets_ovr():
+    # With the threshold at VG, 120 % (614.4 LSB) still reads above after 17 coarse cycles
+    # (614.4 - 32 x 16.5 = 86.4 > 0): OVR, CODE 32 x 17. With the 88 LSB threshold the coarse
+    # phase ends at 17 (86.4 < 88) and the fine phase takes the rest: no OVR, code 615.
+    code, ovr = model.predict(ideal(v_th=0.0), 1.2, 32)
+    assert (code, ovr) == (32 * 17, 1)
+    assert model.predict(ideal(), 1.2, 32) == (615, 0)
+
+
+def test_garbled_inputs_raise():
+    p = ideal()
+    with pytest.raises(model.ModelError):
+        model.predict(p, 0.5, 64)
+    with pytest.raises(model.ModelError):
+        model.predict(p, float("nan"), 32)
+    with pytest.raises(model.ModelError):
+        model.predict(p, "0.5", 32)
+    bad = dict(p)
+    del bad["tau_p"]
+    with pytest.raises(model.ModelError):
+        model.predict(bad, 0.5, 32)
+    with pytest.raises(model.ModelError):
+        model.predict(ideal(c=float("nan")), 0.5, 32)
+    with pytest.raises(model.ModelError):
+        model.predict(ideal(i_c=[1e-6] * 63), 0.5, 32)
+
+
+def test_widths_and_dnl_from_known_codes():
+    # 4 points per LSB; code 5 is 2 points wide (0.5 LSB), code 6 is 6 points (1.5 LSB)
+    codes = [3] * 4 + [4] * 4 + [5] * 2 + [6] * 6 + [7] * 4 + [8] * 4
+    w = model.code_widths(codes, 4, lo=1, hi=510)
+    assert w == {4: 1.0, 5: 0.5, 6: 1.5, 7: 1.0}
+    d = model.dnl(w)
+    assert d[5] == pytest.approx(-0.5)
+    assert d[6] == pytest.approx(0.5)
+    assert d[4] == pytest.approx(0.0)
+    key, val = model.worst(d)
+    assert (key, val) == (5, pytest.approx(-0.5))       # the first of two equal magnitudes
+
+
+def test_missing_code_has_zero_width():
+    codes = [1] * 8 + [2] * 8 + [4] * 16 + [5] * 8 + [6] * 8
+    w = model.code_widths(codes, 8)
+    assert w[3] == 0.0
+    assert w[4] == 2.0
+
+
+def test_worst_picks_the_largest_magnitude_in_both_orders():
+    assert model.worst({1: 0.2, 2: -0.7}) == (2, -0.7)
+    assert model.worst({2: -0.7, 1: 0.2}) == (2, -0.7)
+    assert model.worst({1: 0.9, 2: -0.3}) == (1, 0.9)
+    assert model.worst({2: -0.3, 1: 0.9}) == (1, 0.9)
+    with pytest.raises(model.ModelError):
+        model.worst({})
+
+
+def test_inl_of_a_wide_code():
+    # one code 1 LSB wide too many, then back: INL rises by 1 at that code, end-point corrected
+    d = {1: 0.0, 2: 1.0, 3: 0.0, 4: -1.0, 5: 0.0}
+    i = model.inl(d)
+    assert i[2] == pytest.approx(1.0)
+    assert i[5] == pytest.approx(0.0)
+
+
+def test_bad_sweeps_raise():
+    with pytest.raises(model.ModelError):
+        model.code_widths([1, 2], 8)
+    with pytest.raises(model.ModelError):
+        model.code_widths([1, 1, 1, 2], 0)
+
+
+# ---- parameter arithmetic ------------------------------------------------------------------------
+
+def test_parse_needs_every_figure():
+    log = "MODEL c_ff = 4064.3\nnoise\nMODEL cr_ff = 499.8\n"
+    assert model_params.parse(log, ["c_ff", "cr_ff"]) == {"c_ff": 4064.3, "cr_ff": 499.8}
+    with pytest.raises(model_params.ParamError):
+        model_params.parse(log, ["c_ff", "tau_p_ns"])
+    with pytest.raises(model_params.ParamError):
+        model_params.parse("MODEL c_ff = \n", ["c_ff"])
+    with pytest.raises(model_params.ParamError):
+        model_params.parse("MODEL c_ff = nan\n", ["c_ff"])
+
+
+def test_coarse_by_trim_superposes_legs():
+    step = 12e-9
+    pts = {0: 12.0e-6, 1: 12.0e-6 + step, 2: 12.0e-6 + 2 * step, 4: 12.0e-6 + 4 * step,
+           8: 12.0e-6 + 8 * step, 16: 12.0e-6 + 16 * step, 32: 12.0e-6 + 32 * step,
+           63: 12.0e-6 + 63 * step}
+    ic = model_params.coarse_by_trim(pts, step)
+    assert ic[37] == pytest.approx(12.0e-6 + 37 * step)
+    pts[63] += step          # the legs no longer add up to code 63
+    with pytest.raises(model_params.ParamError):
+        model_params.coarse_by_trim(pts, step)
+    del pts[16]
+    with pytest.raises(model_params.ParamError):
+        model_params.coarse_by_trim(pts, step)
+
+
+def test_decay_fit_recovers_tau_and_amplitude():
+    tau = 12e-9
+    pts = [(t, 3e-3 * math.exp(-(t - 470e-9) / tau)) for t in (483e-9, 488e-9, 493e-9, 498e-9)]
+    fit_tau, amp = model_params.decay_fit(pts)
+    assert fit_tau == pytest.approx(tau, rel=1e-6)
+    assert amp(470e-9) == pytest.approx(3e-3, rel=1e-6)
+    with pytest.raises(model_params.ParamError):
+        model_params.decay_fit([(483e-9, 1e-3), (488e-9, -1e-3)])
+    with pytest.raises(model_params.ParamError):
+        model_params.decay_fit([(483e-9, 1e-3), (488e-9, 2e-3)])
+
+
+def test_on_time_from_mean_inverts_the_ramp():
+    # a ramp 0.1 mV/ns from 30 mV, on at 552 ns, no slow lag: its mean over 575..710 ns
+    slope, v0, t_on = 0.1e-3 / 1e-9, 30e-3, 552e-9
+    ts = np.linspace(575e-9, 710e-9, 400)
+    mean = float(np.mean(v0 - slope * (ts - t_on)))
+    got = model_params.on_time_from_mean(mean, v0, slope, 550e-9, (575e-9, 710e-9), 1.0, 10e-9)
+    assert got == pytest.approx(t_on, abs=1e-12)
+
+
+def test_cap_size_reads_the_netlist():
+    net = (".subckt kiestep_integ A B\nXCI OUT X cap_cmim w=52u l=52u\n.ends\n"
+           ".subckt kiestep_steer A\nxcr VTH VSSA cap_cmim w=18.2u l=18.2u\n.ends\n")
+    assert model_params.cap_size(net, "kiestep_integ", "XCI") == ("52u", "52u")
+    assert model_params.cap_size(net, "kiestep_steer", "xcr") == ("18.2u", "18.2u")
+    with pytest.raises(model_params.ParamError):
+        model_params.cap_size(net, "kiestep_integ", "xcr")
+    with pytest.raises(model_params.ParamError):
+        model_params.cap_size(net, "kiestep_bias", "XCI")
+
+
+def test_threshold_rises_as_vg_recovers():
+    # VTH holds while VG's 10 mV excess decays with 100 ns: VTH - VG grows by 10 mV (1 - 1/e)
+    # 100 ns later, and each strobe adds its own step
+    p = ideal(v_th=0.08, t_th=240e-9, dvg_th=0.01, tau_vg=100e-9, dv_th_strobe=-0.001)
+    assert model.threshold(p, 240e-9, 0) == pytest.approx(0.08)
+    assert model.threshold(p, 340e-9, 0) == pytest.approx(0.08 + 0.01 * (1 - math.exp(-1)))
+    assert model.threshold(p, 240e-9, 3) == pytest.approx(0.077)

@@ -29,7 +29,7 @@ conversion, window included, finishes within 2 us on a 100 MHz clock. It ships w
         | CTH                    | CZC                          |
         v                        v                              |
    +---------------------------------------------+              |
-   | kiestep_ctrl (SystemVerilog)                |--------------+  RST WIN CEN FEN TEN TRST
+   | kiestep_ctrl (SystemVerilog)                |--------------+  RSTN WIN CEN FEN TEN TRST
    | reset, window 100 cycles, check, coarse,    |     (kit buffer cells)
    | fine, load, done; CODE[9:0] DONE OVR BUSY   |
    +---------------------------------------------+
@@ -38,7 +38,35 @@ conversion, window included, finishes within 2 us on a 100 MHz clock. It ships w
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists (transistors for every analog block, the kit's
+standard cells between logic and analog, the control logic as d_cosim), not from an extracted
+layout; none is from the model unless it says so. Runs: `signoff sim signoff/kiestep.toml BENCH
+--corner C` on 2026-12-23 (adc at slow and fast; the other benches while the blocks were designed),
+and `signoff run` in CI for the rest (build/signoff/kiestep/report.json holds every figure of the
+last run).
+
+| row (locked) | figure | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| conv5_tt, conv5 | err5_lsb, after trim and offset word | +-2 (tt), +-3 | CI_ERR5_TT | 0.65 | -0.6 |
+| conv95_tt, conv95 | err95_lsb | +-2 (tt), +-3 | CI_ERR95_TT | 0.85 | 0.6 |
+| t95 | t95_us, window start to DONE | <= 2.0 | CI_T95_TT | 1.60 | 1.90 |
+| iavdd | iavdd_ua, average VDDA over the 95 % conversion | <= 240 at tt | CI_IAVDD_TT | (83) | (214) |
+| agree5 | \|model - transistor\| code at 5 % | <= 1 | CI_AG5_TT | 0 | 1 |
+| agree95 | \|model - transistor\| code at 95 % | <= 1 | CI_AG95_TT | 0 | 0 |
+| pm | pm_deg, integrator, smaller of reset and integrate | >= 55 | 68.6 | 62.8 | 71.5 |
+| bias_start | ib_ua, 5 us after a 10 us ramp from 0 V | >= 1 | 9.45 | 5.25 | 16.15 |
+| ratio_mc | share of 100 samples within 1 % of 1/32 | >= 0.95 at slow | | 1.00 (sigma 0.265 %) | |
+| logic_bench, logic_reset | failures, unknown outputs (Icarus) | 0, 0 | 0, 0 | | |
+| flow_drc, flow_slack | violations; worst slack, slow and fast, 5 % derate | 0; >= 0 ns | 0; +0.09 ns | | |
+| model_dnl (stretch) | model DNL over all codes (model) | <= 0.5 | 0.12 | 0.12 | 0.26 |
+| noise (stretch) | input-referred noise, an estimate from .noise | <= 0.3 | 0.24 | | |
+
+The trim at each corner's process (1.2 V, 27 C) chose TRIM 34 (tt), 33 (slow), 36 (fast), with
+offset words of +3.5, +3.75 and +3 LSB. What is not built yet (the drawn source array, its
+extracted conversions, the layout fault, the hand-over sweep, one crossing) stands in
+`signoff/pending`.
+
+![One conversion at typical](doc/img/conversion_95_tt.png)
 
 ## Two commands on a fresh machine
 

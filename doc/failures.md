@@ -54,6 +54,30 @@ Bias and comparator (`spice/kiestep_bias.spice`, `spice/kiestep_comp.spice`):
   0.68x..1.44x over corners while rppd barely moves. Fix: a PMOS diode near its zero-TC point plus
   an rhigh drop whose temperature and corner spread oppose the current's: 0.710 / 0.753 / 0.792 V.
 
+Source array and steering (`spice/kiestep_srcarray.spice`, `spice/kiestep_steer.spice`):
+
+- **Operating point did not converge at reltol 1e-4 (ratio, steer).** Nodes carrying pA to nA
+  (splitter fingers, parked trim legs, off devices) could not close; ngspice fell back to a
+  transient start. Fix: `.option rshunt=1e12` in those benches (1 pA at 1 V, 3 ppm of If).
+- **Replica threshold 6.5 % short at tt.** The C_r reset switch released its channel charge onto
+  C_r on the edge that starts TEN. Fix: reset switch W 0.5 um L 0.13 um: 84.7 mV at tt; the rest
+  tracks C_r over corners.
+- **Trim sweep in a transient did not settle.** The 12 nA leg needs about 100 ns to move its node.
+  Fix: the trim pins are static, so the bench measures the trim in operating points.
+- **Trim operating points scattered by 0.3 step at reltol 1e-4.** One step is 1e-3 of the current.
+  Fix: those points run at reltol 1e-5.
+- **A kit flop in the steer bench decided the on-time error** (-43 to +50 ps by flop type). Fix: the
+  bench drives the kit buffers from clock-aligned sources as the macro's logic bridges do; the block's
+  own part is the charge per pair.
+- **Coarse switch W 8 um: CLK-to-current 0.96 ns at slow, charge per pair spread 0.30 fC.** Its gate
+  pulled the DC bus 70 mV down at each turn-on. Fix: W 4 um L 0.5 um: 0.81 ns, spread 0.24 fC.
+- **Trim legs lost current at ff, 105 C, 1.08 V (a crossing, not a sign-off corner).** Splitter
+  fingers in deep weak inversion let the split node fall below the DC bus. Fix: fingers W 0.5 um
+  L 8 um: superposition error 7.5 -> 1.6 steps, monotonic. Open: parking unused legs at the DC bus
+  voltage would make the split exact.
+- **Open: fine on-time error -107 ps at slow against 50 ps.** The fine pair's fixed edge charge
+  (-0.045 fC) over 0.39 uA; in charge it is 0.012 LSB, inside the 1 fC charge budget.
+
 Whole circuit (`spice/kiestep_core.spice`, conversion at typical):
 
 - **Every code read about 1.** The core wired the integrator's ports as `... RST WIN IIN` where
@@ -74,3 +98,36 @@ Whole circuit (`spice/kiestep_core.spice`, conversion at typical):
   which recovered through the 148 kohm ladder and 4.6 pF with tau = 0.68 us, through the whole window:
   about 2.6 LSB through the 1.5 pF at X, and a corner-dependent offset. Fix: ladder units of
   18.5 kohm (13 uA), tau = 68 ns.
+
+Model (`kiestep/model.py`, `kiestep/model_params.py`, `benches/model/`):
+
+- **A parameter deck lost its loop counter after each operating point** (each `op` makes a new plot
+  and `let` vectors live in the current plot). Fix: `foreach` over a list, values in `set` variables.
+- **The trim sweep over 64 codes cost 30 s a corner.** Fix: codes 0, 2^k and 63, every other code
+  by superposition, checked at 63 (fails beyond 0.25 step).
+- **One time constant did not fit the integrator's lag** (it rings for 8 ns, then a slow 13.6 ns
+  tail of about 19 %). Fix: a fast share folded into each current's on-time plus a slow first-order
+  share fitted from the tail.
+- **The model showed 56..90 missing codes at slow with N_THR = 11** (every code just above a coarse
+  boundary): the threshold comparator's preamp lag (0.66 Qc at slow) was not in the plan's lag
+  budget, and the residue went negative. Fix: N_THR = 14 (see above): no missing code at tt, slow or
+  fast in the model.
+- **A linear VTH drift overran the fine cap at fast** (DNL 9.9). The drift is VG recovering
+  exponentially from the replica's reset, not a droop. Fix: the model holds VTH and lets VG's
+  excess decay with a fitted time constant.
+
+- **No operating point at the slow process (every conversion of the slow trim failed).** Dynamic
+  and true gmin stepping and source stepping failed (singular matrix at the VG ladder), the
+  transient start went to NaN. Cause: at the operating point every bridged logic output is 0, so
+  RST = 0 and WIN = 0: the integrator was open with no DC path at X; typical found a point by
+  chance. Fix: the logic's reset output is active low (RSTN, register reset value 0) and the core
+  drives the reset switch through a kit inverter, so a logic output at 0, at power-up as at the
+  operating point, holds the integrator in reset with X tied to OUT.
+- **Operating point still not found at the slow process for 10 % inputs** (90 % converged): gmin
+  and source stepping failed. Cause: nodes that carry only pA to nA (source-array legs, bias
+  start-up) cannot close at reltol 1e-4 from the starting point. Fix: `rshunt=1e12` for every deck
+  in signoff/kiestep.toml (1 pA at 1 V; about 0.06 LSB over the window at X).
+- **Some slow-process conversions still failed at random** (no operating point, or NaN at the
+  first time point after one), with Newton overshoot warnings from the resistor models. Cause: the
+  default iteration limits (itl1 100, itl4 10) were too few for the whole circuit at ss. Fix:
+  itl1=300 itl4=100 for every deck; the failing decks then converged.

@@ -1,0 +1,51 @@
+# Kiestep datasheet
+
+Kiestep is a 9-bit Wilkinson charge-to-digital converter hard macro on IHP SG13G2 (low-voltage
+devices, MIM capacitors, poly resistors). It digitises a sense current of 0 to 2 uA, sunk from pin
+IIN, integrated over a 1 us window, and reports CODE = 32 Nc + Nf from a coarse-fine rundown.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
+| VDD, VSS | supply | logic supply, at the same voltage as VDDA |
+| IIN | analog | input: the sense mirror sinks 0 to 2 uA out of this pin; it sits at VG = 0.2 VDDA during reset and window, and at VDDA - Vsg (about 0.6 V) during the rundown |
+| IREF | analog | reference: the host sinks 3.125 uA (8 units of 0.390625 uA) out of this pin |
+| TRIM5..TRIM0 | digital in, static | coarse-current trim: coarse = 31 + TRIM/32 units; TRIM = 32 nominal |
+| CLK | digital in | 100 MHz conversion clock |
+| RST_N | digital in | asynchronous reset, active low: all logic outputs to their reset values, integrator in reset |
+| START | digital in | sampled on CLK's rising edge in idle: starts a conversion |
+| CODE[9:0] | digital out | raw count 32 Nc + Nf, unsaturated (at most 671); valid while DONE is high |
+| DONE | digital out | rises one cycle after CODE is loaded; held until the next START |
+| OVR | digital out | a count reached its cap (Nc 17 or Nf 127) |
+| BUSY | digital out | a conversion is under way |
+
+## Operating conditions
+
+Supply 1.08 to 1.32 V, junction temperature -40 to 105 C, clock 100 MHz. Input 0 to 2 uA (full
+scale: 2 pC in the 1 us window, 512 LSB; 1 LSB = 3.906 fC).
+
+## Conversion sequence
+
+From START, on CLK's rising edges: reset 17 cycles (the threshold replica charges for 14 of them),
+window 100 cycles, one check cycle, Nc coarse cycles (12.5 uA each), Nf fine cycles (0.39 uA each),
+a load cycle, then DONE. DONE rises 103 + Nc + Nf cycles after the window opens. The host
+subtracts its offset word from CODE, rounds, and saturates to nine bits: a corrected count above 511
+is over range.
+
+![One conversion at typical](img/conversion_95_tt.png)
+
+The figure is from `python3 -m kiestep.convert --x 0.95 --wave ...` at tt with TRIM = 32
+(schematic, transistors, logic under d_cosim), drawn by `tools/plot_conversion.py`.
+
+## Trim
+
+`doc/trim_procedure.md`: four conversions at 10 % and 90 % of full scale (each also 1/2 LSB higher)
+at the die's 1.2 V and 27 C give the gain and the trim code; one corrective step at most; the offset
+word is the mean error at the kept trim, in quarter LSB. The trim is held at every supply and
+temperature.
+
+## Measured figures
+
+FIGURES_TABLE
