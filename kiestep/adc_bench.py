@@ -9,11 +9,10 @@ non-zero when any conversion fails or the trim is out of range.
 """
 import concurrent.futures
 import os
-import subprocess
 import sys
 import time
 
-from kiestep import conversion, model, model_params, trim
+from kiestep import benchenv, conversion, model, model_params, trim
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
@@ -21,24 +20,7 @@ X5, X95 = 0.05, 0.95
 
 
 def fail(msg):
-    print(f"adc: {msg}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set: run this bench through signoff")
-    return value
-
-
-def compile_logic(outdir):
-    vvp = os.path.join(outdir, "kiestep_ctrl.vvp")
-    src = [os.path.join(conversion.ROOT, "rtl", f) for f in ("kiestep_ctrl_cosim.v", "kiestep_ctrl.sv")]
-    res = subprocess.run(["iverilog", "-g2012", "-o", vvp] + src, capture_output=True, text=True)
-    if res.returncode != 0:
-        fail(f"iverilog failed:\n{res.stdout}{res.stderr}")
-    return vvp
+    benchenv.fail("adc", msg)
 
 
 class Runner:
@@ -74,15 +56,13 @@ class Runner:
 
 
 def main():
-    base = env("SIGNOFF_DIR")
-    header = open(env("SIGNOFF_HEADER")).read()
-    netlist = env("SIGNOFF_NETLIST")
-    vdd = float(env("SIGNOFF_VDD"))
-    temp = float(env("SIGNOFF_TEMP"))
-    pdk_root = env("PDK_ROOT")
+    base, header, netlist, vdd, temp, pdk_root = benchenv.corner("adc")
     # signoff runs the three corners side by side: a third of the cores each, unless set
     jobs = int(os.environ.get("KIESTEP_JOBS", str(max(1, (os.cpu_count() or 1) // 3))))
-    vvp = compile_logic(base)
+    try:
+        vvp = conversion.compile_logic(base)
+    except conversion.ConversionError as e:
+        fail(str(e))
     run = Runner(base, header, netlist, vvp, pdk_root, jobs)
     t_begin = time.time()
 

@@ -169,27 +169,58 @@ def parse(log):
     return found
 
 
-def run(workdir, header, netlist, vvp, x, trim, vdd, temp, pdk_root, timeout_s=900, dut=None,
-        wave=None):
-    """Run one conversion in workdir; returns its figures or raises ConversionError."""
+def run_ngspice(workdir, deck_name, text, pdk_root, timeout_s, error, bad=()):
+    """Write deck_name (and a .spiceinit) in workdir, run ngspice on it with one thread, keep its
+    log beside it, and return the log; raise `error` on a time-out, a non-zero exit, or an error
+    line in the log (a failed meas among them)."""
     os.makedirs(workdir, exist_ok=True)
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
         f.write(spiceinit(pdk_root))
-    path = os.path.join(workdir, "conversion.sp")
-    with open(path, "w") as f:
-        f.write(deck(header, netlist, vvp, x, trim, vdd, temp, dut=dut, wave=wave))
+    with open(os.path.join(workdir, deck_name), "w") as f:
+        f.write(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
     try:
-        res = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=workdir, env=env,
+        res = subprocess.run(["ngspice", "-b", deck_name], cwd=workdir, env=env,
                              capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired:
-        raise ConversionError(f"conversion in {workdir} timed out after {timeout_s} s")
+        raise error(f"{deck_name} in {workdir} timed out after {timeout_s} s")
     log = res.stdout + res.stderr
-    with open(os.path.join(workdir, "conversion.log"), "w") as f:
+    log_name = os.path.splitext(deck_name)[0] + ".log"
+    with open(os.path.join(workdir, log_name), "w") as f:
         f.write(log)
     if res.returncode != 0:
-        raise ConversionError(f"ngspice exited {res.returncode} in {workdir}")
-    for bad in ("Error:", "error:", "Timestep too small", "failed!"):
-        if bad in log:
-            raise ConversionError(f"ngspice reported '{bad.strip(':')}' in {workdir}/conversion.log")
-    return parse(log)
+        raise error(f"ngspice exited {res.returncode} in {workdir}")
+    for word in ("Error:", "error:", "Timestep too small", "failed!") + tuple(bad):
+        if word in log:
+            raise error(f"ngspice reported '{word.strip(':')}' in {workdir}/{log_name}")
+    return log
+
+
+def compile_logic(outdir):
+    """The control logic compiled for d_cosim into outdir; returns the .vvp path."""
+    vvp = os.path.join(outdir, "kiestep_ctrl.vvp")
+    src = [os.path.join(ROOT, "rtl", f) for f in ("kiestep_ctrl_cosim.v", "kiestep_ctrl.sv")]
+    res = subprocess.run(["iverilog", "-g2012", "-o", vvp] + src, capture_output=True, text=True)
+    if res.returncode != 0:
+        raise ConversionError(f"iverilog failed:\n{res.stdout}{res.stderr}")
+    return vvp
+
+
+CELLS = ("kiestep_bias", "kiestep_integ", "kiestep_srcarray", "kiestep_steer", "kiestep_comp")
+
+
+def cell_netlist(outdir):
+    """The leaf cells' schematics in one file in outdir, for runs outside signoff; returns its path."""
+    os.makedirs(outdir, exist_ok=True)
+    path = os.path.join(outdir, "cells.spice")
+    with open(path, "w") as f:
+        for cell in CELLS:
+            f.write(open(os.path.join(ROOT, "spice", f"{cell}.spice")).read() + "\n")
+    return path
+
+
+def run(workdir, header, netlist, vvp, x, trim, vdd, temp, pdk_root, timeout_s=900, dut=None,
+        wave=None):
+    """Run one conversion in workdir; returns its figures or raises ConversionError."""
+    text = deck(header, netlist, vvp, x, trim, vdd, temp, dut=dut, wave=wave)
+    return parse(run_ngspice(workdir, "conversion.sp", text, pdk_root, timeout_s, ConversionError))

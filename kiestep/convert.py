@@ -8,13 +8,9 @@ with the nominal offset word 0, the conversion time and the analog supply curren
 """
 import argparse
 import os
-import subprocess
 import sys
 
 from kiestep import conversion, corners, trim
-
-CELLS = ("kiestep_bias", "kiestep_integ", "kiestep_srcarray", "kiestep_steer", "kiestep_comp")
-
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -29,13 +25,8 @@ def main(argv=None):
         ap.error("--x must be 0..1.2")
     out = os.path.join(conversion.ROOT, "build", "convert", f"{a.corner}_x{a.x:g}_t{a.trim}_{os.getpid()}")
     os.makedirs(out, exist_ok=True)
-    netlist = os.path.join(out, "cells.spice")
-    with open(netlist, "w") as f:
-        for cell in CELLS:
-            f.write(open(os.path.join(conversion.ROOT, "spice", f"{cell}.spice")).read() + "\n")
-    vvp = os.path.join(out, "kiestep_ctrl.vvp")
-    src = [os.path.join(conversion.ROOT, "rtl", f) for f in ("kiestep_ctrl_cosim.v", "kiestep_ctrl.sv")]
-    subprocess.run(["iverilog", "-g2012", "-o", vvp] + src, check=True)
+    netlist = conversion.cell_netlist(out)
+    vvp = conversion.compile_logic(out)
     vdd, temp = corners.CORNERS[a.corner][5:7]
     try:
         r = conversion.run(out, corners.header(a.corner), netlist, vvp, a.x, a.trim, vdd, temp,

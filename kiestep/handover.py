@@ -13,11 +13,9 @@ import argparse
 import concurrent.futures
 import datetime
 import os
-import subprocess
 import sys
 
 from kiestep import conversion, corners
-from kiestep.convert import CELLS
 
 
 def main(argv=None):
@@ -30,13 +28,8 @@ def main(argv=None):
     a = ap.parse_args(argv)
     base = os.path.join(conversion.ROOT, "build", "handover", f"{a.corner}_{os.getpid()}")
     os.makedirs(base, exist_ok=True)
-    netlist = os.path.join(base, "cells.spice")
-    with open(netlist, "w") as f:
-        for cell in CELLS:
-            f.write(open(os.path.join(conversion.ROOT, "spice", f"{cell}.spice")).read() + "\n")
-    vvp = os.path.join(base, "kiestep_ctrl.vvp")
-    src = [os.path.join(conversion.ROOT, "rtl", f) for f in ("kiestep_ctrl_cosim.v", "kiestep_ctrl.sv")]
-    subprocess.run(["iverilog", "-g2012", "-o", vvp] + src, check=True)
+    netlist = conversion.cell_netlist(base)
+    vvp = conversion.compile_logic(base)
     vdd, temp = corners.CORNERS[a.corner][5:7]
     header = corners.header(a.corner)
     steps = range(-2 * a.half_width, 2 * a.half_width + 1)

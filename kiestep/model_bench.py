@@ -15,22 +15,14 @@ import time
 
 import numpy as np
 
-from kiestep import model, model_params
+from kiestep import benchenv, model, model_params
 
 PER_LSB = 8
 TRIM = 32
 
 
 def fail(msg):
-    print(f"model: {msg}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set: run this bench through signoff")
-    return value
+    benchenv.fail("model", msg)
 
 
 def linearity(params, trim=TRIM, per_lsb=PER_LSB):
@@ -47,12 +39,7 @@ def linearity(params, trim=TRIM, per_lsb=PER_LSB):
 
 
 def main():
-    workdir = env("SIGNOFF_DIR")
-    header = open(env("SIGNOFF_HEADER")).read()
-    netlist = env("SIGNOFF_NETLIST")
-    vdd = float(env("SIGNOFF_VDD"))
-    temp = float(env("SIGNOFF_TEMP"))
-    pdk_root = env("PDK_ROOT")
+    workdir, header, netlist, vdd, temp, pdk_root = benchenv.corner("model")
     t0 = time.time()
     try:
         p = model_params.params_at_corner(header, netlist, vdd, temp, workdir, pdk_root)

@@ -35,7 +35,6 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 
 import numpy as np
 
@@ -91,25 +90,8 @@ def parse(log, need):
 def run_deck(workdir, name, text, need, pdk_root, timeout_s=600):
     """Run one filled deck in workdir/name/ (one ngspice thread); returns its figures."""
     wd = os.path.join(workdir, name)
-    os.makedirs(wd, exist_ok=True)
-    with open(os.path.join(wd, ".spiceinit"), "w") as f:
-        f.write(conversion.spiceinit(pdk_root))
-    with open(os.path.join(wd, "deck.sp"), "w") as f:
-        f.write(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
-    try:
-        res = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=wd, env=env, capture_output=True,
-                             text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise ParamError(f"{name} timed out after {timeout_s} s in {wd}")
-    log = res.stdout + res.stderr
-    with open(os.path.join(wd, "deck.log"), "w") as f:
-        f.write(log)
-    if res.returncode != 0:
-        raise ParamError(f"ngspice exited {res.returncode} in {wd}")
-    for bad in ("Error:", "error:", "Timestep too small", "failed!", "no such vector"):
-        if bad in log:
-            raise ParamError(f"ngspice reported '{bad.strip(':')}' in {wd}/deck.log")
+    log = conversion.run_ngspice(wd, "deck.sp", text, pdk_root, timeout_s, ParamError,
+                                 bad=("no such vector",))
     return parse(log, need)
 
 
