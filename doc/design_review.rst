@@ -97,6 +97,21 @@ none) and the test or run that covers it. "pending" names a run that is not buil
      - tests/logic/tb_kiestep_ctrl.sv (codes up to 1.02 of full scale read unsaturated; OVR only
        at a cap); tests/test_trim.py (host_code).
 
+   * - S3
+     - (found in design, from the model over all codes at tt, slow and fast) The check cycle compares
+       the static OUT with VTH, where no lag acts, while the coarse phase acts about 1.3 Qc below
+       VTH. Every input between the two goes to fine alone: with VTH at 14 replica cycles that is up
+       to Nf = 122 (5 short of the fine cap, a false OVR away) and 225 cycles, 2.25 us, for about
+       5 % of the inputs (near 23 % of full scale). The plan's "any input <= 1.82 us" did not count
+       the check's threshold.
+     - moderate
+     - The replica charges C_r for N_CHK = 10 cycles in reset (the check's threshold, about 84 LSB)
+       and N_ADD = 4 more from the check cycle on (the coarse threshold, as at 14 cycles). An input
+       just above the check has a residue of at least 0.6 Qc after one or two coarse cycles.
+     - tests/test_model.py (the split keeps codes and bounds fine-only conversions);
+       tests/logic/tb_kiestep_ctrl.sv (TEN cycles); the model's conversion-time sweep
+       (doc/runs/conversion_time.md); conv rows at every corner.
+
 Interface changes made during design
 ------------------------------------
 
@@ -115,10 +130,11 @@ These change the plan's ports or sequence; each was checked against the cases ab
   operating point, holds the integrator in reset with a DC path at X (the slow corner found no
   operating point with RST active high).
 - The comparators' clock is made in the core from kit cells as NAND(NOT CLK, CMPEN) (S1).
-- N_THR = 14, not 11 (reset 17 cycles), from the lag measured at typical on the whole circuit: the
-  threshold comparator's preamp lag and the fall of the held VTH during coarse were not in the
-  plan's lag budget. VTH - VG is then about 0.11 V at tt, within the comparator's INN range
-  (0.2 .. 0.36 V absolute) at every corner; t95 grows by 3 cycles.
+- The replica charges for 14 cycles, not 11, from the lag measured at typical on the whole circuit:
+  the threshold comparator's preamp lag and the fall of the held VTH during coarse were not in the
+  plan's lag budget. They are split (S3): N_CHK = 10 in reset (reset 13 cycles) and N_ADD = 4 from
+  the check cycle on. VTH - VG then reaches about 0.11 V at tt, within the comparator's INN range
+  (0.2 .. 0.36 V absolute) at every corner.
 - The VG ladder runs at 13 uA (plan: 1 to 2 uA) so that the replica's reset kick decays before the
   window opens; the analog supply stays well under the 240 uA row.
 - The source array's netlist writes each leg's units as one device a stack position (the layout joins

@@ -16,7 +16,7 @@ FULL_SCALE_A = 2e-6
 IREF_A = 3.125e-6
 T_CLK = 10e-9
 T_START = 33e-9            # START falls mid-cycle; the conversion starts on the edge at 40 ns
-MAX_CYCLES = 3 + 17 + 100 + 1 + 17 + 127 + 3   # the longest conversion (both caps)
+MAX_CYCLES = 3 + 13 + 100 + 1 + 17 + 127 + 3   # the longest conversion (both caps)
 
 
 class ConversionError(RuntimeError):

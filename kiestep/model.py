@@ -24,7 +24,7 @@ SUBSTEPS = 8                 # time steps from a clock edge to the strobe, and f
 
 PARAM_KEYS = ("t_clk", "c", "i_c", "i_f", "i_off", "q_reset", "dt_win", "t_on_c", "t_on_f",
               "q_pair_c", "a_fast", "tau_s", "tau_p", "v_th", "t_th", "dvg_th", "tau_vg", "dv_th_strobe",
-              "vos_zc", "vos_th", "t_strobe")
+              "vos_zc", "vos_th", "t_strobe", "c_r", "n_add")
 
 
 class ModelError(ValueError):
@@ -44,7 +44,7 @@ def check_params(p):
     for k in PARAM_KEYS:
         if k != "i_c" and (not isinstance(p[k], (int, float)) or not math.isfinite(p[k])):
             raise ModelError(f"parameter {k} is not a finite number: {p[k]!r}")
-    for k in ("t_clk", "c", "i_f", "tau_s", "tau_p", "tau_vg"):
+    for k in ("t_clk", "c", "c_r", "i_f", "tau_s", "tau_p", "tau_vg"):
         if p[k] <= 0:
             raise ModelError(f"parameter {k} must be positive: {p[k]!r}")
     if not 0.0 <= p["a_fast"] <= 1.0:
@@ -114,12 +114,16 @@ def integrator_output(a_fast, u, s):
     return a_fast * u + (1.0 - a_fast) * s
 
 
-def threshold(p, t, n_strobes):
-    """VTH - VG at time t, after n strobes of the threshold comparator. VTH holds on C_r while VG
-    recovers from the charge that C_r's reset shared with it (excess dvg_th at t_th):
-        v_th(t) = v_th + dvg_th (1 - exp(-(t - t_th)/tau_vg)) + dv_th_strobe n"""
+def threshold(p, t, n_strobes, k):
+    """VTH - VG at time t in cycle k, after n strobes of the threshold comparator. VTH holds on C_r
+    while VG recovers from the charge that C_r's reset shared with it (excess dvg_th at t_th), and
+    the replica unit charges C_r again for n_add cycles from the check cycle (k = N_WIN) on:
+        v_th(t) = v_th + dvg_th (1 - exp(-(t - t_th)/tau_vg)) + dv_th_strobe n
+                  + (If T / C_r) min(max(k - N_WIN, 0) + t_strobe / T, n_add)   (k >= N_WIN)"""
+    cycles = np.where(k >= N_WIN, np.minimum(max(k - N_WIN, 0) + p["t_strobe"] / p["t_clk"],
+                                             p["n_add"]), 0.0)
     return (p["v_th"] + p["dvg_th"] * (1.0 - np.exp(-(t - p["t_th"]) / p["tau_vg"]))
-            + p["dv_th_strobe"] * n_strobes)
+            + p["dv_th_strobe"] * n_strobes + p["i_f"] * p["t_clk"] / p["c_r"] * cycles)
 
 
 def decides_above(preamp, level, offset):
@@ -132,8 +136,9 @@ def decides_above(preamp, level, offset):
 IDLE, WINDOW, CHECK, COARSE, FINE, DONE = range(6)
 
 
-def predict_many(params, xs, trim):
-    """Raw codes and OVR flags of inputs xs (fractions of full scale) at trim code `trim`."""
+def counts_many(params, xs, trim):
+    """Coarse and fine counts Nc, Nf and OVR flags of inputs xs (fractions of full scale) at trim
+    code `trim`; the conversion takes 103 + Nc + Nf cycles from the window's start."""
     check_params(params)
     p = params
     xs = np.atleast_1d(np.asarray(xs, dtype=float))
@@ -190,7 +195,7 @@ def predict_many(params, xs, trim):
             pre = first_order_lag(pre, v, v_next, h, p["tau_p"])
             t, u, v = t_next, u_next, v_next
             if j == SUBSTEPS - 1:      # the strobe of cycle k
-                thr = threshold(p, t, n_th)
+                thr = threshold(p, t, n_th, k)
                 above = np.where(phase == FINE, decides_above(pre, 0.0, p["vos_zc"]),
                                  decides_above(pre, thr, p["vos_th"]))
                 n_th = n_th + (phase == CHECK) + (phase == COARSE)
@@ -216,7 +221,13 @@ def predict_many(params, xs, trim):
         ovr = ovr | coarse_cap | fine_cap
     if not np.all(phase == DONE):
         raise ModelError("a conversion did not finish")
-    return 32 * nc + nf, ovr.astype(int)
+    return nc, nf, ovr.astype(int)
+
+
+def predict_many(params, xs, trim):
+    """Raw codes 32 Nc + Nf and OVR flags of inputs xs (fractions of full scale) at trim."""
+    nc, nf, ovr = counts_many(params, xs, trim)
+    return 32 * nc + nf, ovr
 
 
 def predict(params, x, trim):

@@ -7,6 +7,8 @@ sweep of the input, 8 points per LSB from 0 to full scale, at TRIM = 32, and pri
   dnl_lsb        worst |DNL| over the codes 1..510 whose both edges lie in the sweep (code widths)
   inl_lsb        worst |INL|, end-point line
   missing_codes  codes of 1..510 that no input reads (within the sweep)
+  t_max_us       the longest conversion over the sweep, window start to DONE (103 + Nc + Nf cycles)
+  nf_max         the largest fine count (the cap is 127), and ovr_inputs, the inputs flagged OVR
 and the parameters, as "name = number". It exits non-zero when a simulation or the model fails.
 """
 import os
@@ -38,6 +40,15 @@ def linearity(params, trim=TRIM, per_lsb=PER_LSB):
     return abs(dnl_worst), abs(inl_worst), missing, codes
 
 
+def conversion_time(params, trim=TRIM, per_lsb=PER_LSB):
+    """(longest conversion in us from the window's start, largest fine count, inputs flagged OVR)
+    over the sweep 0..1 of full scale: a conversion takes 103 + Nc + Nf cycles."""
+    xs = (np.arange(512 * per_lsb + 1) + 0.5) / (512.0 * per_lsb)
+    xs = xs[xs <= 1.0]
+    nc, nf, ovr = model.counts_many(params, xs, trim)
+    return (103 + int(np.max(nc + nf))) * params["t_clk"] * 1e6, int(np.max(nf)), int(np.sum(ovr))
+
+
 def main():
     workdir, header, netlist, vdd, temp, pdk_root = benchenv.corner("model")
     t0 = time.time()
@@ -50,6 +61,7 @@ def main():
         dnl_lsb, inl_lsb, missing, codes = linearity(p)
         c5, _ = model.predict(p, 0.05, TRIM)
         c95, ovr95 = model.predict(p, 0.95, TRIM)
+        t_max_us, nf_max, ovr_inputs = conversion_time(p)
     except model.ModelError as e:
         fail(f"model failed: {e}")
     for k in ("c", "c_r", "i_f", "q_reset", "dt_win", "a_fast", "tau_s", "t_on_c", "t_on_f",
@@ -64,6 +76,9 @@ def main():
     print(f"dnl_lsb = {dnl_lsb:.4f}")
     print(f"inl_lsb = {inl_lsb:.4f}")
     print(f"missing_codes = {len(missing)}")
+    print(f"t_max_us = {t_max_us:.3f}")
+    print(f"nf_max = {nf_max}")
+    print(f"ovr_inputs = {ovr_inputs}")
     print(f"params_wall_s = {t1 - t0:.1f}")
     print(f"model_wall_s = {time.time() - t1:.1f}")
 

@@ -95,11 +95,12 @@ def run_deck(workdir, name, text, need, pdk_root, timeout_s=600):
     return parse(log, need)
 
 
-def replica_cycles(rtl=os.path.join(ROOT, "rtl", "kiestep_ctrl.sv")):
-    """N_THR, the replica's charging cycles, as the control logic's parameter sets it."""
-    m = re.search(r"parameter\s+int\s+N_THR\s*=\s*(\d+)", open(rtl).read())
+def replica_cycles(rtl=os.path.join(ROOT, "rtl", "kiestep_ctrl.sv"), name="N_CHK"):
+    """The replica's charging cycles as the control logic's parameters set them: N_CHK in reset,
+    N_ADD from the check cycle on."""
+    m = re.search(r"parameter\s+int\s+%s\s*=\s*(\d+)" % name, open(rtl).read())
     if not m:
-        raise ParamError(f"{rtl} sets no N_THR")
+        raise ParamError(f"{rtl} sets no {name}")
     return int(m.group(1))
 
 
@@ -143,8 +144,8 @@ def decks(header_text, netlist_path, vdd, temp):
     core = os.path.join(ROOT, "spice", "kiestep_core.spice")
     n_thr = replica_cycles()
     if not 1 <= n_thr <= 17:
-        raise ParamError(f"N_THR {n_thr} does not fit the rundown deck (1..17)")
-    # TRST for 2 cycles, then TEN for N_THR cycles ending at E20, as the logic's reset phase does
+        raise ParamError(f"N_CHK {n_thr} does not fit the rundown deck (1..17)")
+    # TRST for 2 cycles, then TEN for N_CHK cycles ending at E20, as the logic's reset phase does
     replica = dict(base, CORE=core, TRST_ON=(18 - n_thr) * 10, TEN_ON=(20 - n_thr) * 10)
     return {
         "sources": (fill("sources.sp", base),
@@ -225,6 +226,7 @@ def derive(raw, vdd, temp):
     dv_th_strobe = (r["vth_c_mv"] - r["vth_b_mv"]) * 1e-3 / 4
     return {
         "vdd": vdd, "temp": temp, "t_clk": T, "n_thr": replica_cycles(),
+        "n_add": replica_cycles(name="N_ADD"),
         "c": C, "c_r": C_r,
         "i_c": i_c, "i_f": i_f, "i_off": i_off,
         "q_reset": q_reset, "dt_win": dt_win,

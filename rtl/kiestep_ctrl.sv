@@ -1,10 +1,12 @@
 // Kiestep conversion control: the sequence of the plan's section 3.
 //
 // One conversion, from START sampled high in IDLE:
-//   RESET  17 cycles  RST = 1 (RSTN = 0); TRST = 1 in cycles 0..1; TEN = 1 in cycles 2..2+N_THR-1 (the charge
-//                      replica builds the coarse threshold VTH); the last cycle holds.
+//   RESET  13 cycles  RST = 1 (RSTN = 0); TRST = 1 in cycles 0..1; TEN = 1 in cycles 2..2+N_CHK-1 (the charge
+//                      replica builds the threshold VTH); the last cycle holds.
 //   WINDOW 100 cycles  WIN = 1, RST = 0: the input charge is integrated (E0..E100).
-//   CHECK    1 cycle   comparators clocked (CMPEN); CTH is strobed on the falling edge.
+//   CHECK    1 cycle   comparators clocked (CMPEN); CTH is strobed on the falling edge. TEN is
+//                      high again for N_ADD cycles from here, whatever the phase, raising VTH
+//                      to its coarse level.
 //   COARSE  Nc cycles  CEN = 1 while CTH still says OUT > VTH; at most NC_MAX, else OVR.
 //   FINE    Nf cycles  FEN = 1 while CZC still says OUT > VG; at most NF_MAX, else OVR.
 //   LOAD     1 cycle   RST = 1; CODE = 32 Nc + Nf is registered at its end.
@@ -22,12 +24,17 @@
 // that has not yet been driven, both hold the integrator in reset with a DC path at X.
 `timescale 1ns / 1ps
 module kiestep_ctrl #(
-    // Replica charging cycles: VTH - VG = N_THR x If x T / C_r, 0.25 Qc a cycle. Set from the lag
-    // measured at typical (whole circuit, schematic): the integrator's lag (0.6 Qc), the threshold
-    // comparator's preamp lag (about 19 mV at the coarse slope) and the fall of the held VTH during
-    // coarse (about 1.3 mV a strobe) took the effective threshold to about 1.5 Qc at N_THR = 11;
-    // 14 puts it near the plan's 2.2 Qc, the middle of the residue window.
-    parameter int N_THR = 14,
+    // Replica charging: the replica unit charges C_r by If x T / C_r, 0.25 Qc, each cycle that TEN
+    // is high: N_CHK cycles in reset, then N_ADD more from the check cycle on. The check compares
+    // the static OUT with VTH after N_CHK + 1/2 cycles (no lag acts there), so an input below it goes
+    // to fine alone with at most about 8 (N_CHK + 1/2) fine counts: N_CHK = 10 keeps such a
+    // conversion within 2 us. During coarse the integrator's lag (0.6 Qc), the threshold
+    // comparator's preamp lag (about 19 mV at the coarse slope) and the fall of the held VTH
+    // (about 1.3 mV a strobe) lower the effective threshold by about 1.3 Qc; the full 14 cycles put
+    // it near the plan's 2.2 Qc, the middle of the residue window (both measured at typical on the
+    // whole circuit, schematic).
+    parameter int N_CHK = 10,
+    parameter int N_ADD = 4,
     parameter int NC_MAX = 17,    // coarse cap (full scale is 16 coarse steps)
     parameter int NF_MAX = 127    // fine cap
 ) (
@@ -48,7 +55,7 @@ module kiestep_ctrl #(
     output logic       ovr,       // a count reached its cap
     output logic       busy       // a conversion is under way
 );
-  localparam int RESET_CYCLES = 2 + N_THR + 1;
+  localparam int RESET_CYCLES = 2 + N_CHK + 1;
   localparam int WINDOW_CYCLES = 100;
 
   typedef enum logic [2:0] {
@@ -59,6 +66,7 @@ module kiestep_ctrl #(
   logic [6:0] cnt;   // cycle counter within RESET and WINDOW
   logic [4:0] nc;    // completed coarse cycles
   logic [6:0] nf;    // completed fine cycles
+  logic [2:0] ten_left;  // replica cycles still to come after the window
   wire nc_cap = (nc == 5'(NC_MAX - 1));   // the coarse cycle now ending is the last allowed
   wire nf_cap = (nf == 7'(NF_MAX - 1));   // the fine cycle now ending is the last allowed
 
@@ -166,6 +174,7 @@ module kiestep_ctrl #(
       cnt  <= '0;
       nc   <= '0;
       nf   <= '0;
+      ten_left <= '0;
       win  <= 1'b0;
       ten  <= 1'b0;
       trst <= 1'b0;
@@ -174,6 +183,10 @@ module kiestep_ctrl #(
       busy <= 1'b0;
     end else begin
       // the counters count every cycle of their phase, independent of the decisions
+      if (state == S_CHECK || state == S_COARSE || state == S_FINE) begin
+        if (ten_left != 0) ten_left <= ten_left - 3'd1;
+        else ten <= 1'b0;
+      end
       if (state == S_COARSE) nc <= nc + 5'd1;
       if (state == S_FINE) nf <= nf + 7'd1;
       case (state)
@@ -195,18 +208,24 @@ module kiestep_ctrl #(
           end else begin
             cnt  <= cnt + 7'd1;
             trst <= (cnt + 7'd1) < 7'd2;
-            ten  <= ((cnt + 7'd1) >= 7'd2) && ((cnt + 7'd1) < 7'(2 + N_THR));
+            ten  <= ((cnt + 7'd1) >= 7'd2) && ((cnt + 7'd1) < 7'(2 + N_CHK));
           end
         end
         S_WINDOW: begin
           if (cnt == 7'(WINDOW_CYCLES - 1)) begin
-            cnt <= '0;
-            win <= 1'b0;
+            cnt      <= '0;
+            win      <= 1'b0;
+            ten      <= (N_ADD > 0);
+            ten_left <= 3'(N_ADD > 0 ? N_ADD - 1 : 0);
           end else begin
             cnt <= cnt + 7'd1;
           end
         end
-        S_LOAD: code <= {nc, 5'd0} + {3'd0, nf};
+        S_LOAD: begin
+          code     <= {nc, 5'd0} + {3'd0, nf};
+          ten      <= 1'b0;
+          ten_left <= '0;
+        end
         S_DONE: begin
           done <= 1'b1;
           busy <= 1'b0;

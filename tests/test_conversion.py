@@ -39,11 +39,11 @@ def run_known(tmp_path, vvp, cth_ns, czc_ns, **kw):
 
 
 def test_95_percent_sequence(tmp_path, vvp):
-    # The window opens at 200 ns (START seen at 30 ns, 3 + N_THR = 17 reset cycles). The check
-    # strobe is read at 1210 ns; CTH falling at 1345 ns is first seen at 1350 ns: Nc = 14. CZC
-    # falling at 1735 ns is first seen at 1740 ns: Nf = 39. CODE loads at 1750 ns and DONE rises at
-    # 1760 ns: 1.56 us (103 + Nc + Nf cycles) after the window opened.
-    r = run_known(tmp_path, vvp, 1345, 1735)
+    # The window opens at 160 ns (START seen at 30 ns, 3 + N_CHK = 13 reset cycles). The check
+    # strobe is read at 1170 ns; CTH falling at 1305 ns is first seen at 1310 ns: Nc = 14. CZC
+    # falling at 1695 ns is first seen at 1700 ns: Nf = 39. CODE loads at 1710 ns and DONE rises at
+    # 1720 ns: 1.56 us (103 + Nc + Nf cycles) after the window opened.
+    r = run_known(tmp_path, vvp, 1305, 1695)
     assert r["code"] == 14 * 32 + 39
     assert r["ovr"] == 0
     assert r["t_conv_us"] == pytest.approx(1.56, abs=0.002)
@@ -52,8 +52,8 @@ def test_95_percent_sequence(tmp_path, vvp):
 
 
 def test_fine_only_and_other_load(tmp_path, vvp):
-    # CTH already low at the check: no coarse phase. CZC first seen low at 1470 ns: Nf = 26.
-    r = run_known(tmp_path, vvp, None, 1465, load_ohm=20e3)
+    # CTH already low at the check: no coarse phase. CZC first seen low at 1430 ns: Nf = 26.
+    r = run_known(tmp_path, vvp, None, 1425, load_ohm=20e3)
     assert r["code"] == 26
     assert r["t_conv_us"] == pytest.approx(1.29, abs=0.002)
     assert r["iavdd_ua"] == pytest.approx(1.2 / 20000.5 * 1e6, rel=0.005)
@@ -68,7 +68,7 @@ def test_coarse_cap_sets_ovr(tmp_path, vvp):
 
 def test_no_done_is_a_failure(tmp_path, vvp):
     d = conversion.deck(corners.header("tt"), "", vvp, 0.5, 32, 1.2, 27.0, t_stop=400e-9,
-                        dut=known_dut(1345, 1735))
+                        dut=known_dut(1305, 1695))
     (tmp_path / ".spiceinit").write_text(conversion.spiceinit(corners.pdk_root()))
     (tmp_path / "conversion.sp").write_text(d)
     res = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=tmp_path, capture_output=True,

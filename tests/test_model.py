@@ -20,6 +20,7 @@ def ideal(**over):
         "q_reset": 0.0, "dt_win": 0.0, "t_on_c": 0.0, "t_on_f": 0.0, "q_pair_c": 0.0,
         "a_fast": 1.0, "tau_s": 1e-9, "tau_p": 1e-15, "v_th": 88 * LSB_A * T / c, "t_th": 0.0,
         "dvg_th": 0.0, "tau_vg": 1e-6, "dv_th_strobe": 0.0, "vos_zc": 0.0, "vos_th": 0.0, "t_strobe": T / 2,
+        "c_r": c / 8, "n_add": 0,
     }
     p.update(over)
     return p
@@ -222,6 +223,37 @@ def test_threshold_rises_as_vg_recovers():
     # VTH holds while VG's 10 mV excess decays with 100 ns: VTH - VG grows by 10 mV (1 - 1/e)
     # 100 ns later, and each strobe adds its own step
     p = ideal(v_th=0.08, t_th=240e-9, dvg_th=0.01, tau_vg=100e-9, dv_th_strobe=-0.001)
-    assert model.threshold(p, 240e-9, 0) == pytest.approx(0.08)
-    assert model.threshold(p, 340e-9, 0) == pytest.approx(0.08 + 0.01 * (1 - math.exp(-1)))
-    assert model.threshold(p, 240e-9, 3) == pytest.approx(0.077)
+    assert model.threshold(p, 240e-9, 0, 10) == pytest.approx(0.08)
+    assert model.threshold(p, 340e-9, 0, 10) == pytest.approx(0.08 + 0.01 * (1 - math.exp(-1)))
+    assert model.threshold(p, 240e-9, 3, 10) == pytest.approx(0.077)
+
+
+def test_threshold_replica_cycles_after_the_window():
+    # n_add = 4 cycles of If T / C_r = 7.8125 mV from the check cycle (k = 100) on; the strobe at
+    # mid-cycle sees half a cycle more in each; nothing before the check, four cycles at most
+    step = LSB_A * T / (4e-12 / 8)
+    p = ideal(v_th=0.08, n_add=4)
+    assert model.threshold(p, 0.0, 0, 99) == pytest.approx(0.08)
+    assert model.threshold(p, 0.0, 0, 100) == pytest.approx(0.08 + 0.5 * step)
+    assert model.threshold(p, 0.0, 0, 102) == pytest.approx(0.08 + 2.5 * step)
+    assert model.threshold(p, 0.0, 0, 110) == pytest.approx(0.08 + 4 * step)
+
+
+def test_split_replica_keeps_codes_and_shortens_fine_only_conversions():
+    # VTH after 10 cycles in reset (80 LSB) plus 4 from the check on (8 LSB each) against 88 LSB held
+    # from reset: at the check the split threshold is 80 + 4 = 84 LSB (half a cycle charged at the
+    # mid-cycle strobe). An input of 87 LSB (x = 0.17) then has a coarse phase with the split and
+    # none without, and reads the same code either way; 82 LSB (x = 0.16) is below both.
+    held = ideal()
+    split = ideal(v_th=80 * LSB_A * T / 4e-12, n_add=4)
+    for x, coarse_with_split in ((0.17, True), (0.16, False)):
+        nc_h, nf_h, _ = model.counts_many(held, [x], 32)
+        nc_s, nf_s, _ = model.counts_many(split, [x], 32)
+        assert nc_h[0] == 0
+        assert (nc_s[0] > 0) == coarse_with_split
+        assert 32 * nc_s[0] + nf_s[0] == 32 * nc_h[0] + nf_h[0] == by_hand(x)
+    # the longest fine-only conversion is shorter with the split (Nf at most about 84 + 1)
+    xs = [k / 2048 for k in range(0, 400)]
+    nc_s, nf_s, _ = model.counts_many(split, xs, 32)
+    nc_h, nf_h, _ = model.counts_many(held, xs, 32)
+    assert max(nf_s[nc_s == 0]) <= 86 < max(nf_h[nc_h == 0])

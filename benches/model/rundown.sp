@@ -8,7 +8,7 @@
 * into a kit buffer, IIN and IREF as Norton sources, trim pins through 1 kohm at TRIM = 32.
 * Logic edges: 50 ps, 0.1 ns after the clock source's rising edge E_k = 10 k ns, through a kit
 * resistor (about 250 ohm) into the core's buffers.
-*   TRST  2 cycles, then TEN for N_THR cycles (the logic's parameter), ending at E20: the replica
+*   TRST  2 cycles, then TEN for N_CHK cycles (the logic's parameter), ending at E20: the replica
 *         charges C_r; one cycle of hold, as the logic's reset phase ends
 *   RST   0..E21    integrator in reset      WIN   E21 to @WIN_END@ ns: the window (24 cycles; 4 with no input)
 *   CMPEN from the window's end              CEN   E49..E52  3 coarse cycles

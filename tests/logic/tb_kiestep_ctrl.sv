@@ -4,8 +4,8 @@
 // a coarse cycle removes 32, a fine cycle 1; the charge moves linearly within a cycle. Each
 // comparator strobes on CLK's falling edge while CMPEN is high and holds its decision (CTH: q above
 // the effective threshold QTH; CZC: q above 0), as the comparators' set-reset latches do.
-// Checked for each input: the sequence (TRST 2 cycles, TEN N_THR cycles, RST low exactly during
-// the 100 WIN cycles, CEN and FEN never together, CMPEN through check/coarse/fine), DONE rising
+// Checked for each input: the sequence (TRST 2 cycles, TEN N_CHK cycles in reset and then N_ADD
+// cycles from the check on, or until the load, RST low exactly during the 100 WIN cycles, CEN and FEN never together, CMPEN through check/coarse/fine), DONE rising
 // 103 + Nc + Nf cycles after RST opens with CODE already stable a cycle before, CODE = 32 Nc + Nf,
 // the code within [0, 1.5] LSB above 512 x (the half-cycle strobe), OVR exactly when a cap is hit.
 // Reset test: RST_N asserted at reset and in the middle of conversions; every output must be known
@@ -68,7 +68,7 @@ module tb_kiestep_ctrl;
   endtask
 
   task automatic convert(input real x);
-    int n_trst = 0, n_ten = 0, n_win = 0, n_cen = 0, n_fen = 0, cyc = 0, t_open = -1, t_done = -1;
+    int n_trst = 0, n_ten = 0, n_ten_after = 0, n_win = 0, n_cen = 0, n_fen = 0, cyc = 0, t_open = -1, t_done = -1;
     logic [9:0] code_before;
     real ideal;
     x_in = x;
@@ -79,7 +79,8 @@ module tb_kiestep_ctrl;
       start = 0;
       cyc++;
       if (trst) n_trst++;
-      if (ten) n_ten++;
+      if (ten && rst && t_open < 0) n_ten++;
+      if (ten && !rst && !win) n_ten_after++;
       if (win) n_win++;
       if (cen) n_cen++;
       if (fen) n_fen++;
@@ -97,7 +98,9 @@ module tb_kiestep_ctrl;
       return;
     end
     if (n_trst != 2) fail($sformatf("TRST for %0d cycles, not 2", n_trst));
-    if (n_ten != dut.N_THR) fail($sformatf("TEN for %0d cycles, not %0d", n_ten, dut.N_THR));
+    if (n_ten != dut.N_CHK) fail($sformatf("TEN for %0d cycles in reset, not %0d", n_ten, dut.N_CHK));
+    if (n_ten_after != ((1 + n_cen + n_fen) < dut.N_ADD ? (1 + n_cen + n_fen) : dut.N_ADD))
+      fail($sformatf("TEN for %0d cycles after the window, not min(%0d, 1 + Nc + Nf)", n_ten_after, dut.N_ADD));
     if (n_win != 100) fail($sformatf("WIN for %0d cycles, not 100", n_win));
     if (code_before !== code) fail("CODE changed on DONE's edge");
     if (t_done - t_open != 103 + n_cen + n_fen)

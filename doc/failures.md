@@ -131,3 +131,9 @@ Model (`kiestep/model.py`, `kiestep/model_params.py`, `benches/model/`):
   first time point after one), with Newton overshoot warnings from the resistor models. Cause: the
   default iteration limits (itl1 100, itl4 10) were too few for the whole circuit at ss. Fix:
   itl1=300 itl4=100 for every deck; the failing decks then converged.
+
+- **Fine-only conversions up to 2.25 us and Nf up to 122 of 127 (model over all codes at tt,
+  slow, fast, TRIM 32).** The check cycle compares the static OUT with VTH, where no lag acts,
+  while coarse acts about 1.3 Qc lower: inputs between the two went to fine alone with up to
+  VTH in LSB of fine counts. Fix: the replica charges 10 cycles in reset (the check's threshold)
+  and 4 more from the check cycle on (the coarse threshold unchanged).
