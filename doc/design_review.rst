@@ -109,8 +109,10 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        and N_ADD = 4 more from the check cycle on (the coarse threshold, as at 14 cycles). An input
        just above the check has a residue of at least 0.6 Qc after one or two coarse cycles.
      - tests/test_model.py (the split keeps codes and bounds fine-only conversions);
-       tests/logic/tb_kiestep_ctrl.sv (TEN cycles); the model's conversion-time sweep
-       (doc/runs/conversion_time.md); conv rows at every corner.
+       tests/logic/tb_kiestep_ctrl.sv (TEN cycles); the ``model`` bench's t_max_us and nf_max over
+       all codes (CI, model): 2.01 / 1.96 / 2.06 us and 98 / 93 / 103 fine counts at tt / slow /
+       fast, down from 2.22 / 2.18 / 2.25 us; still over 2 us for about 1 % of inputs at fast
+       (listed in signoff/pending); conv rows at every corner.
 
 Interface changes made during design
 ------------------------------------

@@ -38,33 +38,41 @@ conversion, window included, finishes within 2 us on a 100 MHz clock. It ships w
 
 ## Results
 
-Every figure below is from the schematic netlists (transistors for every analog block, the kit's
-standard cells between logic and analog, the control logic as d_cosim), not from an extracted
-layout; none is from the model unless it says so. Runs: `signoff sim signoff/kiestep.toml BENCH
---corner C` on 2026-12-23 (adc at slow and fast; the other benches while the blocks were designed),
-and `signoff run` in CI for the rest (build/signoff/kiestep/report.json holds every figure of the
-last run).
+Every figure below comes from the schematic netlists: transistors for every analog block, the
+kit's standard cells between logic and analog, and the control logic as d_cosim. None comes from an
+extracted layout, and none from the model unless it says so. The run is `.ci/run` on a fresh clone with an
+empty HOME (`signoff run signoff/kiestep.toml`, whole) on 2026-12-23, at commit 83c3cd5. It ended
+SIGNOFF PASS in 20 minutes on 8 cores, and the run before it, at 348b6a1, gave the same figures.
+build/signoff/kiestep/ holds each run's report.json and spec/values.csv.
 
 | row (locked) | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| conv5_tt, conv5 | err5_lsb, after trim and offset word | +-2 (tt), +-3 | CI_ERR5_TT | 0.65 | -0.6 |
-| conv95_tt, conv95 | err95_lsb | +-2 (tt), +-3 | CI_ERR95_TT | 0.85 | 0.6 |
-| t95 | t95_us, window start to DONE | <= 2.0 | CI_T95_TT | 1.60 | 1.90 |
-| iavdd | iavdd_ua, average VDDA over the 95 % conversion | <= 240 at tt | CI_IAVDD_TT | (83) | (214) |
-| agree5 | \|model - transistor\| code at 5 % | <= 1 | CI_AG5_TT | 0 | 1 |
-| agree95 | \|model - transistor\| code at 95 % | <= 1 | CI_AG95_TT | 0 | 0 |
+| conv5_tt, conv5 | err5_lsb, after trim and offset word | +-2 (tt), +-3 | 0.4 | 0.9 | -0.6 |
+| conv95_tt, conv95 | err95_lsb | +-2 (tt), +-3 | 0.6 | 1.1 | 0.6 |
+| t95 | t95_us, window start to DONE | <= 2.0 | 1.59 | 1.60 | 1.90 |
+| iavdd | iavdd_ua, average VDDA current over the 95 % conversion | <= 240 at tt | 132.5 | (83.1) | (214.6) |
+| agree5 | \|model - transistor\| raw code at 5 % | <= 1 | 0 | 0 | 1 |
+| agree95 | \|model - transistor\| raw code at 95 % | <= 1 | 1 | 0 | 1 |
 | pm | pm_deg, integrator, smaller of reset and integrate | >= 55 | 68.6 | 62.8 | 71.5 |
 | bias_start | ib_ua, 5 us after a 10 us ramp from 0 V | >= 1 | 9.45 | 5.25 | 16.15 |
-| ratio_mc | share of 100 samples within 1 % of 1/32 | >= 0.95 at slow | | 1.00 (sigma 0.265 %) | |
+| ratio_mc | share of 100 samples within 1 % of 1/32 | >= 0.95 at slow | | 1.00 | |
 | logic_bench, logic_reset | failures, unknown outputs (Icarus) | 0, 0 | 0, 0 | | |
-| flow_drc, flow_slack | violations; worst slack, slow and fast, 5 % derate | 0; >= 0 ns | 0; +0.09 ns | | |
-| model_dnl (stretch) | model DNL over all codes (model) | <= 0.5 | 0.12 | 0.12 | 0.26 |
-| noise (stretch) | input-referred noise, an estimate from .noise | <= 0.3 | 0.24 | | |
+| flow_drc, flow_slack | violations; worst slack over slow and fast, 5 % derate | 0; >= 0 ns | 0; +0.088 ns | | |
+| model_dnl (stretch) | model DNL over all codes (model) | <= 0.5 | 0.13 | 0.12 | 0.13 |
+| noise (stretch) | input-referred noise, an estimate from .noise | <= 0.3 | 0.24 | 0.20 | 0.29 |
 
-The trim at each corner's process (1.2 V, 27 C) chose TRIM 34 (tt), 33 (slow), 36 (fast), with
-offset words of +3.5, +3.75 and +3 LSB. What is not built yet (the drawn source array, its
-extracted conversions, the layout fault, the hand-over sweep, one crossing) stands in
-`signoff/pending`.
+Each die is trimmed at its corner's process, at 1.2 V and 27 C. The trim chose TRIM 34 (tt), 33
+(slow) and 36 (fast), leaving a gain within 0.03 %, with offset words of +3, +3.5 and +3 LSB. Over
+all codes the model reads no missing code. Its longest conversion is 2.01 us (tt), 1.96 us (slow)
+and 2.06 us (fast), with at most 103 fine counts of the cap's 127. The 95 % row and a full-scale
+conversion finish within 2 us; the few fine-only inputs near 19 % of full scale that do not are
+listed in `signoff/pending`. The ratio Monte Carlo's spread (sigma 0.265 %, worst -0.77 %) comes
+from `signoff sim signoff/kiestep.toml ratio --corner slow --samples 100`.
+
+`signoff run` ends with SIGNOFF PASS on the rows that this configuration holds. Parts of the
+specification not yet built stand in `signoff/pending`, which CI prints: the drawn source array
+and its extracted conversions, the layout fault, the hand-over sweep, one crossing and the
+conversion-time margin. Until they are built the macro is not complete, whatever the verdict line.
 
 ![One conversion at typical](doc/img/conversion_95_tt.png)
 

@@ -48,4 +48,15 @@ temperature.
 
 ## Measured figures
 
-FIGURES_TABLE
+The figures, each with the run that made it (CI's `signoff run` on the schematic netlists, at tt,
+slow and fast), are in the README's results table. The main ones:
+
+| figure | tt | slow | fast | source |
+|---|---|---|---|---|
+| error at 5 % / 95 % after trim and offset word (LSB) | 0.4 / 0.6 | 0.9 / 1.1 | -0.6 / 0.6 | schematic |
+| conversion time of 95 % of full scale (us) | 1.59 | 1.60 | 1.90 | schematic |
+| longest conversion over all codes (us) | 2.01 | 1.96 | 2.06 | model |
+| analog supply current over a conversion (uA) | 132.5 | 83.1 | 214.6 | schematic |
+| integrator phase margin (deg) | 68.6 | 62.8 | 71.5 | schematic |
+| DNL over all codes (LSB) | 0.13 | 0.12 | 0.13 | model |
+| input-referred noise (LSB rms), an estimate from .noise | 0.24 | 0.20 | 0.29 | schematic |
