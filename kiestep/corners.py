@@ -1,13 +1,27 @@
 """The kit's corner lines for decks run outside signoff (the main job and the tests); signoff's
 own benches get the same lines from SIGNOFF_HEADER."""
 import os
+import tomllib
 
-CORNERS = {
-    # name: (mos, res, cap, hbt, dio, vdd, temp), as in signoff/kiestep.limits.toml
-    "tt": ("tt", "typ", "typ", "typ", "tt", 1.2, 27.0),
-    "slow": ("ss", "wcs", "wcs", "wcs", "ss", 1.08, -40.0),
-    "fast": ("ff", "bcs", "bcs", "bcs", "ff", 1.32, 105.0),
-}
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def _signoff_settings():
+    """The corners of the locked limits file and the simulator options of the sign-off
+    configuration, so that decks run outside signoff see exactly what its benches see."""
+    with open(os.path.join(ROOT, "signoff", "kiestep.limits.toml"), "rb") as f:
+        limits = tomllib.load(f)
+    with open(os.path.join(ROOT, "signoff", "kiestep.toml"), "rb") as f:
+        options = tomllib.load(f)["spice"]["options"]
+    table = {}
+    for c in limits["corner"]:
+        # name: (mos, res, cap, hbt, dio, vdd, temp); a corner that sets no res, cap or hbt is typical
+        table[c["name"]] = (c["process"], c.get("res", "typ"), c.get("cap", "typ"),
+                            c.get("hbt", "typ"), c["process"], float(c["vdd"]), float(c["temp"]))
+    return table, options
+
+
+CORNERS, OPTIONS = _signoff_settings()
 
 
 def pdk_root():
@@ -33,7 +47,7 @@ def header(corner):
         f".lib {models}/cornerCAP.lib cap_{cap}",
         f".lib {models}/cornerHBT.lib hbt_{hbt}",
         f".lib {models}/cornerDIO.lib dio_{dio}",
-        ".option seed=1 method=gear reltol=1e-4 rshunt=1e12 itl1=300 itl4=100",
+        f".option seed=1 {OPTIONS}",
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
         f'.include "{cells}"',

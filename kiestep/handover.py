@@ -22,7 +22,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     ap.add_argument("--trim", type=int, default=32)
-    ap.add_argument("--center", type=int, default=224, help="a multiple of 32: the coarse boundary")
+    ap.add_argument("--center", type=int, default=224, help="the code at the sweep's middle: put it on a coarse hand-over, where Nc steps up (not at a multiple of 32; near 32 k + 22 at tt)")
     ap.add_argument("--half-width", type=int, default=6, help="LSB each side of the boundary")
     ap.add_argument("--jobs", type=int, default=6)
     a = ap.parse_args(argv)

@@ -27,8 +27,9 @@ module kiestep_ctrl #(
     // Replica charging: the replica unit charges C_r by If x T / C_r, 0.25 Qc, each cycle that TEN
     // is high: N_CHK cycles in reset, then N_ADD more from the check cycle on. The check compares
     // the static OUT with VTH after N_CHK + 1/2 cycles (no lag acts there), so an input below it goes
-    // to fine alone with at most about 8 (N_CHK + 1/2) fine counts: N_CHK = 10 keeps such a
-    // conversion within 2 us. During coarse the integrator's lag (0.6 Qc), the threshold
+    // to fine alone with at most about 8 (N_CHK + 1/2) fine counts, plus VTH's rise during the
+    // window: N_CHK = 10 brings such a conversion to about 2 us (model over all codes: at most
+    // 2.01 us at tt, 2.06 us at fast, against 2.25 us with all 14 cycles in reset). During coarse the integrator's lag (0.6 Qc), the threshold
     // comparator's preamp lag (about 19 mV at the coarse slope) and the fall of the held VTH
     // (about 1.3 mV a strobe) lower the effective threshold by about 1.3 Qc; the full 14 cycles put
     // it near the plan's 2.2 Qc, the middle of the residue window (both measured at typical on the
