@@ -137,3 +137,10 @@ Model (`kiestep/model.py`, `kiestep/model_params.py`, `benches/model/`):
   while coarse acts about 1.3 Qc lower: inputs between the two went to fine alone with up to
   VTH in LSB of fine counts. Fix: the replica charges 10 cycles in reset (the check's threshold)
   and 4 more from the check cycle on (the coarse threshold unchanged).
+
+Sign-off:
+
+- **The faults check failed in CI: the logic fault's patch no longer applied.** Cause: the patch
+  was made against the control logic before the replica split, and its context lines had moved.
+  Fix: regenerated against the current RTL; all four patches checked with `patch --dry-run`, and the
+  regenerated logic fault checked to fail the logic bench (47 failures).
