@@ -9,6 +9,7 @@ and the reference as Norton sources (1 Gohm, 0.3 pF) sinking out of IIN and IREF
 """
 import os
 import re
+import shutil
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -219,8 +220,22 @@ def cell_netlist(outdir):
     return path
 
 
+LOGIC = "kiestep_ctrl.vvp"
+WAVE = "wave.txt"
+
+
 def run(workdir, header, netlist, vvp, x, trim, vdd, temp, pdk_root, timeout_s=900, dut=None,
         wave=None):
-    """Run one conversion in workdir; returns its figures or raises ConversionError."""
-    text = deck(header, netlist, vvp, x, trim, vdd, temp, dut=dut, wave=wave)
-    return parse(run_ngspice(workdir, "conversion.sp", text, pdk_root, timeout_s, ConversionError))
+    """Run one conversion in workdir; returns its figures or raises ConversionError.
+
+    ngspice lowercases the strings of a .model line and may do so to control lines, so a path with
+    capitals (a clone under /tmp/tmp.RQd...) would not be found: the compiled logic is copied into
+    the run folder and named there, and the wave file is written there and copied to `wave`."""
+    os.makedirs(workdir, exist_ok=True)
+    shutil.copyfile(vvp, os.path.join(workdir, LOGIC))
+    text = deck(header, netlist, LOGIC, x, trim, vdd, temp, dut=dut, wave=WAVE if wave else None)
+    figures = parse(run_ngspice(workdir, "conversion.sp", text, pdk_root, timeout_s,
+                                ConversionError))
+    if wave:
+        shutil.copyfile(os.path.join(workdir, WAVE), wave)
+    return figures

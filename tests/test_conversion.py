@@ -51,6 +51,17 @@ def test_95_percent_sequence(tmp_path, vvp):
     assert r["iavdd_ua"] == pytest.approx(1.2 / 10000.5 * 1e6, rel=0.005)
 
 
+def test_folders_with_capitals(tmp_path, vvp):
+    # ngspice lowercases .model strings: a run folder and a logic file under folders with capitals
+    # (as a clone under /tmp/tmp.RQd... has) must still convert
+    logic = tmp_path / "Logic" / "Ctrl.vvp"
+    logic.parent.mkdir()
+    shutil.copyfile(vvp, logic)
+    r = conversion.run(str(tmp_path / "RunHere"), corners.header("tt"), "", str(logic), 0.95, 32,
+                       1.2, 27.0, corners.pdk_root(), timeout_s=300, dut=known_dut(1305, 1695))
+    assert r["code"] == 14 * 32 + 39
+
+
 def test_fine_only_and_other_load(tmp_path, vvp):
     # CTH already low at the check: no coarse phase. CZC first seen low at 1430 ns: Nf = 26.
     r = run_known(tmp_path, vvp, None, 1425, load_ohm=20e3)

@@ -144,3 +144,8 @@ Sign-off:
   was made against the control logic before the replica split, and its context lines had moved.
   Fix: regenerated against the current RTL; all four patches checked with `patch --dry-run`, and the
   regenerated logic fault checked to fail the logic bench (47 failures).
+- **Every conversion failed in a clone under /tmp/tmp.RQdOCPhd3k.** ngspice lowercases the strings
+  of a .model line, so d_cosim looked for the logic at /tmp/tmp.rqdocphd3k/... and never ran it;
+  earlier CI folders happened to be lowercase. Fix: kiestep/conversion.py copies the compiled logic
+  into each run folder and names it there (the wave file likewise);
+  tests/test_conversion.py::test_folders_with_capitals fails without it.
