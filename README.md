@@ -41,8 +41,9 @@ conversion, window included, finishes within 2 us on a 100 MHz clock. It ships w
 Every figure below comes from the schematic netlists: transistors for every analog block, the
 kit's standard cells between logic and analog, and the control logic as d_cosim. None comes from an
 extracted layout, and none from the model unless it says so. The run is `.ci/run` on a fresh clone with an
-empty HOME (`signoff run signoff/kiestep.toml`, whole) on 2026-12-23, at commit 83c3cd5. It ended
-SIGNOFF PASS in 20 minutes on 8 cores, and the run before it, at 348b6a1, gave the same figures.
+empty HOME (`signoff run signoff/kiestep.toml`, whole) on 2026-12-23, at commit ab20787, in a folder
+with capitals. It ended SIGNOFF PASS in 16 minutes on 8 cores; the runs at 83c3cd5 and 348b6a1 gave
+the same figures.
 build/signoff/kiestep/ holds each run's report.json and spec/values.csv.
 
 | row (locked) | figure | limit | tt | slow | fast |
