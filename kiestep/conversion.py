@@ -232,7 +232,9 @@ def run(workdir, header, netlist, vvp, x, trim, vdd, temp, pdk_root, timeout_s=9
     capitals (a clone under /tmp/tmp.RQd...) would not be found: the compiled logic is copied into
     the run folder and named there, and the wave file is written there and copied to `wave`."""
     os.makedirs(workdir, exist_ok=True)
-    shutil.copyfile(vvp, os.path.join(workdir, LOGIC))
+    logic = os.path.join(workdir, LOGIC)
+    if not (os.path.exists(logic) and os.path.samefile(vvp, logic)):
+        shutil.copyfile(vvp, logic)
     text = deck(header, netlist, LOGIC, x, trim, vdd, temp, dut=dut, wave=WAVE if wave else None)
     figures = parse(run_ngspice(workdir, "conversion.sp", text, pdk_root, timeout_s,
                                 ConversionError))

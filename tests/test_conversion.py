@@ -62,6 +62,14 @@ def test_folders_with_capitals(tmp_path, vvp):
     assert r["code"] == 14 * 32 + 39
 
 
+def test_logic_compiled_into_the_run_folder(tmp_path, vvp):
+    # the main job compiles the logic into the folder it converts in, so the file to be copied in
+    # is already there
+    shutil.copyfile(vvp, tmp_path / conversion.LOGIC)
+    r = run_known(tmp_path, str(tmp_path / conversion.LOGIC), 1305, 1695)
+    assert r["code"] == 14 * 32 + 39
+
+
 def test_fine_only_and_other_load(tmp_path, vvp):
     # CTH already low at the check: no coarse phase. CZC first seen low at 1430 ns: Nf = 26.
     r = run_known(tmp_path, vvp, None, 1425, load_ohm=20e3)
