@@ -75,93 +75,32 @@ alter @vinji[acmag]=0
 alter @iinjr[acmag]=1
 alter @iinji[acmag]=1
 ac dec 20 1 10g
-let tvr = -ac1.v(xr.vo)/ac1.v(outr)
-let tvi = -ac1.v(xi.vo)/ac1.v(outi)
-let tir = (1 + i(vinjr))/(-i(vinjr))
-let tii = (1 + i(vinji))/(-i(vinji))
-let tr = (tvr*tir - 1)/(tvr + tir + 2)
-let ti = (tvi*tii - 1)/(tvi + tii + 2)
 let f = real(frequency)
-let n = length(f)
 
-* phase margin at every unity crossing of |T| (log-frequency interpolation); the smallest counts
-let magr = mag(tr)
-let phr = cph(tr)*180/pi
-let magi = mag(ti)
-let phi = cph(ti)*180/pi
-let res = vector(6)
-* res: [0] pm reset, [1] crossings reset, [2] f reset, [3] pm integ, [4] crossings integ, [5] f integ
-let res[0] = 1e9
-let res[3] = 1e9
-let cfg = 0
-while cfg lt 2
-  if cfg = 0
-    let m = magr
-    let p = phr
-  else
-    let m = magi
-    let p = phi
-  end
-  let k = 1
-  let fc1 = 0
-  while k lt n
-    let a = m[k-1]
-    let b = m[k]
-    if (a - 1)*(b - 1) le 0
-      if a ne b
-        let fr = ln(a)/(ln(a) - ln(b))
-        let fc = f[k-1]*exp(fr*ln(f[k]/f[k-1]))
-        let pc = p[k-1] + fr*(p[k] - p[k-1])
-        let pmk = 180 + pc
-        if pmk lt res[3*cfg]
-          let res[3*cfg] = pmk
-        end
-        if fc1 = 0
-          let fc1 = fc
-        end
-        let res[3*cfg+1] = res[3*cfg+1] + 1
-      end
-    end
-    let k = k + 1
-  end
-  let res[3*cfg+2] = fc1
-  let cfg = cfg + 1
-end
+* reset loop
+set loopname = reset
+let tv = -ac1.v(xr.vo)/ac1.v(outr)
+let ti = (1 + i(vinjr))/(-i(vinjr))
+.include $ROOT/benches/stb_margin.ctl
+let pm_reset_deg = pm_loop
+let gbw_mhz = fc_loop/1e6
+let a0_db = a0_loop_db
 
-let pm_reset_deg = res[0]
-let pm_integ_deg = res[3]
-let gbw_mhz = res[2]/1e6
-let fc_integ_mhz = res[5]/1e6
-let a0_db = db(magr[0])
-let ph0r = phr[0]
-let ph0i = phi[0]
-let nxr = res[1]
-let nxi = res[4]
-echo "info: crossings reset $&nxr, integrate $&nxi; phase at 1 Hz reset $&ph0r deg, integrate $&ph0i deg"
-* a figure is printed only when its measurement holds: unity crossing found, loop gain above 1 and
-* in phase (negative feedback) at 1 Hz; otherwise the bench says what failed and prints no figure
-let okr = (nxr ge 1) and (magr[0] gt 1) and (abs(ph0r) lt 30)
-let oki = (nxi ge 1) and (magi[0] gt 1) and (abs(ph0i) lt 30)
-if okr
-  echo "pm_reset_deg = $&pm_reset_deg"
-  echo "gbw_mhz = $&gbw_mhz"
-  echo "a0_db = $&a0_db"
-else
-  echo "FAIL: reset loop gain not measured (no unity crossing, or not negative feedback at 1 Hz)"
-end
-if oki
-  echo "pm_integ_deg = $&pm_integ_deg"
-  echo "fc_integ_mhz = $&fc_integ_mhz"
-else
-  echo "FAIL: integrate loop gain not measured (no unity crossing, or not negative feedback at 1 Hz)"
-end
-if okr and oki
-  let pm_deg = pm_reset_deg
-  if pm_integ_deg lt pm_reset_deg
-    let pm_deg = pm_integ_deg
-  end
-  echo "pm_deg = $&pm_deg"
-end
+* integrate loop
+set loopname = integrate
+let tv = -ac1.v(xi.vo)/ac1.v(outi)
+let ti = (1 + i(vinji))/(-i(vinji))
+.include $ROOT/benches/stb_margin.ctl
+let pm_integ_deg = pm_loop
+let fc_integ_mhz = fc_loop/1e6
+
+let pm_deg = pm_worst
+echo "pm_reset_deg = $&pm_reset_deg"
+echo "gbw_mhz = $&gbw_mhz"
+echo "a0_db = $&a0_db"
+echo "pm_integ_deg = $&pm_integ_deg"
+echo "fc_integ_mhz = $&fc_integ_mhz"
+echo "pm_deg = $&pm_deg"
 echo "idd_ua = $idd_ua"
 .endc
 .end
