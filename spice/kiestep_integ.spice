@@ -44,12 +44,15 @@ XML5 VO IB VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1
 XML6 VO IB VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1
 XML7 VO IB VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1
 XML8 VO IB VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1
-* Miller compensation: Cc 0.54 pF (19 x 19 um): GBW = gm1 / (2 pi Cc) about 50 MHz at tt
+* Miller compensation: Cc 0.54 pF (19 x 19 um): gm1 / (2 pi Cc) is 34 MHz at tt
 * (bottom plate MINUS on the driven node VO)
 XCC CZ VO cap_cmim w=19u l=19u
-* nulling resistor, about 22 kohm: (1/gm7)(1 + CL/Cc) with CL 1.8 pF in reset, so its zero
-* cancels the output pole; tuned by the stb bench at tt, slow and fast for phase margin >= 60 deg
-XRZ O1 CZ VSSA rppd w=0.5u l=42u
+* nulling resistor, about 18 kohm: its left-half-plane zero, 1/(2 pi Cc (Rz - 1/gm7)), sits near
+* 15 MHz, below the output pole, and lifts the crossover to 43 MHz at tt (59 MHz at slow). 22 kohm
+* put the zero lower: more crossover, but 53.9 deg at ff, wcs, -40 C, 1.32 V and a slower doublet
+* tail after each hand-over. Chosen over the 16 crossings (ss/ff x wcs/bcs x -40/105 C x 1.08/1.32 V):
+* 66.6 deg at the worst, ff, wcs, -40 C, 1.32 V
+XRZ O1 CZ VSSA rppd w=0.5u l=34u
 * output resistor, about 80 ohm: the stability bench breaks the loop across it (VO to OUT);
 * its pole with the load is above 1 GHz
 XRB VO OUT VSSA rppd w=4u l=1u
