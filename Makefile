@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps rtl gmid convert test unit signoff handover clean
+.PHONY: all deps rtl gmid convert test unit signoff handover crossings clean
 
 all: rtl
 
@@ -37,6 +37,11 @@ signoff:
 # R1: the hand-over sweep across a coarse boundary on transistors (long; results in doc/runs/).
 handover:
 	$(PYTHON) -m kiestep.handover --corner tt
+
+# Each block's short benches at the 16 crossings of the specification's ranges (long; outside CI).
+# Rewrites the table of doc/runs/crossings.md and fails when a run fails.
+crossings:
+	$(PYTHON) -m kiestep.crossings --jobs 2
 
 clean:
 	rm -rf build
