@@ -9,13 +9,18 @@ all: rtl
 
 # Python packages the project imports.
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
 # The control logic, compiled for d_cosim (the benches compile their own copy in their run folder).
 rtl: build/rtl/kiestep_ctrl.vvp
 build/rtl/kiestep_ctrl.vvp: rtl/kiestep_ctrl.sv rtl/kiestep_ctrl_cosim.v
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/kiestep_ctrl_cosim.v rtl/kiestep_ctrl.sv
+
+# The drawn source array (the GDS is built here, never committed).
+layout: build/gds/kiestep_srcarray.gds
+build/gds/kiestep_srcarray.gds: layout/srcarray.py
+	$(PYTHON) layout/srcarray.py --out $@
 
 # gm/ID tables of the kit's devices (generated files, committed with their generator).
 gmid:
@@ -31,8 +36,10 @@ test: unit signoff
 unit: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run signoff/kiestep.toml
+# Every configuration in signoff/, whole; each one's last line is its verdict.
+CONFIGS := srcarray crossings kiestep
+signoff: layout
+	status=0; for c in $(CONFIGS); do $(SIGNOFF) run signoff/$$c.toml || status=1; done; exit $$status
 
 # R1: the hand-over sweep across a coarse boundary on transistors (long; results in doc/runs/).
 handover:
