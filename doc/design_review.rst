@@ -114,6 +114,64 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        fast, down from 2.22 / 2.18 / 2.25 us; still over 2 us for about 1 % of inputs at fast
        (listed in signoff/pending); conv rows at every corner.
 
+   * - S4
+     - The main job (``make convert``) stopped with shutil.SameFileError: the logic compiled into the
+       run folder was copied onto itself. CI never ran it.
+     - serious
+     - The runner copies the logic only when it is another file; .ci/run runs ``make convert``.
+     - tests/test_conversion.py (logic already in the run folder); .ci/run.
+   * - S5
+     - The stability measure passed a loop with no unity crossing: ``vector(6)`` holds 0..5, so
+       the crossing counters began at 1 and 4 and the guard always held (pm printed as 1e9).
+     - serious
+     - The measurement is one included file, ``benches/stb_margin.ctl``, used by the bench and by
+       its test decks; counters start from 0; a loop with no crossing, not above 1 at the bottom
+       of the sweep or not below 1 at the top prints the reason and quits 1.
+     - tests/test_stb.py on ideal loops in tests/cases/ (known margins, worst of two loops in both
+       orders, decks that must fail).
+   * - S6
+     - Phase margin 53.9 deg at ff, wcs, -40 C, 1.32 V (56.5 at ss, wcs, -40 C, 1.32 V), below
+       the 55 deg row at crossings outside the three sign-off corners.
+     - serious
+     - Nulling resistor 22 -> 18 kohm: 66.6 deg at the worst of the 16 crossings; GBW 58.9 MHz at
+       slow; the integrator's current is unchanged.
+     - ``pm`` at tt, slow, fast; row pm_crossing of signoff/crossings.toml at the crossings that
+       came within 5 % of the row; ``make crossings`` (doc/runs/crossings.md, schematic).
+   * - S7
+     - The integrator lags the coarse ramp by 21.5 mV at slow, with a ring of -4.7 then +12.9 mV at
+       the hand-over.
+     - minor
+     - No change needed: the lag is charge not yet moved onto C and is returned during fine; it is
+       0.69 Qc, inside the 0.55 +-0.2 Qc budget, the model carries it, and it settles to 0.5 mV in
+       47 ns at slow against the 110 ns (11 fine cycles) that the smallest residue leaves. The
+       -4.7 mV undershoot is smaller than the smallest residue at the hand-over (10.9 mV).
+     - conv5, conv95, agree5, agree95 (``adc``); the hand-over sweep (pending).
+   * - S8
+     - The bias after a brown-out (VDDA 1.08 -> 0.4 V for 2 us): at slow the core current falls
+       to 0.03 uA.
+     - moderate
+     - No change needed: the dip leaves the PMOS mirror's gate near ground, so the core conducts as
+       soon as VDDA returns (recovery to 90 % in about 0.8 us at every corner and crossing).
+     - ``brownout`` bench and row at tt, slow, fast (9.45 / 5.25 / 16.15 uA after recovery,
+       schematic); the 16 crossings (``make crossings``).
+   * - S9
+     - VDDA - VCAS leaves the array's 0.75 +- 0.06 V at eight crossings (0.64 .. 0.87 V): the
+       generator drifts about 0.75 mV/K, which the sign-off corners (ss cold, ff hot) cancel.
+     - moderate
+     - Open: the ratio moves by 0.04 % at 0.87 V (scratch run, schematic), well inside its 1 %;
+       the generator is not yet mended.
+     - row vcas_crossing of signoff/crossings.toml (listed in signoff/pending).
+   * - S10
+     - The drawn array: a slip in the layout script (a unit's drain on another leg's track, a
+       finger in the wrong splitter group) would change the ratio or a trim step with nothing to
+       catch it on the schematic.
+     - serious
+     - LVS of the drawn array in signoff/srcarray.toml (kind analog), and every bench of the
+       converter simulates the extracted array (capacitance only).
+     - signoff/srcarray.toml: drc, lvs, array_ratio (tt, slow, fast); fault
+       fine_drain_on_coarse_track (caught by lvs); fault fine_unit_wide (caught by ratio_mc on the
+       extracted array).
+
 Interface changes made during design
 ------------------------------------
 
@@ -139,5 +197,5 @@ These change the plan's ports or sequence; each was checked against the cases ab
   (0.2 .. 0.36 V absolute) at every corner.
 - The VG ladder runs at 13 uA (plan: 1 to 2 uA) so that the replica's reset kick decays before the
   window opens; the analog supply stays well under the 240 uA row.
-- The source array's netlist writes each leg's units as one device a stack position (the layout joins
-  the units' midpoints, and LVS merges them the same way) and leaves out the shorted dummy units.
+- The source array's netlist writes every unit as two devices in series with a midpoint of its own,
+  as drawn, and leaves out the shorted dummy units, which LVS drops.

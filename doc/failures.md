@@ -149,3 +149,39 @@ Sign-off:
   earlier CI folders happened to be lowercase. Fix: kiestep/conversion.py copies the compiled logic
   into each run folder and names it there (the wave file likewise);
   tests/test_conversion.py::test_folders_with_capitals fails without it.
+
+Main job, stability bench and crossings:
+
+- **`make convert` stopped with shutil.SameFileError.** The main job compiles the logic into its
+  run folder, and the conversion runner then copied that file onto itself. CI never ran the main
+  job, so nothing caught it. Fix: the runner copies the logic only when it is another file; CI runs
+  `make convert`, and tests/test_conversion.py has a case with the logic already in the folder.
+- **The stability bench would pass a loop that never crosses unity.** Its crossing counters were
+  made with `vector(6)`, which holds 0..5, so the "at least one crossing" guard always held and
+  such a loop printed pm 1e9. Fix: the measurement is one included file
+  (`benches/stb_margin.ctl`) with counters from zero and checks that quit 1 with the reason;
+  tests/test_stb.py runs it on ideal loops with known margins and on loops that must fail.
+- **Phase margin 53.9 deg at ff transistors, wcs passives, -40 C, 1.32 V** (row 55), found at a
+  crossing, not at the three sign-off corners. The 22 kohm nulling resistor put its zero low and
+  pushed the cold crossover to 79 MHz, close to the poles above it. Fix: 18 kohm. The smallest
+  margin over the 16 crossings is then 66.6 deg (`make crossings`, schematic).
+- **VDDA - VCAS leaves 0.75 +- 0.06 V at eight crossings** (0.64 V at ff, -40 C and 0.87 V at
+  ss, 105 C). The generator drifts about 0.75 mV/K at either process, and the sign-off corners
+  pair ss with cold and ff with hot, so the drift cancelled there. Open: kept as the row
+  vcas_crossing of signoff/crossings.toml and listed in signoff/pending. With VCAS 0.87 V below
+  VDDA the coarse current fell 0.06 % and the ratio error moved from 0.045 % to 0.081 % (scratch
+  runs of the ratio and steer benches, schematic).
+
+Source array layout (`layout/srcarray.py`):
+
+- **LVS found VDDA and IREF shorted.** The core's one dummy unit sits inside a row whose Metal1
+  gate line ran across every unit of the row, and the dummy's gate pad, tied to VDDA, lay under
+  it. Fix: one gate line for each run of adjacent units, joined by the row's Metal2 IREF track.
+- **LVS found 35 extra device pairs.** The dummy units' midpoints were private nets, so a dummy
+  was two devices in series between VDDA and a floating node, not a shorted device that LVS drops.
+  Fix: a dummy's midpoint is contacted and tied to its gate line (VDDA).
+- **LVS does not merge series devices with private midpoints** (97 nets in the layout against 25
+  in a schematic that joined each leg's midpoints). Fix: the schematic writes every unit as two
+  devices with a midpoint of its own, as drawn.
+- **KLayout DRC: pSD spacing 0.26 um between units and pSD enclosure at the last unit.** Fix: one
+  pSD region for each unit row, sized from the widest (dummy) unit.
