@@ -18,7 +18,7 @@ build/rtl/kiestep_ctrl.vvp: rtl/kiestep_ctrl.sv rtl/kiestep_ctrl_cosim.v
 	iverilog -g2012 -Wall -o $@ rtl/kiestep_ctrl_cosim.v rtl/kiestep_ctrl.sv
 
 # The drawn source array (the GDS is built here, never committed).
-layout: build/gds/kiestep_srcarray.gds
+layout: deps build/gds/kiestep_srcarray.gds
 build/gds/kiestep_srcarray.gds: layout/srcarray.py
 	$(PYTHON) layout/srcarray.py --out $@
 
