@@ -1,17 +1,20 @@
-* comp bench: kiestep_comp decision time, systematic offset, kickback charge and supply current
+* comp bench: kiestep_comp offset, decision time, kickback charge and supply current
 * INN is held by a 0.5 pF capacitor and nothing else (the threshold replica's hold, R8 case 0.31 V).
 * INP comes from a bench source through 10 kohm (about the integrator's closed-loop output impedance).
 * CLK: bench pulse, 100 MHz, 100 ps edges, through a kit or2 (bench gate holding the comparator in
 * reset while the input steps, as CMPEN gating does) and a kit buffer, to the comparator's CLK pin.
+* The first run finds the sample's own trip point from two ramps; the second, 140 ns long, steps
+* the input 1 mV either side of that trip point for the decision times.
 * Schedule (CLK falls at 5 ns + k x 10 ns):
-*   0..40 ns      INP = INN - 1 mV, decisions 0
-*   40..80 ns     held in reset, INP steps to INN + 1 mV; decision at 85 ns: t_dec for +1 mV (OUT 0 -> 1)
-*   90..130 ns    held in reset, INP steps to INN - 1 mV; decision at 135 ns: t_dec for -1 mV (OUT 1 -> 0)
-*   140..740 ns   INP ramps INN - 6 mV -> INN + 6 mV (0.2 mV a cycle): upward trip
-*   740..1340 ns  INP ramps back to INN - 6 mV: downward trip; vos = mean of the two (lag cancels)
-*   1340..1510 ns INP = INN + 1 mV; INN sampled at the end of reset in cycles 140 and 150: q_kick;
+*   0..40 ns      INP = trip - 1 mV, decisions 0
+*   40..80 ns     held in reset, INP steps to trip + 1 mV; decision at 85 ns: t_dec for +1 mV
+*   90..130 ns    held in reset, INP steps to trip - 1 mV; decision at 135 ns: t_dec for -1 mV
+*   140..740 ns   INP ramps INN - 15 mV -> INN + 15 mV (0.5 mV a cycle): upward trip
+*   740..1340 ns  INP ramps back to INN - 15 mV: downward trip; vos = mean of the two (lag cancels)
+*   1340..1510 ns INP = INN + 16 mV; INN sampled at the end of reset in cycles 140 and 150: q_kick;
 *                 supply current averaged over the same 10 cycles: iavg
 .param vinn=0.31
+.param vtrip=0
 
 * ---- device under test ----
 xdut VDDA 0 INP INN CLKP OUT IB kiestep_comp
@@ -34,8 +37,9 @@ xor CLKG CLKS HOLD VDD 0 sg13g2_or2_1
 xbuf CLKP CLKG VDD 0 sg13g2_buf_1
 
 * ---- INP: source through 10 kohm ----
-vinp INPS 0 pwl(0 {vinn-1m} 40.5n {vinn-1m} 40.6n {vinn+1m} 90.5n {vinn+1m} 90.6n {vinn-1m}
-+ 140n {vinn-1m} 140.1n {vinn-6m} 740n {vinn+6m} 1340n {vinn-6m} 1340.5n {vinn-6m} 1340.6n {vinn+1m})
+vinp INPS 0 pwl(0 {vinn+vtrip-1m} 40.5n {vinn+vtrip-1m} 40.6n {vinn+vtrip+1m} 90.5n {vinn+vtrip+1m}
++ 90.6n {vinn+vtrip-1m} 140n {vinn+vtrip-1m} 140.1n {vinn-15m} 740n {vinn+15m} 1340n {vinn-15m}
++ 1340.5n {vinn-15m} 1340.6n {vinn+16m})
 rinp INPS INP 10k
 
 * ---- INN: 0.5 pF held by nothing ----
@@ -46,19 +50,79 @@ cinn INN 0 0.5p
 
 .control
 set num_threads=1
+
+* ---- run 1: the trip point from the two ramps
 tran 100p 1510n
-* supply value for the thresholds
 meas tran vsup avg v(VDDA) from=1n to=2n
 let vhalf = 0.5*vsup
 let vhi = 0.9*vsup
 let vlo = 0.1*vsup
-* decision time: CLK falling at the pin (50 %) to OUT settled (90 % of its swing)
-meas tran tcp when v(CLKP)=$&vhalf fall=1 td=84n
-meas tran top when v(OUT)=$&vhi rise=1 td=84n
-meas tran tcn when v(CLKP)=$&vhalf fall=1 td=134n
-meas tran ton when v(OUT)=$&vlo fall=1 td=134n
-let tdp = (top - tcp)*1e9
-let tdn = (ton - tcn)*1e9
+* input just before the CLK edge of the first decision of each ramp that flips OUT (before that
+* decision's kickback), less half a step; the preamp's lag cancels in the mean
+* a measure that finds nothing keeps its old value, so each starts out of range
+let tup = 1
+let tdw = 1
+meas tran tup when v(OUT)=$&vhalf rise=1 td=141n
+meas tran tdw when v(OUT)=$&vhalf fall=1 td=741n
+if tup > 740n
+  echo "error: no upward trip within the upward ramp (offset beyond +-15 mV?)"
+  quit 1
+end
+if tdw > 1340n
+  echo "error: no downward trip within the downward ramp (offset beyond +-15 mV?)"
+  quit 1
+end
+let tupw = tup - 10n
+let tdww = tdw - 10n
+meas tran tcu when v(CLKP)=$&vhalf fall=1 td=$&tupw
+meas tran tcd when v(CLKP)=$&vhalf fall=1 td=$&tdww
+let tsu = tcu - 0.2n
+let tsd = tcd - 0.2n
+meas tran dupp find v(INP) at=$&tsu
+meas tran dupn find v(INN) at=$&tsu
+meas tran ddwp find v(INP) at=$&tsd
+meas tran ddwn find v(INN) at=$&tsd
+let dup = dupp - dupn
+let ddw = ddwp - ddwn
+let vos_mv = 0.5*((dup - 0.25m) + (ddw + 0.25m))*1e3
+let lag_mv = 0.5*((dup - 0.25m) - (ddw + 0.25m))*1e3
+* kickback: net charge per cycle left on the 0.5 pF INN, same phase 10 cycles apart
+meas tran vk1 find v(INN) at=1404.8n
+meas tran vk2 find v(INN) at=1504.8n
+* peak kickback on INN in that window, for information (it returns at the next reset edge)
+meas tran vkmax max v(INN) from=1400n to=1500n
+meas tran vkmin min v(INN) from=1400n to=1500n
+let kick_pp_mv = (vkmax - vkmin)*1e3
+let q_kick_fc = 0.5e-12*(vk2 - vk1)/10*1e15
+* average supply current over those 10 cycles
+meas tran idd avg vdda#branch from=1400n to=1500n
+let iavg_ua = -idd*1e6
+
+* ---- run 2: decision times 1 mV either side of the trip point
+* each run makes its own plot, so run 1's figures are kept in variables
+let trip_v = vos_mv*1e-3
+set vos_s = "$&vos_mv"
+set lag_s = "$&lag_mv"
+set kick_s = "$&q_kick_fc"
+set iavg_s = "$&iavg_ua"
+set kickpp_s = "$&kick_pp_mv"
+alterparam vtrip = $&trip_v
+reset
+tran 100p 140n
+meas tran vsup2 avg v(VDDA) from=1n to=2n
+let vhalf = 0.5*vsup2
+let vhi = 0.9*vsup2
+let vlo = 0.1*vsup2
+let tcp2 = 0
+let top2 = 1
+let tcn2 = 0
+let ton2 = 1
+meas tran tcp2 when v(CLKP)=$&vhalf fall=1 td=84n
+meas tran top2 when v(OUT)=$&vhi rise=1 td=84n
+meas tran tcn2 when v(CLKP)=$&vhalf fall=1 td=134n
+meas tran ton2 when v(OUT)=$&vlo fall=1 td=134n
+let tdp = (top2 - tcp2)*1e9
+let tdn = (ton2 - tcn2)*1e9
 * a decision later than the next CLK rising edge is a failure, not a figure
 if tdp > 4.9
   echo "error: +1 mV decision not settled before the next reset"
@@ -72,50 +136,14 @@ let t_dec_ns = tdp
 if tdn > tdp
   let t_dec_ns = tdn
 end
-* systematic offset: input just before the CLK edge of the first decision of each ramp that flips OUT
-* (before that decision's kickback), less half a step; the lag of the preamp cancels in the mean
-meas tran tup when v(OUT)=$&vhalf rise=1 td=141n
-meas tran tdw when v(OUT)=$&vhalf fall=1 td=741n
-let tupw = tup - 10n
-let tdww = tdw - 10n
-meas tran tcu when v(CLKP)=$&vhalf fall=1 td=$&tupw
-meas tran tcd when v(CLKP)=$&vhalf fall=1 td=$&tdww
-let tsu = tcu - 0.2n
-let tsd = tcd - 0.2n
-meas tran dupp find v(INP) at=$&tsu
-meas tran dupn find v(INN) at=$&tsu
-meas tran ddwp find v(INP) at=$&tsd
-meas tran ddwn find v(INN) at=$&tsd
-let dup = dupp - dupn
-let ddw = ddwp - ddwn
-if tup > 740n
-  echo "error: upward trip outside the upward ramp"
-  quit 1
-end
-if tdw > 1340n
-  echo "error: downward trip outside the downward ramp"
-  quit 1
-end
-let vos_mv = 0.5*((dup - 0.1m) + (ddw + 0.1m))*1e3
-let lag_mv = 0.5*((dup - 0.1m) - (ddw + 0.1m))*1e3
-* kickback: net charge per cycle left on the 0.5 pF INN, same phase 10 cycles apart
-meas tran vk1 find v(INN) at=1404.8n
-meas tran vk2 find v(INN) at=1504.8n
-* peak kickback on INN in that window, for information (it returns at the next reset edge)
-meas tran vkmax max v(INN) from=1400n to=1500n
-meas tran vkmin min v(INN) from=1400n to=1500n
-let kick_pp_mv = (vkmax - vkmin)*1e3
-let q_kick_fc = 0.5e-12*(vk2 - vk1)/10*1e15
-* average supply current over those 10 cycles
-meas tran idd avg vdda#branch from=1400n to=1500n
-let iavg_ua = -idd*1e6
+
 echo "t_dec_ns = $&t_dec_ns"
 echo "t_dec_pos_ns = $&tdp"
 echo "t_dec_neg_ns = $&tdn"
-echo "vos_mv = $&vos_mv"
-echo "lag_mv = $&lag_mv"
-echo "q_kick_fc = $&q_kick_fc"
-echo "iavg_ua = $&iavg_ua"
-echo "kick_pp_mv = $&kick_pp_mv"
+echo "vos_mv = $vos_s"
+echo "lag_mv = $lag_s"
+echo "q_kick_fc = $kick_s"
+echo "iavg_ua = $iavg_s"
+echo "kick_pp_mv = $kickpp_s"
 .endc
 .end
