@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps rtl gmid convert test unit signoff handover crossings clean
+.PHONY: all deps rtl layout gmid convert test unit signoff handover crossings clean
 
 all: rtl
 
