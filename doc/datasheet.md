@@ -39,6 +39,26 @@ is over range.
 The figure is from `python3 -m kiestep.convert --x 0.95 --wave ...` at tt with TRIM = 32
 (schematic, transistors, logic under d_cosim), drawn by `tools/plot_conversion.py`.
 
+## Source array layout
+
+The rundown source array is the one drawn block (`layout/srcarray.py`, built into
+`build/gds/kiestep_srcarray.gds` by `make layout`, 215 x 90 um). Its 43 units (W 4 um, two gates of
+L 10 um in series) sit in eleven rows of four in a common-centroid map: the fine, replica, split and
+DT5 units at the centre, the eight reference units in point-symmetric pairs, the 31 coarse units
+around them, and one dummy. A ring of dummy units surrounds the core. Each unit row has its own
+ntap strip, its Metal1 gate line and the Metal2 drain tracks of the legs it holds; Metal3 buses on
+the right join the rows. The cascodes and the 32 splitter fingers of the fractional trim legs are
+placed beside the buses, each leg's drain on its own Metal2 track to a labelled pin.
+
+![The drawn source array](img/srcarray_layout.png)
+
+The picture is made by `klayout -zz -rd gds=build/gds/kiestep_srcarray.gds -rd
+png=doc/img/srcarray_layout.png -r layout/png.py`. `signoff run signoff/srcarray.toml` checks it:
+zero errors in the kit's KLayout DRC deck, an LVS match against `spice/kiestep_srcarray.spice`, and
+the untrimmed fine-to-coarse ratio of the extracted array into stand-in steering loads
+(`benches/array_ratio.sp`). Every bench of `signoff/kiestep.toml` that holds the array simulates
+this extraction (capacitance only).
+
 ## Trim
 
 `doc/trim_procedure.md`: four conversions at 10 % and 90 % of full scale (each also 1/2 LSB higher)
