@@ -172,6 +172,16 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        fine_drain_on_coarse_track (caught by lvs); fault fine_unit_wide (caught by ratio_mc on the
        extracted array).
 
+   * - S11
+     - The rundown buses dip at each switch edge (DC 40 mV, DF 32 mV, recovering in 10 ns) against
+       the plan's 10 mV between states.
+     - minor
+     - No change: the 10 mV budget is for the bus between its two steady states (2.7 to 4.7 mV,
+       ``steer`` bus_move_mv); the dip at an edge is the switches' gate charge, which returns
+       within the cycle, and its net effect is the charge per on/off pair, within 1 fC at every
+       corner (-0.15 .. 0.13 fC, q_pair_fc).
+     - ``steer`` at tt, slow, fast and the 16 crossings (q_pair_fc, bus_move_mv).
+
 Interface changes made during design
 ------------------------------------
 
