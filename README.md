@@ -38,42 +38,34 @@ conversion, window included, finishes within 2 us on a 100 MHz clock. It ships w
 
 ## Results
 
-Every figure below comes from the schematic netlists: transistors for every analog block, the
-kit's standard cells between logic and analog, and the control logic as d_cosim. None comes from an
-extracted layout, and none from the model unless it says so. The run is `.ci/run` on a fresh clone with an
-empty HOME (`signoff run signoff/kiestep.toml`, whole) on 2026-12-23, at commit ab20787, in a folder
-with capitals. It ended SIGNOFF PASS in 16 minutes on 8 cores; the runs at 83c3cd5 and 348b6a1 gave
-the same figures.
-build/signoff/kiestep/ holds each run's report.json and spec/values.csv.
+The figures below come from `.ci/run` on a fresh clone with an empty HOME, which runs `signoff run`
+whole on each configuration in `signoff/`: `kiestep.toml` (the whole converter, every analog block
+as transistors, the kit's standard cells between logic and analog, the control logic as d_cosim,
+and the source array as its extracted layout, capacitance only), `srcarray.toml` (the drawn array:
+DRC, LVS and its own ratio row) and `crossings.toml` (the crossings of the ranges that came close
+to a row). The column "netlist" says which view each figure comes from: "extracted" where the
+bench holds the drawn array, "schematic" where it holds schematic blocks only; the model's rows
+(agree, model_dnl) are marked by the bench that computes them.
 
-| row (locked) | figure | limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| conv5_tt, conv5 | err5_lsb, after trim and offset word | +-2 (tt), +-3 | 0.4 | 0.9 | -0.6 |
-| conv95_tt, conv95 | err95_lsb | +-2 (tt), +-3 | 0.6 | 1.1 | 0.6 |
-| t95 | t95_us, window start to DONE | <= 2.0 | 1.59 | 1.60 | 1.90 |
-| iavdd | iavdd_ua, average VDDA current over the 95 % conversion | <= 240 at tt | 132.5 | (83.1) | (214.6) |
-| agree5 | \|model - transistor\| raw code at 5 % | <= 1 | 0 | 0 | 1 |
-| agree95 | \|model - transistor\| raw code at 95 % | <= 1 | 1 | 0 | 1 |
-| pm | pm_deg, integrator, smaller of reset and integrate | >= 55 | 68.6 | 62.8 | 71.5 |
-| bias_start | ib_ua, 5 us after a 10 us ramp from 0 V | >= 1 | 9.45 | 5.25 | 16.15 |
-| ratio_mc | share of 100 samples within 1 % of 1/32 | >= 0.95 at slow | | 1.00 | |
-| logic_bench, logic_reset | failures, unknown outputs (Icarus) | 0, 0 | 0, 0 | | |
-| flow_drc, flow_slack | violations; worst slack over slow and fast, 5 % derate | 0; >= 0 ns | 0; +0.088 ns | | |
-| model_dnl (stretch) | model DNL over all codes (model) | <= 0.5 | 0.13 | 0.12 | 0.13 |
-| noise (stretch) | input-referred noise, an estimate from .noise | <= 0.3 | 0.24 | 0.20 | 0.29 |
+<!-- written by tools/results_table.py from build/signoff/*/spec/values.csv -->
+| configuration | row | limit | tt | slow | fast | other | netlist |
+|---|---|---|---|---|---|---|---|
+| srcarray | array_ratio | <= 1 % | 0.002058 | 0.006515 | 0.007044 |  | extracted |
+| crossings | pm_crossing | >= 55 deg |  |  |  | ss_wcs_cold_1v32: 68.77; ff_wcs_cold_1v32: 66.6 | schematic |
+| crossings | vcas_crossing | 0.69 .. 0.81 V |  |  |  | ss_wcs_hot_1v08: 0.818; ss_wcs_hot_1v32: 0.863; ss_bcs_hot_1v08: 0.8228; ss_bcs_hot_1v32: 0.8678; ff_wcs_cold_1v08: 0.6481; ff_wcs_cold_1v32: 0.6752; ff_bcs_cold_1v08: 0.6426; ff_bcs_cold_1v32: 0.6679 | schematic |
 
-Each die is trimmed at its corner's process, at 1.2 V and 27 C. The trim chose TRIM 34 (tt), 33
-(slow) and 36 (fast), leaving a gain within 0.03 %, with offset words of +3, +3.5 and +3 LSB. Over
-all codes the model reads no missing code. Its longest conversion is 2.01 us (tt), 1.96 us (slow)
-and 2.06 us (fast), with at most 103 fine counts of the cap's 127. The 95 % row and a full-scale
-conversion finish within 2 us; the few fine-only inputs near 19 % of full scale that do not are
-listed in `signoff/pending`. The ratio Monte Carlo's spread (sigma 0.265 %, worst -0.77 %) comes
-from `signoff sim signoff/kiestep.toml ratio --corner slow --samples 100`.
+The converter's own rows (`kiestep.toml`: conv5_tt, conv95_tt, conv5, conv95, t95, iavdd, agree5,
+agree95, pm, bias_start, ratio_mc, logic and flow rows, and the rows of our own) were still running
+in that CI run when this README was written, so no figure of theirs is quoted here from it. The
+last complete run of them on the schematic array is the previous landing (commit ab20787), whose
+figures were replaced by this round's changes (extracted array, compensation, comparator bench).
 
-`signoff run` ends with SIGNOFF PASS on the rows that this configuration holds. Parts of the
-specification not yet built stand in `signoff/pending`, which CI prints: the drawn source array
-and its extracted conversions, the layout fault, the hand-over sweep, one crossing and the
-conversion-time margin. Until they are built the macro is not complete, whatever the verdict line.
+The srcarray and crossings rows above come from `.ci/run` on a fresh clone of commit f5f4cb4 (folder with capitals, empty HOME) on 2026-12-23, run with tools/results_table.py on its values.csv. Each die is trimmed at its corner's process, at 1.2 V and 27 C, and holds that
+trim at the corner. Parts of the specification not yet built, and rows not yet met, stand in
+`signoff/pending`, which CI prints: the held threshold (its first cut fails to find an operating
+point at slow), the conversion time over all codes (2.06 us at fast in the model), the comparator's
+offset spread, the VCAS drift at eight crossings, a circuit fault that moves a model figure, and the
+hand-over sweep. Until they are built the macro is not complete, whatever the verdict lines say.
 
 ![One conversion at typical](doc/img/conversion_95_tt.png)
 
@@ -81,18 +73,20 @@ conversion-time margin. Until they are built the macro is not complete, whatever
 
 ```
 make convert     # the main job: one 95 % conversion at typical on transistors, printing the code
-make test        # the tests: unit tests, then the whole sign-off (signoff run signoff/kiestep.toml)
+make test        # the tests: unit tests, then the whole sign-off of every configuration in signoff/
 ```
 
-`make test` installs the Python packages it uses (numpy, pytest) with pip. CI runs `.ci/run`, which
+`make test` installs the Python packages it uses (numpy, pytest, gdstk) with pip and builds the
+source array's GDS (`make layout`). CI runs `.ci/run`, which
 also checks the machine's tools and regenerates the gm/ID tables.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`): it runs the
 benches at the typical, slow and fast corners and holds each figure to the specification's locked
-rows (`signoff/kiestep.limits.toml`, a byte copy of the locked file). Its last line is the verdict,
-and only a last line of `SIGNOFF PASS` is signed off. Rows not yet met and parts not yet built
+rows (`signoff/kiestep.limits.toml`, a byte copy of the locked file). Each run's last line is its
+verdict, and only a last line of `SIGNOFF PASS` is signed off; `make signoff` runs the three
+configurations in turn. Rows not yet met and parts not yet built
 stand in `signoff/pending`, each with its reason, and CI prints that list.
 
 ## Layout of the repository
@@ -101,10 +95,11 @@ stand in `signoff/pending`, each with its reason, and CI prints that list.
 |---|---|
 | `spice/` | one leaf block a file (hand-written SPICE, the reason for each size beside the device); `kiestep_core.spice` wires them with the kit cells between logic and analog and estimated wire loads |
 | `rtl/` | `kiestep_ctrl.sv` (the conversion control) and its d_cosim wrapper |
-| `benches/` | ngspice decks (`stb`, `startup`, `ratio`, `steer`, `comp`) and command benches (`logic`, `flow`) |
+| `benches/` | ngspice decks (`stb` with `stb_margin.ctl`, `startup`, `brownout`, `ratio`, `steer`, `comp`, `noise`, `array_ratio`; `model/` the model's block decks) and command benches (`logic`, `flow`) |
 | `kiestep/` | the `adc` command bench (trim procedure and conversions), the conversion deck, trim arithmetic, the main job |
-| `tools/gmid/` | the gm/ID sweep deck and script; the tables it generates are in `doc/gmid/` |
+| `tools/` | `gmid/` (the gm/ID sweep deck and script; the tables it generates are in `doc/gmid/`), `results_table.py` (the results table below), `plot_conversion.py` |
 | `flow/` | the logic's OpenROAD flow configuration and constraints |
-| `tests/` | unit tests of our own measurements; `tests/logic/` the logic's self-checking bench |
+| `layout/` | `srcarray.py` (gdstk) draws the source array; `png.py` pictures it |
+| `tests/` | unit tests of our own measurements; `tests/cases/` their inputs; `tests/faults/` the planted faults; `tests/logic/` the logic's self-checking bench |
 | `doc/` | trim procedure, design review table, design failures, recorded runs |
-| `signoff/` | the sign-off configuration, the locked limits, the pending list |
+| `signoff/` | the sign-off configurations (`kiestep`, `srcarray`, `crossings`), the locked limits, the pending list |
