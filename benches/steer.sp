@@ -4,7 +4,7 @@
 * the logic itself is one bench source a signal, 50 ps edges at 0.25 ns after CLK's rising edges E_k at
 * 5 + 10 k ns. X is held at VG by a bench source through a kit resistor; vx measures the current
 * into X.
-*   TRST  E1..E3   (2 cycles): C_r reset to VG
+*   TRST  E1..E3   (2 cycles): C_r reset to the bench's VG source, at the block's OUT port
 *   TEN   E3..E14  (11 cycles): the replica unit charges C_r; VTH then holds
 *   CEN   E20..E24 (4 cycles): one coarse on/off pair into X
 *   FEN   E30..E34 (4 cycles): one fine on/off pair into X

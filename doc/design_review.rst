@@ -181,6 +181,34 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        within the cycle, and its net effect is the charge per on/off pair, within 1 fC at every
        corner (-0.15 .. 0.13 fC, q_pair_fc).
      - ``steer`` at tt, slow, fast and the 16 crossings (q_pair_fc, bus_move_mv).
+   * - S12
+     - VTH was not held: at fast it rose 66.5 mV over the window and fell about 5 mV a strobe in
+       coarse (13 mV and 0.9 mV at slow), because the threshold comparator's input pair (W 26 um,
+       L 1 um) sat on the 0.5 pF C_r; and two reset cycles left C_r with the previous conversion's
+       history (VTH - VG 70.8 mV after power-up, 66 mV after any later conversion).
+     - serious
+     - A threshold comparator of its own, kiestep_compth, with a W 4 um L 0.5 um pair; C_r 1 pF
+       fed by two replica units (0.25 Qc a cycle as before); C_r reset to OUT, not VG, held in
+       reset whenever the converter is idle and in the first two reset cycles, through an
+       active-low TRSTN (a register at its reset value holds C_r, so the operating point has a DC
+       path at every corner).
+     - ``vth`` bench and rows vth_hold (at most 6.25 mV, 0.2 Qc/C) and vth_reset (at most 1 mV):
+       2.15 / 1.33 / 4.43 mV and 0.002 / 0.081 / 0.001 mV at tt / slow / fast (``signoff sim
+       signoff/kiestep.toml vth``, schematic); whole conversions at slow and fast with the wave
+       file (VTH moved 1.2 mV at slow in the window).
+   * - S13
+     - Conversion time over all codes: fine-only conversions took up to 2.06 us at fast, and one
+       replica unit on 1 pF (0.125 Qc a cycle) left the model's DNL at 0.87 LSB at slow, because
+       the coarse threshold rose more slowly than the integrator's lag and a conversion with four
+       coarse cycles kept only 5 fine cycles.
+     - serious
+     - Two replica units, N_CHK = 10 and N_ADD = 4; the longest conversion over all codes is a row.
+       The threshold comparator's offset may lie between -8 and +9 mV at slow (wider at tt and
+       fast) before the DNL passes 0.3 LSB or a conversion 2.0 us (the model with its offset moved,
+       parameters of the run below).
+     - rows model_t_max (at most 2.0 us) and model_dnl (stretch): 1.88 / 1.90 / 1.87 us and
+       0.123 / 0.124 / 0.121 LSB at tt / slow / fast, fine cycles after coarse 21..61 / 17..63 /
+       23..65 (``signoff sim signoff/kiestep.toml model``, model on the extracted array).
 
 Interface changes made during design
 ------------------------------------
@@ -205,6 +233,10 @@ These change the plan's ports or sequence; each was checked against the cases ab
   plan's lag budget. They are split (S3): N_CHK = 10 in reset (reset 13 cycles) and N_ADD = 4 from
   the check cycle on. VTH - VG then reaches about 0.11 V at tt, within the comparator's INN range
   (0.2 .. 0.36 V absolute) at every corner.
+- The threshold replica is two units on C_r = 1 pF (C/4), not one on C/8, and C_r resets to OUT,
+  not VG, through the active-low TRSTN, held in reset while the converter is idle (S12). The
+  threshold comparator is kiestep_compth, not a second kiestep_comp. The array's one core dummy
+  became the second replica unit.
 - The VG ladder runs at 13 uA (plan: 1 to 2 uA) so that the replica's reset kick decays before the
   window opens; the analog supply stays well under the 240 uA row.
 - The source array's netlist writes every unit as two devices in series with a midpoint of its own,

@@ -46,7 +46,7 @@ def corner_header(header_text, vdd, temp):
 
 CORE = """.include {netlist}
 .include {root}/spice/kiestep_core.spice
-xcore VDDA 0 VDD 0 CLK IIN IREF RSTNL WINL CENL FENL TENL TRSTL CMPENL CTH CZC
+xcore VDDA 0 VDD 0 CLK IIN IREF RSTNL WINL CENL FENL TENL TRSTNL CMPENL CTH CZC
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_core
 """
 
@@ -111,17 +111,17 @@ cref IREF 0 0.3p
 * control logic: Icarus through d_cosim; bridges at VDD/2 with 50 ps edges
 abin [CLK RSTN START CTH CZC] [dclk drstn dstart dcth dczc] abr
 .model abr adc_bridge in_low={half:g} in_high={half:g} rise_delay=50p fall_delay=50p
-adut [dclk drstn dstart dcth dczc] [drstn_o dwin dcen dfen dten dtrst dcmpen {dcodes} ddone dovr dbusy] dut
+adut [dclk drstn dstart dcth dczc] [drstn_o dwin dcen dfen dten dtrstn dcmpen {dcodes} ddone dovr dbusy] dut
 .model dut d_cosim simulation="ivlng" sim_args=["{vvp}"]
-about [drstn_o dwin dcen dfen dten dtrst dcmpen {dcodes} ddone dovr dbusy]
-+ [RSTNL WINL CENL FENL TENL TRSTL CMPENL {codes} DONE OVR BUSY] dbr
+about [drstn_o dwin dcen dfen dten dtrstn dcmpen {dcodes} ddone dovr dbusy]
++ [RSTNL WINL CENL FENL TENL TRSTNL CMPENL {codes} DONE OVR BUSY] dbr
 .model dbr dac_bridge out_low=0 out_high={vdd:g} t_rise=50p t_fall=50p
 
 .control
-save v(RSTNL) v(TRSTL) v(DONE) v(OVR) {" ".join(f"v({c})" for c in codes.split())} i(vdda) {wave_save}
+save v(RSTNL) v(BUSY) v(DONE) v(OVR) {" ".join(f"v({c})" for c in codes.split())} i(vdda) {wave_save}
 stop when v(DONE) > {half:g}
 tran 20p {t_stop:.4e} 0 0.5n
-meas tran t_start when v(TRSTL)={half:g} rise=1
+meas tran t_start when v(BUSY)={half:g} rise=1
 meas tran t_e0 when v(RSTNL)={half:g} rise=1
 meas tran t_done when v(DONE)={half:g} rise=1
 let t_read = t_done - 3n
@@ -207,7 +207,7 @@ def compile_logic(outdir):
     return vvp
 
 
-CELLS = ("kiestep_bias", "kiestep_integ", "kiestep_srcarray", "kiestep_steer", "kiestep_comp")
+CELLS = ("kiestep_bias", "kiestep_integ", "kiestep_srcarray", "kiestep_steer", "kiestep_comp", "kiestep_compth")
 
 
 def cell_netlist(outdir):

@@ -24,7 +24,7 @@ SUBSTEPS = 8                 # time steps from a clock edge to the strobe, and f
 
 PARAM_KEYS = ("t_clk", "c", "i_c", "i_f", "i_off", "q_reset", "dt_win", "t_on_c", "t_on_f",
               "q_pair_c", "a_fast", "tau_s", "tau_p", "v_th", "t_th", "dvg_th", "tau_vg", "dv_th_strobe",
-              "vos_zc", "vos_th", "t_strobe", "c_r", "n_add")
+              "vos_zc", "vos_th", "t_strobe", "c_r", "i_r", "n_add")
 
 
 class ModelError(ValueError):
@@ -44,7 +44,7 @@ def check_params(p):
     for k in PARAM_KEYS:
         if k != "i_c" and (not isinstance(p[k], (int, float)) or not math.isfinite(p[k])):
             raise ModelError(f"parameter {k} is not a finite number: {p[k]!r}")
-    for k in ("t_clk", "c", "c_r", "i_f", "tau_s", "tau_p", "tau_vg"):
+    for k in ("t_clk", "c", "c_r", "i_f", "i_r", "tau_s", "tau_p", "tau_vg"):
         if p[k] <= 0:
             raise ModelError(f"parameter {k} must be positive: {p[k]!r}")
     if not 0.0 <= p["a_fast"] <= 1.0:
@@ -117,13 +117,13 @@ def integrator_output(a_fast, u, s):
 def threshold(p, t, n_strobes, k):
     """VTH - VG at time t in cycle k, after n strobes of the threshold comparator. VTH holds on C_r
     while VG recovers from the charge that C_r's reset shared with it (excess dvg_th at t_th), and
-    the replica unit charges C_r again for n_add cycles from the check cycle (k = N_WIN) on:
+    the replica units (current I_r) charge C_r again for n_add cycles from the check cycle (k = N_WIN) on:
         v_th(t) = v_th + dvg_th (1 - exp(-(t - t_th)/tau_vg)) + dv_th_strobe n
-                  + (If T / C_r) min(max(k - N_WIN, 0) + t_strobe / T, n_add)   (k >= N_WIN)"""
+                  + (I_r T / C_r) min(max(k - N_WIN, 0) + t_strobe / T, n_add)   (k >= N_WIN)"""
     cycles = np.where(k >= N_WIN, np.minimum(max(k - N_WIN, 0) + p["t_strobe"] / p["t_clk"],
                                              p["n_add"]), 0.0)
     return (p["v_th"] + p["dvg_th"] * (1.0 - np.exp(-(t - p["t_th"]) / p["tau_vg"]))
-            + p["dv_th_strobe"] * n_strobes + p["i_f"] * p["t_clk"] / p["c_r"] * cycles)
+            + p["dv_th_strobe"] * n_strobes + p["i_r"] * p["t_clk"] / p["c_r"] * cycles)
 
 
 def decides_above(preamp, level, offset):

@@ -64,7 +64,7 @@ def main():
         t_max_us, nf_max, ovr_inputs = conversion_time(p)
     except model.ModelError as e:
         fail(f"model failed: {e}")
-    for k in ("c", "c_r", "i_f", "q_reset", "dt_win", "a_fast", "tau_s", "t_on_c", "t_on_f",
+    for k in ("c", "c_r", "i_f", "i_r", "q_reset", "dt_win", "a_fast", "tau_s", "t_on_c", "t_on_f",
               "q_pair_c", "q_pair_f", "v_th", "v_th_window_start", "v_th_replica", "dvg_th", "tau_vg",
               "dv_th_strobe",
               "tau_p", "vos_zc", "vos_th", "t_strobe"):

@@ -143,13 +143,13 @@ def decks(header_text, netlist_path, vdd, temp):
     rundown_meas = open(os.path.join(DECKS, "rundown_meas.inc")).read()
     core = os.path.join(ROOT, "spice", "kiestep_core.spice")
     n_thr = replica_cycles()
-    if not 1 <= n_thr <= 17:
-        raise ParamError(f"N_CHK {n_thr} does not fit the rundown deck (1..17)")
-    # TRST for 2 cycles, then TEN for N_CHK cycles ending at E20, as the logic's reset phase does
-    replica = dict(base, CORE=core, TRST_ON=(18 - n_thr) * 10, TEN_ON=(20 - n_thr) * 10)
+    if not 1 <= n_thr <= 20:
+        raise ParamError(f"N_CHK {n_thr} does not fit the rundown deck (1..20)")
+    # C_r held at OUT, then TEN for N_CHK cycles ending at E20, as the logic's reset phase does
+    replica = dict(base, CORE=core, TEN_ON=(20 - n_thr) * 10)
     return {
         "sources": (fill("sources.sp", base),
-                    [f"ic_na_{k}" for k in TRIM_POINTS] + ["if_na", "ioff_na"]),
+                    [f"ic_na_{k}" for k in TRIM_POINTS] + ["if_na", "ioff_na", "ir_na"]),
         "caps": (fill("caps.sp", dict(base, C_W=c_w, C_L=c_l, CR_W=cr_w, CR_L=cr_l)),
                  ["c_ff", "cr_ff"]),
         "comp": (fill("comp.sp", base),
@@ -227,7 +227,7 @@ def derive(raw, vdd, temp):
     return {
         "vdd": vdd, "temp": temp, "t_clk": T, "n_thr": replica_cycles(),
         "n_add": replica_cycles(name="N_ADD"),
-        "c": C, "c_r": C_r,
+        "c": C, "c_r": C_r, "i_r": src["ir_na"] * 1e-9,
         "i_c": i_c, "i_f": i_f, "i_off": i_off,
         "q_reset": q_reset, "dt_win": dt_win,
         "a_fast": a, "tau_s": tau_s,
@@ -235,7 +235,7 @@ def derive(raw, vdd, temp):
         "q_pair_c": q_pair_c, "q_pair_f": C * (v_c - r["vf_mv"] * 1e-3) - RUNDOWN_FINE * T * i_f,
         "v_th": v_th, "t_th": t_th, "dvg_th": vg_b, "tau_vg": tau_vg, "dv_th_strobe": dv_th_strobe,
         "v_th_window_start": r["vth_a_mv"] * 1e-3,
-        "v_th_replica": replica_cycles() * T * i_f / C_r,
+        "v_th_replica": replica_cycles() * T * src["ir_na"] * 1e-9 / C_r,
         "tau_p": comp["tau_p_ns"] * 1e-9,
         "vos_zc": comp["vos_zc_mv"] * 1e-3, "vos_th": comp["vos_th_mv"] * 1e-3,
         "t_strobe": r["strobe_ns"] * 1e-9,

@@ -49,15 +49,15 @@ BAR_Y0 = 0.40              # poly bar above the active, joining a device's gates
 BAR_H = 0.50
 
 # Core placement, 11 rows of 4, point-symmetric about the centre (row 5, between columns 1 and 2):
-# D reference diode, C coarse, F fine, R threshold replica, T trim unit DT5, S split unit (the
-# fractional trim legs), X dummy. A ring of dummy units surrounds it.
+# D reference diode, C coarse, F fine, R threshold replica (two units), T trim unit DT5, S split
+# unit (the fractional trim legs), X dummy. A ring of dummy units surrounds it.
 PLACEMENT = [
     "DCCD",
     "CCCC",
     "CCCC",
     "DCCD",
-    "CXSC",
-    "CFRC",
+    "CFSC",
+    "CRRC",
     "CTCC",
     "DCCD",
     "CCCC",
@@ -297,7 +297,7 @@ def cascode_rows():
     coarse = ["sc" if k % 2 == 0 else "DC" for k in range(32)]
     reference = ["sd" if k % 2 == 0 else "IREF" for k in range(9)]
     rows = [(coarse, 2.0, 1.0), (reference, 2.0, 1.0),
-            (["sf", "DF"], 2.0, 1.0), (["sr", "DR"], 2.0, 1.0), (["st5", "DT5"], 2.0, 1.0)]
+            (["sf", "DF"], 2.0, 1.0), (["sr", "DR", "sr"], 2.0, 1.0), (["st5", "DT5"], 2.0, 1.0)]
     rows += [(strip, 0.5, 8.0) for strip in SPLIT_STRIPS]
     return rows
 

@@ -1,39 +1,11 @@
-// Kiestep conversion control: the sequence of the plan's section 3.
-//
-// One conversion, from START sampled high in IDLE:
-//   RESET  13 cycles  RST = 1 (RSTN = 0); TRST = 1 in cycles 0..1; TEN = 1 in cycles 2..2+N_CHK-1 (the charge
-//                      replica builds the threshold VTH); the last cycle holds.
-//   WINDOW 100 cycles  WIN = 1, RST = 0: the input charge is integrated (E0..E100).
-//   CHECK    1 cycle   comparators clocked (CMPEN); CTH is strobed on the falling edge. TEN is
-//                      high again for N_ADD cycles from here, whatever the phase, raising VTH
-//                      to its coarse level.
-//   COARSE  Nc cycles  CEN = 1 while CTH still says OUT > VTH; at most NC_MAX, else OVR.
-//   FINE    Nf cycles  FEN = 1 while CZC still says OUT > VG; at most NF_MAX, else OVR.
-//   LOAD     1 cycle   RST = 1; CODE = 32 Nc + Nf is registered at its end.
-//   DONE     1 cycle   DONE rises at its end, so CODE is stable a whole cycle before DONE; then
-//                      IDLE with DONE held until the next START.
-// DONE rises 103 + Nc + Nf cycles after RST opens.
-// CODE is the unsaturated count 32 Nc + Nf on ten bits (at most 32 x 17 + 127 = 671): the host
-// subtracts its offset word first and saturates to nine bits afterwards, so a die with a positive
-// offset still reads inputs near full scale. OVR reports only a count that reached its cap.
-// The comparator decisions CTH and CZC arrive late in the cycle (up to 9.3 ns after the rising
-// edge), so they reach only the phase registers, through a gate or two: the counters count every
-// cycle of their phase whatever the decision, and the caps are decoded from the registered counts.
-// Every output is a register clocked by CLK's rising edge; RST_N clears all of them at once. The
-// integrator's reset is active low (RSTN) so that the register's power-up value, and a logic output
-// that has not yet been driven, both hold the integrator in reset with a DC path at X.
+// Kiestep conversion control. On START it holds the integrator in reset while the charge replica
+// builds the coarse threshold on C_r, opens a 100-cycle input window, then runs the charge down with
+// the coarse source while the threshold comparator says OUT > VTH and with the fine source until the
+// zero-crossing comparator says OUT < VG. CODE = 32 Nc + Nf is registered one cycle before DONE
+// rises; the integrator's and C_r's resets are active low, so a register at its reset value holds both.
 `timescale 1ns / 1ps
 module kiestep_ctrl #(
-    // Replica charging: the replica unit charges C_r by If x T / C_r, 0.25 Qc, each cycle that TEN
-    // is high: N_CHK cycles in reset, then N_ADD more from the check cycle on. The check compares
-    // the static OUT with VTH after N_CHK + 1/2 cycles (no lag acts there), so an input below it goes
-    // to fine alone with at most about 8 (N_CHK + 1/2) fine counts, plus VTH's rise during the
-    // window: N_CHK = 10 brings such a conversion to about 2 us (model over all codes: at most
-    // 2.01 us at tt, 2.06 us at fast, against 2.25 us with all 14 cycles in reset). During coarse the integrator's lag (0.6 Qc), the threshold
-    // comparator's preamp lag (about 19 mV at the coarse slope) and the fall of the held VTH
-    // (about 1.3 mV a strobe) lower the effective threshold by about 1.3 Qc; the full 14 cycles put
-    // it near the plan's 2.2 Qc, the middle of the residue window (both measured at typical on the
-    // whole circuit, schematic).
+    // replica cycles: N_CHK in reset (VTH at the check), N_ADD more from the check cycle on
     parameter int N_CHK = 10,
     parameter int N_ADD = 4,
     parameter int NC_MAX = 17,    // coarse cap (full scale is 16 coarse steps)
@@ -49,7 +21,7 @@ module kiestep_ctrl #(
     output logic       cen,       // coarse source to X
     output logic       fen,       // fine source to X
     output logic       ten,       // replica leg charges C_r
-    output logic       trst,      // C_r reset to VG
+    output logic       trstn,     // C_r reset to OUT, active low
     output logic       cmpen,     // comparator clock enable
     output logic [9:0] code,      // 32 Nc + Nf, unsaturated
     output logic       done,      // CODE valid; held until the next START
@@ -71,9 +43,9 @@ module kiestep_ctrl #(
   wire nc_cap = (nc == 5'(NC_MAX - 1));   // the coarse cycle now ending is the last allowed
   wire nf_cap = (nf == 7'(NF_MAX - 1));   // the fine cycle now ending is the last allowed
 
-  // The decision that matters in this state (CZC in fine, CTH otherwise), and the next values of
-  // the phase registers for either decision, from early signals only. The late decision is the
-  // last select before those registers.
+  // The comparator decisions settle late in the cycle, so they reach only the phase registers, as
+  // the last select before them; both candidate next phases come from early signals, and the
+  // counters count every cycle of their phase whatever the decision.
   wire late = (state == S_FINE) ? czc : cth;
   typedef struct packed {
     state_t st;
@@ -178,7 +150,7 @@ module kiestep_ctrl #(
       ten_left <= '0;
       win  <= 1'b0;
       ten  <= 1'b0;
-      trst <= 1'b0;
+      trstn <= 1'b0;
       code <= '0;
       done <= 1'b0;
       busy <= 1'b0;
@@ -197,7 +169,6 @@ module kiestep_ctrl #(
           nf   <= '0;
           done <= 1'b0;
           busy <= 1'b1;
-          trst <= 1'b1;  // reset cycle 0
         end
         S_RESET: begin
           // cnt is the number of the cycle now ending; outputs set here hold in cycle cnt + 1.
@@ -205,10 +176,9 @@ module kiestep_ctrl #(
             cnt  <= '0;
             win  <= 1'b1;
             ten  <= 1'b0;
-            trst <= 1'b0;
           end else begin
             cnt  <= cnt + 7'd1;
-            trst <= (cnt + 7'd1) < 7'd2;
+            trstn <= (cnt + 7'd1) >= 7'd2;
             ten  <= ((cnt + 7'd1) >= 7'd2) && ((cnt + 7'd1) < 7'(2 + N_CHK));
           end
         end
@@ -224,6 +194,7 @@ module kiestep_ctrl #(
         end
         S_LOAD: begin
           code     <= {nc, 5'd0} + {3'd0, nf};
+          trstn    <= 1'b0;
           ten      <= 1'b0;
           ten_left <= '0;
         end

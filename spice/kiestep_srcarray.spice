@@ -1,6 +1,6 @@
 * kiestep_srcarray: cascoded PMOS rundown source array, drawn by layout/srcarray.py
 * Unit: two sg13_lv_pmos W 4 um L 10 um in series (gm/ID 10 at ss, -40 C: sigma(If/Ic) 0.27 %).
-* The 35 dummy units of the drawn array have every terminal at VDDA; LVS drops them.
+* The 34 dummy units of the drawn array have every terminal at VDDA; LVS drops them.
 .subckt kiestep_srcarray VDDA VSSA IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5
 
 * ---- units: two PMOS of W 4 um, L 10 um in series, each pair with its own midpoint as drawn
@@ -87,9 +87,11 @@ xuc31b sc IREF mc31 VDDA sg13_lv_pmos w=4u l=10u ng=1
 * fine, 1 unit
 xufa mf IREF VDDA VDDA sg13_lv_pmos w=4u l=10u ng=1
 xufb sf IREF mf VDDA sg13_lv_pmos w=4u l=10u ng=1
-* threshold replica, 1 unit
-xura mr IREF VDDA VDDA sg13_lv_pmos w=4u l=10u ng=1
-xurb sr IREF mr VDDA sg13_lv_pmos w=4u l=10u ng=1
+* threshold replica, 2 units
+xur1a mr1 IREF VDDA VDDA sg13_lv_pmos w=4u l=10u ng=1
+xur1b sr IREF mr1 VDDA sg13_lv_pmos w=4u l=10u ng=1
+xur2a mr2 IREF VDDA VDDA sg13_lv_pmos w=4u l=10u ng=1
+xur2b sr IREF mr2 VDDA sg13_lv_pmos w=4u l=10u ng=1
 * trim leg DT5, 1 unit
 xuta mt IREF VDDA VDDA sg13_lv_pmos w=4u l=10u ng=1
 xutb st5 IREF mt VDDA sg13_lv_pmos w=4u l=10u ng=1
@@ -105,7 +107,7 @@ xusb ss IREF ms VDDA sg13_lv_pmos w=4u l=10u ng=1
 xcd IREF VCAS sd VDDA sg13_lv_pmos w=16u l=1u ng=8
 xcc DC VCAS sc VDDA sg13_lv_pmos w=62u l=1u ng=31
 xcf DF VCAS sf VDDA sg13_lv_pmos w=2u l=1u ng=1
-xcr DR VCAS sr VDDA sg13_lv_pmos w=2u l=1u ng=1
+xcr DR VCAS sr VDDA sg13_lv_pmos w=4u l=1u ng=2
 xct5 DT5 VCAS st5 VDDA sg13_lv_pmos w=2u l=1u ng=1
 
 * ---- splitter: 32 fingers of W 0.5 um, L 8 um on the split unit's drain

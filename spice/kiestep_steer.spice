@@ -1,10 +1,10 @@
 * kiestep_steer: trim switches, make-before-break rundown steering and the threshold replica.
 *
-* Ports: VDDA VSSA DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X VG VTH CEN FEN TEN TRST TRIM0 .. TRIM5
+* Ports: VDDA VSSA DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X OUT VTH CEN FEN TEN TRST TRIM0 .. TRIM5
 *   DC DF DR DT0..DT5  cascode drains of kiestep_srcarray
 *   X     integrator virtual ground (VG = 0.2 VDDA)
-*   VG    virtual-ground reference (kiestep_bias ladder); VTH is reset to it
-*   VTH   coarse threshold, on C_r (cap_cmim 0.5 pF to VSSA)
+*   OUT   integrator output; VTH is reset to it
+*   VTH   coarse threshold, on C_r (cap_cmim 1 pF to VSSA)
 *   CEN FEN TEN TRST  0/VDDA logic inputs from kit buffers; TRIM0..5 static 0/VDDA pins
 *
 * Steering (R2): every switch is a sg13_lv_pmos with bulk at VDDA, on-gate at VSSA, off-gate at VDDA.
@@ -16,7 +16,7 @@
 *   G0 = NOR(ENB, G1): a gate only rises after the other has fallen, so both switches never are off
 *   together and the cascode never leaves saturation.
 *
-.subckt kiestep_steer VDDA VSSA DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X VG VTH CEN FEN TEN TRST
+.subckt kiestep_steer VDDA VSSA DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X OUT VTH CEN FEN TEN TRST
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 
 * ---- coarse steering, 12.5 uA (32 units at TRIM = 32)
@@ -44,20 +44,21 @@ xfinv FENB FEN VDDA VSSA sg13g2_inv_1
 xfn1 GF1 FEN GF0 VDDA VSSA sg13g2_nor2_1
 xfn0 GF0 FENB GF1 VDDA VSSA sg13g2_nor2_1
 
-* ---- threshold replica: DR charges C_r while TEN, else goes to VSSA
-* same size and reason as the fine switch: VTH rises to VG + 86 mV (0.35 V at fast), still below |Vt|
+* ---- threshold replica: DR (two units) charges C_r while TEN, else goes to VSSA
+* same size and reason as the fine switch; VTH stays below its |Vt| at every corner
 xsr1 VTH GR1 DR VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1
 * twin of xsr1 to VSSA
 xsr0 VSSA GR0 DR VDDA sg13_lv_pmos w=0.5u l=0.5u ng=1
 xrinv TENB TEN VDDA VSSA sg13g2_inv_1
 xrn1 GR1 TEN GR0 VDDA VSSA sg13g2_nor2_1
 xrn0 GR0 TENB GR1 VDDA VSSA sg13g2_nor2_1
-* C_r = C/8 = 0.5 pF: cap_cmim 18.2 um x 18.2 um (1.5 fF/um2 + 40 aF/um edge), tracks C over corners
-xcr VTH VSSA cap_cmim w=18.2u l=18.2u
-* reset of C_r to VG while TRST: nmos W 0.5 um L 0.13 um, VGS 0.86 V at slow: about 5 kohm, 20 ns is
-* 8 time constants of 0.5 pF; the smallest gate (0.065 um2) for the least channel charge on C_r when
-* TRST opens (W 1 um L 0.5 um gave 5.5 mV of the 86 mV)
-xrst VTH TRST VG VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+* C_r = C/4 = 1 pF: cap_cmim 25.8 um x 25.8 um, tracks C over corners; with two replica units it
+* rises 0.25 Qc/C a cycle, as one unit on C/8 would, but the comparator's gate moves it half as far
+xcr VTH VSSA cap_cmim w=25.8u l=25.8u
+* reset of C_r to OUT while TRST: OUT is driven by the integrator in reset, so the reset takes no
+* charge from VG and starts VTH from the integrator's own reset level. W 0.5 um L 0.13 um: about
+* 5 kohm at slow (tau 5 ns), the least channel charge on C_r when it opens
+xrst VTH TRST OUT VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * ---- trim switches: DTk to DC when TRIMk = 1, else to VSSA (static)
 * to DC: W 1 um L 0.13 um with the gate at VSSA, in triode at VSG = V(DC) (0.5..0.68 V): a few mV drop

@@ -13,14 +13,14 @@ T = 10e-9
 
 def ideal(**over):
     """Ideal parameters: C 4 pF, If one unit, Ic 32 units at every trim, no lag, no offsets, the
-    strobe exactly mid-cycle, VTH - VG = 88 LSB (the replica's 11 cycles on C/8)."""
+    strobe exactly mid-cycle, VTH - VG = 88 LSB (11 cycles of one replica unit on C/8)."""
     c = 4e-12
     p = {
         "t_clk": T, "c": c, "i_c": [32 * LSB_A] * 64, "i_f": LSB_A, "i_off": 0.0,
         "q_reset": 0.0, "dt_win": 0.0, "t_on_c": 0.0, "t_on_f": 0.0, "q_pair_c": 0.0,
         "a_fast": 1.0, "tau_s": 1e-9, "tau_p": 1e-15, "v_th": 88 * LSB_A * T / c, "t_th": 0.0,
         "dvg_th": 0.0, "tau_vg": 1e-6, "dv_th_strobe": 0.0, "vos_zc": 0.0, "vos_th": 0.0, "t_strobe": T / 2,
-        "c_r": c / 8, "n_add": 0,
+        "c_r": c / 8, "i_r": LSB_A, "n_add": 0,
     }
     p.update(over)
     return p
@@ -229,7 +229,7 @@ def test_threshold_rises_as_vg_recovers():
 
 
 def test_threshold_replica_cycles_after_the_window():
-    # n_add = 4 cycles of If T / C_r = 7.8125 mV from the check cycle (k = 100) on; the strobe at
+    # n_add = 4 cycles of I_r T / C_r = 7.8125 mV from the check cycle (k = 100) on; the strobe at
     # mid-cycle sees half a cycle more in each; nothing before the check, four cycles at most
     step = LSB_A * T / (4e-12 / 8)
     p = ideal(v_th=0.08, n_add=4)
@@ -237,6 +237,16 @@ def test_threshold_replica_cycles_after_the_window():
     assert model.threshold(p, 0.0, 0, 100) == pytest.approx(0.08 + 0.5 * step)
     assert model.threshold(p, 0.0, 0, 102) == pytest.approx(0.08 + 2.5 * step)
     assert model.threshold(p, 0.0, 0, 110) == pytest.approx(0.08 + 4 * step)
+
+
+def test_threshold_step_follows_the_replica_current():
+    # two replica units on the same C_r: each cycle after the check adds twice the step
+    step = LSB_A * T / (4e-12 / 8)
+    p = ideal(v_th=0.08, n_add=4, i_r=2 * LSB_A)
+    assert model.threshold(p, 0.0, 0, 102) == pytest.approx(0.08 + 2 * 2.5 * step)
+    assert model.threshold(p, 0.0, 0, 110) == pytest.approx(0.08 + 2 * 4 * step)
+    with pytest.raises(model.ModelError):
+        model.check_params(ideal(i_r=0.0))
 
 
 def test_split_replica_keeps_codes_and_shortens_fine_only_conversions():

@@ -1,10 +1,10 @@
-* model parameters: offsets and preamp time constant of the two kiestep_comp instances
+* model parameters: offsets and preamp time constant of the two comparators
 *
 * Filled in and run by kiestep/model_params.py with the corner's model lines and the listed cells.
-* Both comparators as in kiestep_core: IB from kiestep_bias (ibc1, ibc2), the clock through the
+* kiestep_comp (zero crossing) and kiestep_compth (threshold) as in kiestep_core: IB from kiestep_bias (ibc1, ibc2), the clock through the
 * core's gating (cclk = NAND(NOT CLK, CMPEN)), each output into one kit buffer.
 *   zc: INN at 0.2 VDDA (VG);  th: INN at 0.2 VDDA + 86 mV (VTH), each a bench source through a
-*   kit resistor onto a capacitor (4.6 pF for VG, 0.5 pF for C_r), as the macro holds them.
+*   kit resistor onto a capacitor (4.6 pF for VG, 1 pF for C_r), as the macro holds them.
 *   INP of each: a bench source through a kit resistor (about 250 ohm, the integrator's output).
 * Schedule, CLK rising at 10 k ns at its source:
 *   0..80 ns      CMPEN low (latches in reset); INP = INN - 1 mV, stepping to INN + 1 mV at 30 ns:
@@ -38,7 +38,7 @@ xrinnz INNZ ninnz 0 rppd w=0.5u l=4u
 xcinnz INNZ 0 cap_cmim w=55u l=55u
 vinnt ninnt 0 {vthn}
 xrinnt INNT ninnt 0 rppd w=0.5u l=4u
-xcinnt INNT 0 cap_cmim w=18.2u l=18.2u
+xcinnt INNT 0 cap_cmim w=25.8u l=25.8u
 
 * inputs
 vinpz ninpz 0 pwl(0 {vgn-1m} 30n {vgn-1m} 30.05n {vgn+1m} 90n {vgn+1m} 90.05n {vgn-1m}
@@ -49,7 +49,7 @@ vinpt ninpt 0 pwl(0 {vthn-1m} 30n {vthn-1m} 30.05n {vthn+1m} 90n {vthn+1m} 90.05
 xrinpt INPT ninpt 0 rppd w=1u l=1u
 
 xczc VDDA 0 INPZ INNZ cclk OZ IBC2 kiestep_comp
-xcth VDDA 0 INPT INNT cclk OT IBC1 kiestep_comp
+xcth VDDA 0 INPT INNT cclk OT IBC1 kiestep_compth
 xbz BZ OZ VDD 0 sg13g2_buf_1
 xbt BT OT VDD 0 sg13g2_buf_1
 
@@ -59,7 +59,7 @@ save v(VDDA) v(cclk) v(OZ) v(OT) v(INPZ) v(INNZ) v(INPT) v(INNT) v(xczc.pa) v(xc
 tran 20p 1100n 0 200p
 meas tran vsup avg v(VDDA) from=1n to=2n
 let vh = 0.5*vsup
-* ---- preamp time constant (zc instance; the th instance is the same circuit)
+* ---- preamp time constant (zc instance)
 meas tran d0 find v(xczc.pa) at=29.9n
 meas tran d0b find v(xczc.pb) at=29.9n
 meas tran d1 find v(xczc.pa) at=79n

@@ -8,8 +8,8 @@
 * into a kit buffer, IIN and IREF as Norton sources, trim pins through 1 kohm at TRIM = 32.
 * Logic edges: 50 ps, 0.1 ns after the clock source's rising edge E_k = 10 k ns, through a kit
 * resistor (about 250 ohm) into the core's buffers.
-*   TRST  2 cycles, then TEN for N_CHK cycles (the logic's parameter), ending at E20: the replica
-*         charges C_r; one cycle of hold, as the logic's reset phase ends
+*   TRSTN low (C_r held at OUT) until TEN rises; TEN for N_CHK cycles (the logic's parameter),
+*         ending at E20: the replica charges C_r; one cycle of hold, as the logic's reset phase ends
 *   RST   0..E21    integrator in reset      WIN   E21 to @WIN_END@ ns: the window (24 cycles; 4 with no input)
 *   CMPEN from the window's end              CEN   E49..E52  3 coarse cycles
 *   FEN   E60..E76  16 fine cycles           the run ends at @TSTOP@
@@ -19,7 +19,7 @@
 .include @CORE@
 .option rshunt=1e12
 
-xcore VDDA 0 VDD 0 CLK IIN IREF RSTNL WINL CENL FENL TENL TRSTL CMPENL CTH CZC
+xcore VDDA 0 VDD 0 CLK IIN IREF RSTNL WINL CENL FENL TENL TRSTNL CMPENL CTH CZC
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_core
 
 vdda vdda_s 0 {vdd}
@@ -54,14 +54,14 @@ rtrim0 ntr0 TRIM0 1k
 
 * the scripted logic
 vrst nrst 0 pwl(0 0 210.1n 0 210.15n {vdd})
-vtrst ntrst 0 pwl(0 0 @TRST_ON@.1n 0 @TRST_ON@.15n {vdd} @TEN_ON@.1n {vdd} @TEN_ON@.15n 0)
+vtrst ntrst 0 pwl(0 0 @TEN_ON@.1n 0 @TEN_ON@.15n {vdd})
 vten nten 0 pwl(0 0 @TEN_ON@.1n 0 @TEN_ON@.15n {vdd} 200.1n {vdd} 200.15n 0)
 vwin nwin 0 pwl(0 0 210.1n 0 210.15n {vdd} @WIN_END@.1n {vdd} @WIN_END@.15n 0)
 vcmpen ncmpen 0 pwl(0 0 @WIN_END@.1n 0 @WIN_END@.15n {vdd})
 vcen ncen 0 pwl(0 0 490.1n 0 490.15n {vdd} 520.1n {vdd} 520.15n 0)
 vfen nfen 0 pwl(0 0 600.1n 0 600.15n {vdd} 760.1n {vdd} 760.15n 0)
 xrrst RSTNL nrst 0 rppd w=1u l=1u
-xrtrst TRSTL ntrst 0 rppd w=1u l=1u
+xrtrst TRSTNL ntrst 0 rppd w=1u l=1u
 xrten TENL nten 0 rppd w=1u l=1u
 xrwin WINL nwin 0 rppd w=1u l=1u
 xrcmpen CMPENL ncmpen 0 rppd w=1u l=1u

@@ -5,7 +5,8 @@
 *   CEN = 1, FEN = 0 at TRIM codes 0, 1, 2, 4, 8, 16, 32 and 63: the coarse current into X, from
 *   which each trim leg's weight w_k = Ic(2^k) - Ic(0) and every code's current by superposition
 *   (code 63 checks it)
-*   CEN = 0, FEN = 1: the fine current If;  CEN = FEN = 0: the current into X while both are off
+*   CEN = 0, FEN = 1: the fine current If;  CEN = FEN = 0: the current into X while both are off;
+*   TEN = 1: the replica current I_r into a source holding VTH at 0.2 VDDA + 80 mV
 * X is held at 0.2 VDDA (the virtual ground) by a bench source through a kit resistor; vx measures
 * the current into X (positive: the direction in which the rundown sources run the charge down).
 * IREF: the bench sinks 3.125 uA out of it, a Norton source as in the conversion deck. VCAS comes
@@ -32,6 +33,7 @@ vfen nfen 0 0
 xrfen FEN nfen 0 rppd w=0.5u l=4u
 vten TEN 0 0
 vtrst TRST 0 0
+vvth VTH 0 {0.2*vdd + 0.08}
 * trim pins: the code is vcode's value; a bench decoder gives bit k at VDDA (bit k of vcode + 0.5),
 * through kit resistors
 vcode ncode 0 dc 32
@@ -51,12 +53,10 @@ xrtr5 TRIM5 ntr5 0 rppd w=0.5u l=4u
 xsa VDDA 0 IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 kiestep_srcarray
 xst VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X VG VTH CEN FEN TEN TRST
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_steer
-* C_r's node: a kit resistor to VG keeps the operating point defined (TEN and TRST are off)
-xrvth VTH VG 0 rppd w=0.5u l=40u
 
 .control
 set num_threads=1
-save i(vx) v(VDDA)
+save i(vx) i(vvth) v(VDDA)
 op
 set vhi = "$&v(VDDA)"
 foreach c 0 1 2 4 8 16 32 63
@@ -76,5 +76,10 @@ alter vfen dc = 0
 op
 let ioff_na = i(vx)*1e9
 echo "MODEL ioff_na = $&ioff_na"
+* the replica units into VTH
+alter vten dc = $vhi
+op
+let ir_na = i(vvth)*1e9
+echo "MODEL ir_na = $&ir_na"
 .endc
 .end

@@ -4,7 +4,7 @@
 // a coarse cycle removes 32, a fine cycle 1; the charge moves linearly within a cycle. Each
 // comparator strobes on CLK's falling edge while CMPEN is high and holds its decision (CTH: q above
 // the effective threshold QTH; CZC: q above 0), as the comparators' set-reset latches do.
-// Checked for each input: the sequence (TRST 2 cycles, TEN N_CHK cycles in reset and then N_ADD
+// Checked for each input: the sequence (C_r reset through reset cycles 0..1 and in idle, TEN N_CHK cycles in reset and then N_ADD
 // cycles from the check on, or until the load, RST low exactly during the 100 WIN cycles, CEN and FEN never together, CMPEN through check/coarse/fine), DONE rising
 // 103 + Nc + Nf cycles after RST opens with CODE already stable a cycle before, CODE = 32 Nc + Nf,
 // the code within [0, 1.5] LSB above 512 x (the half-cycle strobe), OVR exactly when a cap is hit.
@@ -15,7 +15,7 @@
 module tb_kiestep_ctrl;
   localparam real QTH = 70.4;   // effective coarse threshold, 2.2 Qc (plan section 1)
   logic clk = 0, rst_n = 0, start = 0, cth = 0, czc = 0;
-  logic rstn, win, cen, fen, ten, trst, cmpen, done, ovr, busy;
+  logic rstn, win, cen, fen, ten, trstn, cmpen, done, ovr, busy;
   wire  rst = ~rstn;   // the integrator's reset, as the analog core sees it
   logic [9:0] code;
   int failures = 0, unknown_outputs = 0, checks = 0;
@@ -51,18 +51,18 @@ module tb_kiestep_ctrl;
   // unknown outputs at any clock edge once the first reset has been applied
   bit reset_seen = 0;
   always @(posedge clk) if (reset_seen) begin
-    if (^{rstn, win, cen, fen, ten, trst, cmpen, code, done, ovr, busy} === 1'bx) begin
+    if (^{rstn, win, cen, fen, ten, trstn, cmpen, code, done, ovr, busy} === 1'bx) begin
       unknown_outputs++;
-      $display("UNKNOWN t=%0t outputs %b", $time, {rstn, win, cen, fen, ten, trst, cmpen, code, done, ovr, busy});
+      $display("UNKNOWN t=%0t outputs %b", $time, {rstn, win, cen, fen, ten, trstn, cmpen, code, done, ovr, busy});
     end
   end
 
   task automatic check_reset_values(input string when);
     checks++;
-    if (^{rstn, win, cen, fen, ten, trst, cmpen, code, done, ovr, busy} === 1'bx) begin
+    if (^{rstn, win, cen, fen, ten, trstn, cmpen, code, done, ovr, busy} === 1'bx) begin
       unknown_outputs++;
       $display("UNKNOWN after reset (%s)", when);
-    end else if (!(rstn === 0 && win === 0 && cen === 0 && fen === 0 && ten === 0 && trst === 0 &&
+    end else if (!(rstn === 0 && win === 0 && cen === 0 && fen === 0 && ten === 0 && trstn === 0 &&
                    cmpen === 0 && code === 0 && done === 0 && ovr === 0 && busy === 0))
       fail($sformatf("outputs after reset (%s) not at reset values", when));
   endtask
@@ -78,7 +78,8 @@ module tb_kiestep_ctrl;
       @(posedge clk); #1;
       start = 0;
       cyc++;
-      if (trst) n_trst++;
+      if (!trstn && rst && t_open < 0) n_trst++;
+      if (!trstn && (win || cen || fen)) fail("C_r reset while WIN, CEN or FEN");
       if (ten && rst && t_open < 0) n_ten++;
       if (ten && !rst && !win) n_ten_after++;
       if (win) n_win++;
@@ -97,7 +98,8 @@ module tb_kiestep_ctrl;
       fail("no DONE within 400 cycles");
       return;
     end
-    if (n_trst != 2) fail($sformatf("TRST for %0d cycles, not 2", n_trst));
+    if (n_trst != 2) fail($sformatf("C_r reset for %0d cycles of reset, not 2", n_trst));
+    if (trstn !== 0) fail("C_r not held in reset after DONE");
     if (n_ten != dut.N_CHK) fail($sformatf("TEN for %0d cycles in reset, not %0d", n_ten, dut.N_CHK));
     if (n_ten_after != ((1 + n_cen + n_fen) < dut.N_ADD ? (1 + n_cen + n_fen) : dut.N_ADD))
       fail($sformatf("TEN for %0d cycles after the window, not min(%0d, 1 + Nc + Nf)", n_ten_after, dut.N_ADD));

@@ -1,0 +1,132 @@
+* vth bench: movement of the held threshold VTH over the window and the coarse rundown
+* kiestep_steer holds VTH on C_r and kiestep_compth reads it, biased by kiestep_bias, as in kiestep_core; the source array's
+* legs are ideal currents and OUT is a bench source through a kit resistor, so that VTH moves only
+* through the replica, its reset switch and the threshold comparator.
+* Clock edges E_k at 10 k ns; the controls switch 0.1 ns after an edge, as the logic's registers do.
+*   E0..E2      C_r held at OUT (TRST)         E2..E12     TEN: the replica charges C_r, 10 cycles
+*   E13..E113   window: OUT ramps 0.49 V up (2 uA for 1 us into 4.06 pF)
+*   E113..E117  check and TEN for 4 more cycles; comparator strobes at every falling edge to E131
+*   E114..E130  coarse: OUT ramps down 31 mV a cycle, through VTH
+*   E132..E136  C_r held at OUT again (done, idle, reset cycles 0 and 1)
+*   E136..E146  TEN for the next conversion; its window would open at E147
+.param vgn={0.2*vdd}
+.param vfs=0.49
+.param iu=0.390625u
+
+* ---- devices under test
+xst VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X OUT VTH CEN FEN TEN TRST
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_steer
+xcth VDDA 0 OUT VTH cclk CTH IB kiestep_compth
+xbcth CTHB CTH VDD 0 sg13g2_buf_1
+
+* wire loads as in kiestep_core
+cwout OUT 0 60f
+cwvth VTH 0 20f
+
+* supplies
+vdda VDDA 0 {vdd}
+vddl VDD 0 {vdd}
+
+* source array legs, ideal (the replica leg is two units)
+idc VDDA DC {32*iu}
+idf VDDA DF {iu}
+idr VDDA DR {2*iu}
+idt0 VDDA DT0 {iu/32}
+idt1 VDDA DT1 {iu/16}
+idt2 VDDA DT2 {iu/8}
+idt3 VDDA DT3 {iu/4}
+idt4 VDDA DT4 {iu/2}
+idt5 VDDA DT5 {iu}
+vx X 0 {vgn}
+vtr5 TRIM5 0 {vdd}
+vtr4 TRIM4 0 0
+vtr3 TRIM3 0 0
+vtr2 TRIM2 0 0
+vtr1 TRIM1 0 0
+vtr0 TRIM0 0 0
+vcen CEN 0 0
+vfen FEN 0 0
+
+* comparator bias from the bias block, as in kiestep_core (its other outputs sink from VDDA)
+xbias VDDA 0 VDDA IB VDDA VCAS VGB kiestep_bias
+
+* clock and its gating as in kiestep_core: cclk = NAND(NOT CLK, CMPEN)
+vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+rclk clk_s clk_r 50
+xclkbuf CLK clk_r VDD 0 sg13g2_buf_4
+xiclk clkb CLK VDD 0 sg13g2_inv_1
+xncl cclk clkb CMPEN VDD 0 sg13g2_nand2_2
+
+* controls
+vtrst TRST 0 pwl(0 {vdd} 20.1n {vdd} 20.15n 0 1320.1n 0 1320.15n {vdd} 1360.1n {vdd} 1360.15n 0)
+vten TEN 0 pwl(0 0 20.1n 0 20.15n {vdd} 120.1n {vdd} 120.15n 0 1130.1n 0 1130.15n {vdd}
++ 1170.1n {vdd} 1170.15n 0 1360.1n 0 1360.15n {vdd} 1460.1n {vdd} 1460.15n 0)
+vcmpen CMPEN 0 pwl(0 0 1130.1n 0 1130.15n {vdd} 1310.1n {vdd} 1310.15n 0)
+
+* OUT: the integrator's output, through a kit resistor (about 250 ohm)
+vout nout 0 pwl(0 {vgn} 130.1n {vgn} 1130.1n {vgn+vfs} 1140.1n {vgn+vfs} 1300.1n {vgn+vfs-0.496}
++ 1310.1n {vgn+vfs-0.496} 1315.1n {vgn})
+xrout OUT nout 0 rppd w=1u l=1u
+
+.save v(VTH) v(OUT) v(CTH) v(cclk) v(VDDA)
+
+.control
+set num_threads=1
+tran 20p 1480n 0 0.2n
+let vth_mv = v(VTH)*1e3
+
+* a measure that finds nothing keeps its old value, so each starts out of range
+let v0 = -1
+let vwhi = -1
+let vwlo = -1
+let v1 = -1
+let vchi = -1
+let vclo = -1
+let v2 = -1
+let vo0 = -1
+meas tran v0 find vth_mv at=129n
+meas tran vo0 find v(OUT) at=129n
+meas tran vwhi max vth_mv from=129n to=1130n
+meas tran vwlo min vth_mv from=129n to=1130n
+meas tran v1 find vth_mv at=1171n
+meas tran vchi max vth_mv from=1171n to=1310n
+meas tran vclo min vth_mv from=1171n to=1310n
+meas tran v2 find vth_mv at=1469n
+if v0 < 0 or v1 < 0 or v2 < 0 or vwlo < 0 or vclo < 0 or vo0 < 0
+  echo "error: a VTH measure found nothing"
+  quit 1
+end
+
+* the comparator must have turned low in the rundown, or the strobes did not cross VTH
+meas tran vsup avg v(VDDA) from=1n to=2n
+let vh = 0.5*vsup
+let tcth = -1
+meas tran tcth when v(CTH)=$&vh fall=1 td=1140n
+if tcth < 0
+  echo "error: the threshold comparator never fell during the rundown"
+  quit 1
+end
+
+let move_w = vwhi - v0
+if v0 - vwlo > move_w
+  let move_w = v0 - vwlo
+end
+let move_c = vchi - v1
+if v1 - vclo > move_c
+  let move_c = v1 - vclo
+end
+let vth_move_mv = move_w
+if move_c > move_w
+  let vth_move_mv = move_c
+end
+let vth_window_mv = move_w
+let vth_coarse_mv = move_c
+let vth_repeat_mv = abs(v2 - v0)
+let vth_step_mv = v0 - vo0*1e3
+echo "vth_move_mv = $&vth_move_mv"
+echo "vth_window_mv = $&vth_window_mv"
+echo "vth_coarse_mv = $&vth_coarse_mv"
+echo "vth_repeat_mv = $&vth_repeat_mv"
+echo "vth_step_mv = $&vth_step_mv"
+.endc
+.end

@@ -85,7 +85,7 @@ Whole circuit (`spice/kiestep_core.spice`, conversion at typical):
   the port order in kiestep_core.spice.
 - **A conversion took 3 minutes.** Each clock edge costs 60 to 80 time steps (with the clock held
   the same deck took 686 steps in 0.2 us against 3915), over about 450 devices at reltol 1e-4. The
-  source array's 35 shorted dummy units and its per-unit series stacks were 150 of them; they are
+  source array's shorted dummy units and its per-unit series stacks were 150 of them; they are
   now written as one device a stack position a leg (the kit's mismatch scales as 1/sqrt(w l m), so
   the statistics are those of the drawn units) and the shorted dummies, which LVS drops, are left
   out. The edges themselves remain the cost: about 2 to 3 minutes a conversion.
@@ -98,6 +98,23 @@ Whole circuit (`spice/kiestep_core.spice`, conversion at typical):
   which recovered through the 148 kohm ladder and 4.6 pF with tau = 0.68 us, through the whole window:
   about 2.6 LSB through the 1.5 pF at X, and a corner-dependent offset. Fix: ladder units of
   18.5 kohm (13 uA), tau = 68 ns.
+
+- **VTH was not held** (it rose 66.5 mV over the window at fast and 13 mV at slow, and fell about
+  5 mV a strobe in coarse). The threshold comparator shared the zero-crossing comparator's input
+  pair (W 26 um, L 1 um), whose gate charge on the 0.5 pF C_r followed the tail as OUT swung, and
+  the two reset cycles left C_r with the previous conversion's history. Fix: a threshold
+  comparator of its own (kiestep_compth, pair W 4 um L 0.5 um), C_r 1 pF fed by two replica units
+  (the same 0.25 Qc a cycle), and C_r reset to OUT rather than VG, held in reset whenever the
+  converter is idle.
+- **No operating point at slow with C_r reset only during the conversion.** With the reset
+  active high, the logic's reset value left C_r with no DC path, and the 95 % conversion stopped
+  with "Too many iterations without convergence". Fix: the C_r reset leaves the logic active low
+  (TRSTN), as the integrator's reset does, so a register at its reset value holds C_r at OUT.
+- **Model DNL 0.87 LSB at slow with one replica unit on 1 pF** (20 cycles in reset and 8 after
+  the check). The threshold rose only 0.125 Qc a cycle in coarse, slower than the integrator's lag
+  builds up, so a conversion with four coarse cycles kept only 5 fine cycles, and the fine phase
+  started before the lag had settled. Fix: two replica units (the core dummy of the array became
+  the second), so the threshold rises 0.25 Qc a cycle with N_CHK = 10 and N_ADD = 4.
 
 Model (`kiestep/model.py`, `kiestep/model_params.py`, `benches/model/`):
 
@@ -171,6 +188,17 @@ Main job, stability bench and crossings:
   vcas_crossing of signoff/crossings.toml and listed in signoff/pending. With VCAS 0.87 V below
   VDDA the coarse current fell 0.06 % and the ratio error moved from 0.045 % to 0.081 % (scratch
   runs of the ratio and steer benches, schematic).
+  Attempts to mend it, each run at the 16 crossings and the three corners with the startup bench
+  (`signoff sim build/crossings/sweep.toml startup ...`, schematic): (1) diode plus rppd and rhigh in
+  series, fitted for the temperature slope; (2) a shunt resistor across the diode, and HV diodes;
+  (3) a 1.5 x Vsg multiplier (PMOS W 4 L 0.5 um with an rhigh gate divider) over a mixed rppd and
+  rhigh drop, with two core units as its sink, which removes the drift (0.750 / 0.758 / 0.754 V at
+  -40 / 27 / 105 C, tt) but leaves 0.680 .. 0.823 V over the crossings. The PMOS Vsg itself differs
+  by 95 to 105 mV between ss and ff at equal current density for every size tried, so no
+  generator of one PMOS Vsg plus resistors holds +-0.06 V. Those runs also showed the coarse
+  cascode out of saturation at ss, 105 C, 1.08 V (Vsd 0.07 V against Vdsat 0.155 V), because the
+  DC bus sits at 0.57 .. 0.71 V. Open: both are listed in signoff/pending; the candidate (3) is not
+  merged, since it cuts the cascode's margin at slow from 94 to 24 mV.
 
 Source array layout (`layout/srcarray.py`):
 
