@@ -13,23 +13,23 @@ conversion, window included, finishes within 2 us on a 100 MHz clock. It ships w
                    VDDA                                    IREF (3.125 uA sunk)
                     |                                           |
   kiestep_bias -----+-- VG (0.2 VDDA), VCAS, bias currents -> kiestep_srcarray
-  (constant gm,     |                                      31 coarse + 1 fine + replica units,
+  (constant gm,     |                                      31 coarse + 1 fine + 2 replica units,
    start-up)        |                                      trim legs 1 .. 1/32 unit, cascodes
                     v                                           | DC  DF  DR  DT0..5
           +--------------------+                                v
   IIN ----| kiestep_integ      |<--- X ---------------- kiestep_steer ---- TRIM0..5
  (0-2 uA) | Miller opamp, C,   |                         saturated PMOS steering,
-          | reset, input steer |                         C_r threshold replica -> VTH
+          | reset, input steer |                         C_r threshold replica -> VTH (reset to OUT)
           +---------+----------+                                |
                     | OUT                                       |
         +-----------+------------+                              |
         v                        v                              |
-   kiestep_comp xcth        kiestep_comp xczc                   |
+   kiestep_compth xcth      kiestep_comp xczc                   |
    OUT vs VTH               OUT vs VG                           |
         | CTH                    | CZC                          |
         v                        v                              |
    +---------------------------------------------+              |
-   | kiestep_ctrl (SystemVerilog)                |--------------+  RSTN WIN CEN FEN TEN TRST
+   | kiestep_ctrl (SystemVerilog)                |--------------+  RSTN WIN CEN FEN TEN TRSTN
    | reset, window 100 cycles, check, coarse,    |     (kit buffer cells)
    | fine, load, done; CODE[9:0] DONE OVR BUSY   |
    +---------------------------------------------+

@@ -42,10 +42,10 @@ The figure is from `python3 -m kiestep.convert --x 0.95 --wave ...` at tt with T
 ## Source array layout
 
 The rundown source array is the one drawn block (`layout/srcarray.py`, built into
-`build/gds/kiestep_srcarray.gds` by `make layout`, 215 x 90 um). Its 43 units (W 4 um, two gates of
-L 10 um in series) sit in eleven rows of four in a common-centroid map: the fine, replica, split and
-DT5 units at the centre, the eight reference units in point-symmetric pairs, the 31 coarse units
-around them, and one dummy. A ring of dummy units surrounds the core. Each unit row has its own
+`build/gds/kiestep_srcarray.gds` by `make layout`, 215 x 90 um). Its 44 units (W 4 um, two gates of
+L 10 um in series) fill eleven rows of four in a common-centroid map: the fine unit, the two
+replica units, the split and DT5 units at the centre, the eight reference units in point-symmetric
+pairs, and the 31 coarse units around them. A ring of dummy units surrounds the core. Each unit row has its own
 ntap strip, its Metal1 gate line and the Metal2 drain tracks of the legs it holds; Metal3 buses on
 the right join the rows. The cascodes and the 32 splitter fingers of the fractional trim legs are
 placed beside the buses, each leg's drain on its own Metal2 track to a labelled pin.
