@@ -14,10 +14,11 @@ set_input_delay -min 0.2 -clock clk [get_ports {rst_n start}]
 # Comparator decisions. Each comparator resets while CLK is high and decides after CLK falls, and its
 # set-reset latch holds the decision through the next high phase. Earliest change: CLK falls at
 # 5 ns, plus the comparator's fastest decision and its output buffer (0.4 ns, fast corner). Latest:
-# 5 ns, plus the decision at the slow corner (benches/comp.sp, t_dec_ns: 1.65 ns for 1 mV, schematic)
-# with 0.85 ns more for smaller overdrives, plus 0.5 ns for the comparator clock's gate and the output
-# buffer: 8.0 ns. A slower comparator must move this line with it.
-set_input_delay -max 8.0 -clock clk [get_ports {cth czc}]
+# 5 ns, plus the slowest decision at the slow corner (benches/comp.sp, t_dec_ns: 1.91 ns for 1 mV
+# over the mismatch samples, schematic) with 0.85 ns more for smaller overdrives, plus 0.5 ns for
+# the comparator clock's gate and the output buffer: 8.3 ns. A slower comparator must move this line
+# with it.
+set_input_delay -max 8.3 -clock clk [get_ports {cth czc}]
 set_input_delay -min 5.4 -clock clk [get_ports {cth czc}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
 

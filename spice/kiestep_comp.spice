@@ -18,32 +18,35 @@ xmt2  TAIL IB VDDA VDDA sg13_lv_pmos w=22u l=2u ng=2
 * keeps the tail in saturation at INN 0.31 V, 1.08 V; Avt/sqrt(WL) = 0.43 mV a device
 xm1   PA INP TAIL VDDA sg13_lv_pmos w=26u l=1u ng=4
 xm2   PB INN TAIL VDDA sg13_lv_pmos w=26u l=1u ng=4
-* rppd 60 kohm (230 squares): gain gm R = 6, output common mode 5 uA x 60 k = 0.3 V (low, so the
-* latch's PMOS inputs get |Vgs| 0.8 V); rppd rather than rhigh: 10 % over corners, not 44 %
-xrla  PA VSSA VSSA rppd w=0.5u l=115u
-xrlb  PB VSSA VSSA rppd w=0.5u l=115u
-* cap_cmim 7 x 7 um (about 80 fF): sets the preamp pole (tau about 6 ns) that bounds the noise
-* bandwidth for 0.15 mV rms input noise
-xcla  PA VSSA cap_cmim w=7u l=7u
-xclb  PB VSSA cap_cmim w=7u l=7u
+* rppd 70 kohm (268 squares): gain gm R = 7, so the latch's offset reaches the input divided by 7;
+* output common mode 5 uA x 70 k = 0.35 V still leaves the latch's PMOS inputs |Vgs| 0.7 V at slow
+* (gm/ID 7.3, L 0.5 um); rppd rather than rhigh: 10 % over corners, not 44 %
+xrla  PA VSSA VSSA rppd w=0.5u l=134u
+xrlb  PB VSSA VSSA rppd w=0.5u l=134u
+* cap_cmim 6 x 6 um (about 55 fF): with the latch inputs and neutralisers on PA and PB, sets the
+* preamp pole (tau about 6 ns) that bounds the noise bandwidth for 0.15 mV rms input noise
+xcla  PA VSSA cap_cmim w=6u l=6u
+xclb  PB VSSA cap_cmim w=6u l=6u
 
 * ---- latch: PMOS StrongARM, on while CLK is low ----
-* tail switch: W 4 um L 0.13 um, strong enough that the latch decides in well under 1 ns
+* tail switch: W 4 um L 0.13 um; the inputs' overdrive, not this switch, sets the decision time
 xml0  LT  CLK VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2
-* inputs: W 2 L 0.5 um (Avt/sqrt(WL) = 2.2 mV, 0.4 mV referred through the preamp gain of 6)
+* inputs: W 2 L 0.5 um (Avt/sqrt(WL) = 2.2 mV, 0.3 mV referred through the preamp gain of 7);
+* wider inputs would add kickback onto INN
 * PA low (INP > INN) makes xml1 stronger, so QP wins
-xml1  DP  PA  LT  VDDA sg13_lv_pmos w=1u l=0.5u
-xml2  DN  PB  LT  VDDA sg13_lv_pmos w=1u l=0.5u
+xml1  DP  PA  LT  VDDA sg13_lv_pmos w=2u l=0.5u ng=2
+xml2  DN  PB  LT  VDDA sg13_lv_pmos w=2u l=0.5u ng=2
 * kickback neutralisers: PMOS gate capacitors from PA, PB to CLK; CLK falls as LT rises, so their
-* charge cancels most of what the latch inputs' Cgs push into the preamp outputs at the decision
-xmk1  CLK PA  CLK VDDA sg13_lv_pmos w=0.5u l=0.5u
-xmk2  CLK PB  CLK VDDA sg13_lv_pmos w=0.5u l=0.5u
-* cross-coupled PMOS: W 1 L 0.2 um
-xml3  QP  QN  DP  VDDA sg13_lv_pmos w=1u l=0.2u
-xml4  QN  QP  DN  VDDA sg13_lv_pmos w=1u l=0.2u
-* cross-coupled NMOS: W 1 L 0.3 um (L above minimum for offset: 7 mV a device at the latch)
-xml5  QP  QN  VSSA VSSA sg13_lv_nmos w=1u l=0.3u
-xml6  QN  QP  VSSA VSSA sg13_lv_nmos w=1u l=0.3u
+* charge cancels most of what the latch inputs' Cgs push into the preamp outputs at the decision.
+* W 1.5 um, three quarters of the inputs' width, for a small offset drift between the corners
+xmk1  CLK PA  CLK VDDA sg13_lv_pmos w=1.5u l=0.5u
+xmk2  CLK PB  CLK VDDA sg13_lv_pmos w=1.5u l=0.5u
+* cross-coupled PMOS: W 2 L 0.25 um (3.1 mV a device, about half of it referred to the latch inputs)
+xml3  QP  QN  DP  VDDA sg13_lv_pmos w=2u l=0.25u
+xml4  QN  QP  DN  VDDA sg13_lv_pmos w=2u l=0.25u
+* cross-coupled NMOS: W 2 L 0.5 um (3.9 mV a device, about half of it referred to the latch inputs)
+xml5  QP  QN  VSSA VSSA sg13_lv_nmos w=2u l=0.5u
+xml6  QN  QP  VSSA VSSA sg13_lv_nmos w=2u l=0.5u
 * reset switches: minimum devices, clear all four latch nodes to VSSA while CLK is high
 xmr1  QP  CLK VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 xmr2  QN  CLK VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u

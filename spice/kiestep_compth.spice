@@ -31,7 +31,7 @@ xclb  PB VSSA cap_cmim w=7u l=7u
 * ---- latch: PMOS StrongARM, on while CLK is low ----
 * tail switch: W 4 um L 0.13 um, strong enough that the latch decides in well under 1 ns
 xml0  LT  CLK VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2
-* inputs: W 1 L 0.5 um, as in kiestep_comp
+* inputs: W 1 L 0.5 um, small so that little kickback reaches the held VTH
 * PA low (INP > INN) makes xml1 stronger, so QP wins
 xml1  DP  PA  LT  VDDA sg13_lv_pmos w=1u l=0.5u
 xml2  DN  PB  LT  VDDA sg13_lv_pmos w=1u l=0.5u
