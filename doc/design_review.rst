@@ -74,7 +74,7 @@ none) and the test or run that covers it. "pending" names a run that is not buil
      - moderate
      - VG = 0.2 VDDA; VTH = VG + 86 mV <= 0.31 V at 1.08 V; comparator INN 0.2..0.36 V.
      - ``comp`` bench at slow with INN at 0.31 V (t_dec_ns); crossings run (pending).
-       ``signoff sim ... comp`` (schematic): 1.0 / 1.65 / 0.84 ns at tt / slow / fast.
+       ``signoff sim ... comp`` (schematic): 1.20 / 1.91 / 1.03 ns at tt / slow / fast.
    * - S1
      - The comparators reset on the clock edge on which the logic samples them; with a clock tree
        on silicon the logic may read the reset level (every code 511 with OVR), and nothing times
@@ -83,9 +83,9 @@ none) and the test or run that covers it. "pending" names a run that is not buil
      - A set-reset latch after each comparator's latch holds the decision through the whole reset
        phase, so CTH/CZC change only at a decision; the comparator clock is NAND(NOT CLK, CMPEN), so
        it rests high (reset) when disabled and CMPEN cannot clip a strobe. The flow constrains
-       CTH/CZC with their earliest (5.4 ns) and latest (8.0 ns) arrival after the rising edge: the
-       clock's fall at 5 ns, the slowest decision from the comparator bench (1.65 ns for 1 mV at
-       slow, schematic) with 0.85 ns for smaller overdrives, and 0.5 ns of clock gate and buffer.
+       CTH/CZC with their earliest (5.4 ns) and latest (8.3 ns) arrival after the rising edge: the
+       clock's fall at 5 ns, the slowest decision from the comparator bench (1.91 ns for 1 mV at
+       slow, schematic, S14) with 0.85 ns for smaller overdrives, and 0.5 ns of clock gate and buffer.
      - ``comp`` bench (the output held through the reset phase); ``flow`` (flow_slack with the
        CTH/CZC arrival windows in flow/constraint.sdc).
    * - S2
@@ -209,6 +209,19 @@ none) and the test or run that covers it. "pending" names a run that is not buil
      - rows model_t_max (at most 2.0 us) and model_dnl (stretch): 1.88 / 1.90 / 1.87 us and
        0.123 / 0.124 / 0.121 LSB at tt / slow / fast, fine cycles after coarse 21..61 / 17..63 /
        23..65 (``signoff sim signoff/kiestep.toml model``, model on the extracted array).
+
+   * - S14
+     - (found in design) Comparator offset sigma 1.63 mV over 20 mismatch samples at tt (worst
+       +5.2 mV) against the plan's 1.5 mV, and 3.2 mV at fast. The latch's mismatch reached the
+       input through a preamp gain of 5.7 (4.5 at fast).
+     - moderate
+     - Preamp loads 70 kohm (gain 6.5) with the MIM cut to 6 x 6 um to keep the pole; latch inputs
+       W 2 um, cross-coupled PMOS W 2 L 0.25 um and NMOS W 2 L 0.5 um, neutralisers W 1.5 um. The
+       slow decision grew to 1.91 ns, so the latest CTH/CZC arrival in flow/constraint.sdc is 8.3 ns.
+       Open: 2.05 mV at fast, where the row is not judged.
+     - comp_offset (``comp``, 20 samples at tt). ``signoff sim signoff/kiestep.toml comp --corner
+       tt|slow|fast`` (schematic, 20 samples): sigma 1.07 / 0.84 / 2.05 mV, worst 2.3 mV at tt,
+       t_dec_ns up to 1.91 ns at slow; ``noise`` at tt (0.152 mV); ``flow`` (flow_slack with 8.3 ns).
 
 Interface changes made during design
 ------------------------------------

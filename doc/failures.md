@@ -53,6 +53,20 @@ Bias and comparator (`spice/kiestep_bias.spice`, `spice/kiestep_comp.spice`):
 - **VCAS spread 0.65..0.85 V below VDDA** (limit 0.75 +- 0.06 V). The core current spreads
   0.68x..1.44x over corners while rppd barely moves. Fix: a PMOS diode near its zero-TC point plus
   an rhigh drop whose temperature and corner spread oppose the current's: 0.710 / 0.753 / 0.792 V.
+- **Zero-crossing comparator offset sigma 1.63 mV over 20 mismatch samples at tt** (worst +5.2 mV,
+  plan 1.5 mV), and 3.2 mV at fast. Cause: the latch's own mismatch reached the input through a
+  preamp gain of only 5.7 (4.5 at fast). We found each device's share with a DC source in series
+  with one gate at a time: the preamp pair gave 0.6 mV and the latch about 1.2 mV, from its inputs
+  (W 1 L 0.5 um), cross-coupled PMOS (W 1 L 0.2 um) and cross-coupled NMOS (W 1 L 0.3 um) in nearly
+  equal parts. Fix: preamp loads 60 to 70 kohm (gain 6.5, output common mode 0.35 V), latch inputs
+  W 2 um, cross-coupled PMOS W 2 L 0.25 um, cross-coupled NMOS W 2 L 0.5 um, neutralisers W 1.5 um,
+  and the preamp's MIM cut to 6 x 6 um to keep its pole. Sigma is then 1.07 / 0.84 / 2.05 mV at tt
+  / slow / fast (worst 2.3 mV at tt), the noise 0.152 mV rms (was 0.155) and the current 22.1 uA at
+  tt (was 19.8). The lower overdrive of the latch inputs makes the slow decision up to 1.91 ns (was
+  1.69), so the latest CTH/CZC arrival in flow/constraint.sdc moved from 8.0 to 8.3 ns. Inputs
+  W 4 um also met the offset and kept the slow decision at 1.5 ns, but raised the kickback peak on
+  the bench's held INN to 4 mV at fast and the current to 27 uA there. Open: the sigma at fast
+  (2.05 mV) is still above 1.5 mV, and comp_offset is judged at tt only.
 
 Source array and steering (`spice/kiestep_srcarray.spice`, `spice/kiestep_steer.spice`):
 
