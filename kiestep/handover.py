@@ -3,11 +3,14 @@ across a coarse boundary, so that every code there is seen and the hand-over fro
 shows no missing or doubled code.
 
     python3 -m kiestep.handover [--corner tt] [--trim 32] [--center 224] [--half-width 6] [--jobs 6]
+                                [--from-runs build/handover/FOLDER]
 
 Runs the whole circuit (as kiestep.convert does) at inputs (center - half_width .. center +
 half_width) / 512 of full scale in 1/2 LSB steps, in folders of its own under build/handover/, and
-writes doc/runs/handover_<corner>.md: each input, its raw code and the code steps, with
-a verdict line. Failures are recorded too. Exits non-zero when a conversion fails.
+writes doc/runs/handover_<corner>.md: each input, its raw code, the code steps and the coarse and
+fine counts (from the conversion time, 103 + Nc + Nf cycles), with a verdict line. Failures are
+recorded too. --from-runs rewrites the record from the logs of an earlier sweep's folder instead of
+converting again. Exits non-zero when a conversion fails.
 """
 import argparse
 import concurrent.futures
@@ -18,6 +21,16 @@ import sys
 from kiestep import conversion, corners
 
 
+def counts(result):
+    """(Nc, Nf) of a conversion from its code (32 Nc + Nf) and its time (103 + Nc + Nf cycles)."""
+    n = round(result["t_conv_us"] * 1e-6 / conversion.T_CLK) - 103
+    nc, rem = divmod(result["code"] - n, 31)
+    if rem or nc < 0 or n - nc < 0:
+        raise conversion.ConversionError(
+            f"code {result['code']} and {n} rundown cycles give no whole Nc and Nf")
+    return nc, n - nc
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
@@ -25,11 +38,14 @@ def main(argv=None):
     ap.add_argument("--center", type=int, default=224, help="the code at the sweep's middle: put it on a coarse hand-over, where Nc steps up (not at a multiple of 32; near 32 k + 22 at tt)")
     ap.add_argument("--half-width", type=int, default=6, help="LSB each side of the boundary")
     ap.add_argument("--jobs", type=int, default=6)
+    ap.add_argument("--from-runs", help="an earlier sweep's folder: read its conversion logs")
     a = ap.parse_args(argv)
-    base = os.path.join(conversion.ROOT, "build", "handover", f"{a.corner}_{os.getpid()}")
+    base = a.from_runs or os.path.join(conversion.ROOT, "build", "handover", f"{a.corner}_{os.getpid()}")
     os.makedirs(base, exist_ok=True)
-    netlist = conversion.cell_netlist(base)
-    vvp = conversion.compile_logic(base)
+    netlist = vvp = None
+    if not a.from_runs:
+        netlist = conversion.cell_netlist(base)
+        vvp = conversion.compile_logic(base)
     vdd, temp = corners.CORNERS[a.corner][5:7]
     header = corners.header(a.corner)
     steps = range(-2 * a.half_width, 2 * a.half_width + 1)
@@ -37,7 +53,15 @@ def main(argv=None):
 
     def one(x):
         wd = os.path.join(base, f"x{x:.6f}")
-        return conversion.run(wd, header, netlist, vvp, x, a.trim, vdd, temp, corners.pdk_root())
+        if a.from_runs:
+            log = os.path.join(wd, "conversion.log")
+            if not os.path.exists(log):
+                raise conversion.ConversionError(f"no log {log}")
+            r = conversion.parse(open(log).read())
+        else:
+            r = conversion.run(wd, header, netlist, vvp, x, a.trim, vdd, temp, corners.pdk_root())
+        r["nc"], r["nf"] = counts(r)
+        return r
 
     results, failures = {}, {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=a.jobs) as pool:
@@ -53,23 +77,28 @@ def main(argv=None):
              "",
              f"Made by `python3 -m kiestep.handover --corner {a.corner} --trim {a.trim} --center {a.center}"
              f" --half-width {a.half_width}` on {datetime.date.today().isoformat()}: whole circuit on"
-             " transistors (schematic), control logic under d_cosim, one conversion an input.",
+             " transistors (schematic), control logic under d_cosim, one conversion an input"
+             + (f"; this record was rewritten from the logs in {os.path.relpath(base, conversion.ROOT)}"
+                if a.from_runs else "") + ".",
              "",
-             "| input (LSB) | raw code | step from previous |",
-             "|---|---|---|"]
+             "| input (LSB) | raw code | step from previous | Nc | Nf |",
+             "|---|---|---|---|---|"]
     prev = None
     bad_steps = []
+    coarse = set()
     for x in xs:
         lsb = x * 512
         if x in failures:
-            lines.append(f"| {lsb:.1f} | failed: {failures[x]} | |")
+            lines.append(f"| {lsb:.1f} | failed: {failures[x]} | | | |")
             prev = None
             continue
         c = results[x]["code"]
         step = "" if prev is None else str(c - prev)
         if prev is not None and not 0 <= c - prev <= 1:
             bad_steps.append((lsb, c - prev))
-        lines.append(f"| {lsb:.1f} | {c} | {step} |")
+        nc, nf = results[x]["nc"], results[x]["nf"]
+        coarse.add(nc)
+        lines.append(f"| {lsb:.1f} | {c} | {step} | {nc} | {nf} |")
         prev = c
     lines.append("")
     if failures:
@@ -77,8 +106,11 @@ def main(argv=None):
     elif bad_steps:
         verdict = "MISSED: code steps other than 0 or 1 per 1/2 LSB at " + ", ".join(
             f"{l:.1f} LSB ({s:+d})" for l, s in bad_steps)
+    elif len(coarse) < 2:
+        verdict = f"MISSED: the sweep stays at Nc = {min(coarse)} and crosses no coarse boundary"
     else:
-        verdict = "met: every 1/2 LSB step moves the code by 0 or 1, across the coarse boundary"
+        verdict = (f"met: every 1/2 LSB step moves the code by 0 or 1, across the hand-over from "
+                   f"Nc = {min(coarse)} to {max(coarse)}")
     lines.append(f"Verdict: {verdict}.")
     os.makedirs(os.path.join(conversion.ROOT, "doc", "runs"), exist_ok=True)
     out = os.path.join(conversion.ROOT, "doc", "runs", f"handover_{a.corner}.md")
