@@ -97,8 +97,10 @@ vstart start_s 0 pwl(0 0 23n 0 23.1n {vdd:g} {T_START * 1e9:g}n {vdd:g} {T_START
 rstart start_s START 1k
 cstart START 0 10f
 
-* the sense mirror and the reference, as Norton sources sinking out of the macro
-iin IIN 0 dc {x * FULL_SCALE_A:.6e}
+* the sense mirror and the reference, as Norton sources sinking out of the macro. The sense
+* current rises over the first 20 ns, long before the window: with it at its full value in the
+* operating point, some inputs at slow found no operating point (the input dump at pA levels).
+iin IIN 0 pwl(0 0 20n {x * FULL_SCALE_A:.6e})
 riin IIN 0 1G
 ciin IIN 0 0.3p
 iref IREF 0 dc {IREF_A:.6e}

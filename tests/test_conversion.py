@@ -119,7 +119,7 @@ def test_deck_trim_bits_and_input():
     d = conversion.deck(corners.header("tt"), "cells.spice", "x.vvp", 0.25, 33, 1.2, 27.0)
     assert "vtrim0 trim0_s 0 1.2" in d and "vtrim5 trim5_s 0 1.2" in d
     assert "vtrim1 trim1_s 0 0" in d and "vtrim4 trim4_s 0 0" in d
-    assert "iin IIN 0 dc 5.000000e-07" in d
+    assert "iin IIN 0 pwl(0 0 20n 5.000000e-07)" in d
     with pytest.raises(ValueError):
         conversion.deck(corners.header("tt"), "c", "x", 0.25, 64, 1.2, 27.0)
 

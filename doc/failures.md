@@ -130,6 +130,12 @@ Whole circuit (`spice/kiestep_core.spice`, conversion at typical):
   started before the lag had settled. Fix: two replica units (the core dummy of the array became
   the second), so the threshold rises 0.25 Qc a cycle with N_CHK = 10 and N_ADD = 4.
 
+- **One input of the hand-over sweep at slow found no operating point** (x = 0.284180, its
+  neighbours 1/2 LSB away converted). The whole circuit's operating point with the sense current
+  at its full value in the input dump failed, also with more iterations, gmin and source stepping.
+  Fix: the conversion deck lets the sense current rise over its first 20 ns, long before the
+  window opens, so every operating point is the one at zero input.
+
 Model (`kiestep/model.py`, `kiestep/model_params.py`, `benches/model/`):
 
 - **A parameter deck lost its loop counter after each operating point** (each `op` makes a new plot
