@@ -28,9 +28,11 @@ scale: 2 pC in the 1 us window, 512 LSB; 1 LSB = 3.906 fC).
 
 ## Conversion sequence
 
-From START, on CLK's rising edges: reset 13 cycles (the threshold replica charges for 10 of them),
-window 100 cycles, one check cycle (the replica charges 4 more cycles from here on), Nc coarse cycles (12.5 uA each), Nf fine cycles (0.39 uA each),
-a load cycle, then DONE. DONE rises 103 + Nc + Nf cycles after the window opens. The host
+From START, on CLK's rising edges: reset 13 cycles (the two threshold replica units charge C_r for
+10 of them, after C_r has been held at the integrator's output), window 100 cycles, one check
+cycle (the replica charges 4 more cycles from here on), Nc coarse cycles (12.5 uA each), Nf fine
+cycles (0.39 uA each), a load cycle, then DONE. While the converter is idle, the integrator and
+C_r are held in reset. DONE rises 103 + Nc + Nf cycles after the window opens. The host
 subtracts its offset word from CODE, rounds, and saturates to nine bits: a corrected count above 511
 is over range.
 
