@@ -20,7 +20,7 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BENCHES = ["stb", "startup", "brownout", "comp", "steer", "ratio"]
+BENCHES = ["stb", "startup", "brownout", "comp", "steer", "ratio", "vth"]
 PROCESSES = ["ss", "ff"]
 PASSIVES = ["wcs", "bcs"]
 TEMPS = [-40.0, 105.0]
@@ -40,6 +40,7 @@ CHECKS = [
     ("steer", "t_clk_cur_ns", None, 1.0, "steering budget, CLK to current 1 ns"),
     ("steer", "trim_step_min", 0.0, None, "trim monotonic"),
     ("ratio", "ratio_err_pct", -1.0, 1.0, "ratio within 1 % of 1/32 (nominal sample)"),
+    ("vth", "vth_move_mv", None, 6.25, "row vth_hold"),
 ]
 
 # A figure within this share of its bound's span from the bound counts as close.
@@ -187,7 +188,7 @@ COLUMNS = [("stb", "pm_deg", "pm (deg)"), ("startup", "ib_ua", "start (uA)"),
            ("comp", "iavg_ua", "comp (uA)"), ("steer", "bus_move_mv", "bus (mV)"),
            ("steer", "q_pair_fc", "q_pair (fC)"), ("steer", "t_on_err_ps", "t_on_err (ps)"),
            ("steer", "t_clk_cur_ns", "CLK to I (ns)"), ("steer", "trim_step_min", "trim step min"),
-           ("ratio", "ratio_err_pct", "ratio (%)")]
+           ("ratio", "ratio_err_pct", "ratio (%)"), ("vth", "vth_move_mv", "VTH move (mV)")]
 
 
 def table(found, results):

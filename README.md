@@ -95,11 +95,12 @@ stand in `signoff/pending`, each with its reason, and CI prints that list.
 |---|---|
 | `spice/` | one leaf block a file (hand-written SPICE, the reason for each size beside the device); `kiestep_core.spice` wires them with the kit cells between logic and analog and estimated wire loads |
 | `rtl/` | `kiestep_ctrl.sv` (the conversion control) and its d_cosim wrapper |
-| `benches/` | ngspice decks (`stb` with `stb_margin.ctl`, `startup`, `brownout`, `ratio`, `steer`, `comp`, `noise`, `array_ratio`; `model/` the model's block decks) and command benches (`logic`, `flow`) |
-| `kiestep/` | the `adc` command bench (trim procedure and conversions), the conversion deck, trim arithmetic, the main job |
-| `tools/` | `gmid/` (the gm/ID sweep deck and script; the tables it generates are in `doc/gmid/`), `results_table.py` (the results table below), `plot_conversion.py` |
+| `benches/` | ngspice decks (`stb` with `stb_margin.ctl`, `startup`, `brownout`, `ratio`, `steer`, `comp`, `vth`, `noise`, `array_ratio`; `model/` the model's block decks) and command benches (`logic`, `flow`) |
+| `kiestep/` | the `adc` and `model` command benches, the conversion deck, trim arithmetic, the model and its parameter extraction, the hand-over sweep, the crossings run, the main job |
+| `tools/` | `gmid/` (the gm/ID sweep deck and script; the tables it generates are in `doc/gmid/`), `results_table.py` (the results table below), `bench_times.py` (each check's and bench run's time, printed by CI), `plot_conversion.py` |
 | `flow/` | the logic's OpenROAD flow configuration and constraints |
 | `layout/` | `srcarray.py` (gdstk) draws the source array; `png.py` pictures it |
 | `tests/` | unit tests of our own measurements; `tests/cases/` their inputs; `tests/faults/` the planted faults; `tests/logic/` the logic's self-checking bench |
 | `doc/` | trim procedure, design review table, design failures, recorded runs |
+| `.ci/` | `run`, the CI script |
 | `signoff/` | the sign-off configurations (`kiestep`, `srcarray`, `crossings`), the locked limits, the pending list |
