@@ -1,25 +1,29 @@
 # Hand-over sweep at slow, TRIM 32
 
-Made by `python3 -m kiestep.handover --corner slow --trim 32 --center 142 --half-width 4` on 2026-12-23: whole circuit on transistors (schematic), control logic under d_cosim, one conversion an input; this record was rewritten from the logs in build/handover/slow_2215.
+Made by `python3 -m kiestep.handover --corner slow --trim 32 --center 133 --half-width 5` on 2026-12-23: whole circuit on transistors (schematic), control logic under d_cosim, one conversion an input.
 
 | input (LSB) | raw code | step from previous | Nc | Nf |
 |---|---|---|---|---|
-| 138.0 | 142 |  | 4 | 14 |
-| 138.5 | 143 | 1 | 4 | 15 |
-| 139.0 | 143 | 0 | 4 | 15 |
-| 139.5 | 144 | 1 | 4 | 16 |
-| 140.0 | 144 | 0 | 4 | 16 |
-| 140.5 | 145 | 1 | 4 | 17 |
-| 141.0 | 145 | 0 | 4 | 17 |
-| 141.5 | 146 | 1 | 4 | 18 |
-| 142.0 | 146 | 0 | 4 | 18 |
-| 142.5 | 147 | 1 | 4 | 19 |
-| 143.0 | 147 | 0 | 4 | 19 |
-| 143.5 | 148 | 1 | 4 | 20 |
-| 144.0 | 148 | 0 | 4 | 20 |
-| 144.5 | 149 | 1 | 4 | 21 |
-| 145.0 | 149 | 0 | 4 | 21 |
-| 145.5 | failed: conversion log lacks ovr, iavdd_ua | | | |
-| 146.0 | 150 |  | 4 | 22 |
+| 128.0 | 132 |  | 3 | 36 |
+| 128.5 | 133 | 1 | 3 | 37 |
+| 129.0 | 133 | 0 | 3 | 37 |
+| 129.5 | 134 | 1 | 3 | 38 |
+| 130.0 | 134 | 0 | 3 | 38 |
+| 130.5 | 135 | 1 | 3 | 39 |
+| 131.0 | 135 | 0 | 3 | 39 |
+| 131.5 | 136 | 1 | 3 | 40 |
+| 132.0 | 136 | 0 | 3 | 40 |
+| 132.5 | 137 | 1 | 3 | 41 |
+| 133.0 | 137 | 0 | 3 | 41 |
+| 133.5 | 138 | 1 | 3 | 42 |
+| 134.0 | 138 | 0 | 3 | 42 |
+| 134.5 | 139 | 1 | 3 | 43 |
+| 135.0 | 139 | 0 | 4 | 11 |
+| 135.5 | 140 | 1 | 4 | 12 |
+| 136.0 | 140 | 0 | 4 | 12 |
+| 136.5 | 141 | 1 | 4 | 13 |
+| 137.0 | 141 | 0 | 4 | 13 |
+| 137.5 | 142 | 1 | 4 | 14 |
+| 138.0 | 142 | 0 | 4 | 14 |
 
-Verdict: FAILED: 1 conversions did not finish.
+Verdict: met: every 1/2 LSB step moves the code by 0 or 1, across the hand-over from Nc = 3 to 4.
