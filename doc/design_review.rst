@@ -145,7 +145,9 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        0.69 Qc, inside the 0.55 +-0.2 Qc budget, the model carries it, and it settles to 0.5 mV in
        47 ns at slow against the 110 ns (11 fine cycles) that the smallest residue leaves. The
        -4.7 mV undershoot is smaller than the smallest residue at the hand-over (10.9 mV).
-     - conv5, conv95, agree5, agree95 (``adc``); the hand-over sweep (pending).
+     - conv5, conv95, agree5, agree95 (``adc``); the hand-over sweeps at slow and fast
+       (doc/runs/handover_slow.md, handover_fast.md, schematic): at slow the first conversion
+       with Nc = 4 keeps 11 fine cycles and the codes step by 0 or 1 across it.
    * - S8
      - The bias after a brown-out (VDDA 1.08 -> 0.4 V for 2 us): at slow the core current falls
        to 0.03 uA.
@@ -209,7 +211,11 @@ none) and the test or run that covers it. "pending" names a run that is not buil
      - fault coarse_unit_typed_replica (a placement letter slip makes a coarse unit a third
        replica unit; model_t_max reads 2.3 us at tt with it); rows model_t_max (at most 2.0 us) and model_dnl (stretch): 1.88 / 1.90 / 1.87 us and
        0.123 / 0.124 / 0.121 LSB at tt / slow / fast, fine cycles after coarse 21..61 / 17..63 /
-       23..65 (``signoff sim signoff/kiestep.toml model``, model on the extracted array).
+       23..65 (``signoff sim signoff/kiestep.toml model``, model on the extracted array). On
+       transistors the hand-over from Nc = 3 to 4 comes lower than in the model (135.0 LSB and
+       11 fine cycles at slow against 142.2 LSB and 17, doc/runs/handover_slow.md), so the
+       threshold comparator's negative offset allowance at slow is smaller than the model says
+       (listed in signoff/pending with that comparator's offset).
 
    * - S14
      - (found in design) Comparator offset sigma 1.63 mV over 20 mismatch samples at tt (worst
