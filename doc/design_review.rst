@@ -208,8 +208,8 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        The threshold comparator's offset may lie between -8 and +9 mV at slow (wider at tt and
        fast) before the DNL passes 0.3 LSB or a conversion 2.0 us (the model with its offset moved,
        parameters of the run below).
-     - fault coarse_unit_typed_replica (a placement letter slip makes a coarse unit a third
-       replica unit; model_t_max reads 2.3 us at tt with it); rows model_t_max (at most 2.0 us) and model_dnl (stretch): 1.88 / 1.90 / 1.87 us and
+     - fault c_r_half_size (C_r left at 0.5 pF, the size for one replica unit, so the threshold
+       doubles; caught by model_t_max); rows model_t_max (at most 2.0 us) and model_dnl (stretch): 1.88 / 1.90 / 1.87 us and
        0.123 / 0.124 / 0.121 LSB at tt / slow / fast, fine cycles after coarse 21..61 / 17..63 /
        23..65 (``signoff sim signoff/kiestep.toml model``, model on the extracted array). On
        transistors the hand-over from Nc = 3 to 4 comes lower than in the model (135.0 LSB and
