@@ -216,6 +216,8 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        11 fine cycles at slow against 142.2 LSB and 17, doc/runs/handover_slow.md), so the
        threshold comparator's negative offset allowance at slow is smaller than the model says
        (listed in signoff/pending with that comparator's offset).
+       The model's slowest input at slow and four below it, converted on transistors
+       (doc/runs/conversion_time.md): at most 1.86 us.
 
    * - S14
      - (found in design) Comparator offset sigma 1.63 mV over 20 mismatch samples at tt (worst
