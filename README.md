@@ -80,7 +80,9 @@ at the corner with the extracted array.
 | crossings | vcas_crossing | 0.69 .. 0.81 V |  |  |  | ss_wcs_hot_1v08: 0.818; ss_wcs_hot_1v32: 0.863; ss_bcs_hot_1v08: 0.8228; ss_bcs_hot_1v32: 0.8678; ff_wcs_cold_1v08: 0.6481; ff_wcs_cold_1v32: 0.6752; ff_bcs_cold_1v08: 0.6426; ff_bcs_cold_1v32: 0.6679 | schematic |
 | crossings | comp_crossing | <= 25 uA |  |  |  | ff_wcs_hot_1v32: 25.02; ff_bcs_hot_1v32: 25.41 | schematic |
 
-All three configurations ran: srcarray ended SIGNOFF PASS, crossings SIGNOFF OPEN (its two rows
+A second `.ci/run` on a fresh clone of commit cae8ae8 (the circuit fault that moves the model
+swapped for c_r_half_size, README and pending text) gave the same table and verdicts, in 53 minutes
+and 265 CPU-minutes with five other conversions running beside it. All three configurations ran: srcarray ended SIGNOFF PASS, crossings SIGNOFF OPEN (its two rows
 that fail are listed) and kiestep SIGNOFF PASS (20 of 20 rows, 5 of 5 faults). Each die is trimmed
 at its corner's process, at 1.2 V and 27 C, and holds that trim at the corner. Rows not yet met and parts not yet built stand in `signoff/pending`, which CI prints: the VCAS
 drift at eight crossings and the coarse cascode's headroom at one of them, the comparator's current
