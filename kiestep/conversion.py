@@ -12,6 +12,8 @@ import re
 import shutil
 import subprocess
 
+from kiestep import corners
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FULL_SCALE_A = 2e-6
 IREF_A = 3.125e-6
@@ -209,7 +211,6 @@ def compile_logic(outdir):
     return vvp
 
 
-CELLS = ("kiestep_bias", "kiestep_integ", "kiestep_srcarray", "kiestep_steer", "kiestep_comp", "kiestep_compth")
 
 
 def cell_netlist(outdir):
@@ -217,7 +218,7 @@ def cell_netlist(outdir):
     os.makedirs(outdir, exist_ok=True)
     path = os.path.join(outdir, "cells.spice")
     with open(path, "w") as f:
-        for cell in CELLS:
+        for cell in corners.CELLS:
             f.write(open(os.path.join(ROOT, "spice", f"{cell}.spice")).read() + "\n")
     return path
 

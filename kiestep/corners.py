@@ -7,21 +7,22 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 def _signoff_settings():
-    """The corners of the locked limits file and the simulator options of the sign-off
-    configuration, so that decks run outside signoff see exactly what its benches see."""
+    """The corners of the locked limits file, and the simulator options and leaf cells of the
+    sign-off configuration, so that decks run outside signoff see exactly what its benches see."""
     with open(os.path.join(ROOT, "signoff", "kiestep.limits.toml"), "rb") as f:
         limits = tomllib.load(f)
     with open(os.path.join(ROOT, "signoff", "kiestep.toml"), "rb") as f:
-        options = tomllib.load(f)["spice"]["options"]
+        config = tomllib.load(f)
+    options, cells = config["spice"]["options"], tuple(config["library"]["cells"])
     table = {}
     for c in limits["corner"]:
         # name: (mos, res, cap, hbt, dio, vdd, temp); a corner that sets no res, cap or hbt is typical
         table[c["name"]] = (c["process"], c.get("res", "typ"), c.get("cap", "typ"),
                             c.get("hbt", "typ"), c["process"], float(c["vdd"]), float(c["temp"]))
-    return table, options
+    return table, options, cells
 
 
-CORNERS, OPTIONS = _signoff_settings()
+CORNERS, OPTIONS, CELLS = _signoff_settings()
 
 
 def pdk_root():

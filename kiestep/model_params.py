@@ -224,10 +224,11 @@ def derive(raw, vdd, temp):
     else:
         vg_b, tau_vg = 0.0, 1.0            # no recovery seen: VTH - VG holds
     dv_th_strobe = (r["vth_c_mv"] - r["vth_b_mv"]) * 1e-3 / 4
+    i_r = src["ir_na"] * 1e-9
     return {
         "vdd": vdd, "temp": temp, "t_clk": T, "n_thr": replica_cycles(),
         "n_add": replica_cycles(name="N_ADD"),
-        "c": C, "c_r": C_r, "i_r": src["ir_na"] * 1e-9,
+        "c": C, "c_r": C_r, "i_r": i_r,
         "i_c": i_c, "i_f": i_f, "i_off": i_off,
         "q_reset": q_reset, "dt_win": dt_win,
         "a_fast": a, "tau_s": tau_s,
@@ -235,7 +236,7 @@ def derive(raw, vdd, temp):
         "q_pair_c": q_pair_c, "q_pair_f": C * (v_c - r["vf_mv"] * 1e-3) - RUNDOWN_FINE * T * i_f,
         "v_th": v_th, "t_th": t_th, "dvg_th": vg_b, "tau_vg": tau_vg, "dv_th_strobe": dv_th_strobe,
         "v_th_window_start": r["vth_a_mv"] * 1e-3,
-        "v_th_replica": replica_cycles() * T * src["ir_na"] * 1e-9 / C_r,
+        "v_th_replica": replica_cycles() * T * i_r / C_r,
         "tau_p": comp["tau_p_ns"] * 1e-9,
         "vos_zc": comp["vos_zc_mv"] * 1e-3, "vos_th": comp["vos_th_mv"] * 1e-3,
         "t_strobe": r["strobe_ns"] * 1e-9,
