@@ -3,13 +3,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps rtl layout gmid convert test unit signoff handover crossings clean
+.PHONY: all deps rtl layout gmid convert test unit signoff docs handover crossings clean
 
 all: rtl
 
 # Python packages the project imports.
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk matplotlib
 
 # The control logic, compiled for d_cosim (the benches compile their own copy in their run folder).
 rtl: build/rtl/kiestep_ctrl.vvp
@@ -28,7 +28,8 @@ gmid:
 
 # The main job: one 95 % conversion at typical on transistors, printing the code.
 convert: rtl
-	$(PYTHON) -m kiestep.convert --x 0.95 --corner tt
+	mkdir -p build/convert
+	$(PYTHON) -m kiestep.convert --x 0.95 --corner tt --wave build/convert/wave_95_tt.txt
 
 # The tests: unit tests of our own measurements and arithmetic, then the whole sign-off.
 test: unit signoff
@@ -40,6 +41,15 @@ unit: deps rtl
 CONFIGS := srcarray crossings kiestep
 signoff: layout
 	status=0; for c in $(CONFIGS); do $(SIGNOFF) run signoff/$$c.toml || status=1; done; exit $$status
+
+# The datasheet's curves and the results table in README.md and doc/datasheet.md, from the runs that
+# `make convert` and `make test` leave in build/ (generated files, committed with their generators).
+RUN ?= a local run
+docs:
+	$(PYTHON) tools/datasheet_plots.py --run "$(RUN)"
+	klayout -zz -rd gds=build/gds/kiestep_srcarray.gds -rd png=doc/img/srcarray_layout.png -r layout/png.py
+	$(PYTHON) tools/results_table.py --run "$(RUN)" --write README.md --write doc/datasheet.md \
+	  signoff/kiestep.toml signoff/srcarray.toml signoff/crossings.toml
 
 # R1: the hand-over sweep across a coarse boundary on transistors (long; results in doc/runs/).
 handover:

@@ -89,5 +89,14 @@ echo "noise_integ_lsb = $&integ_lsb"
 echo "noise_coarse_lsb = $&coarse_lsb"
 echo "noise_fine_lsb = $&fine_lsb"
 echo "inoise_lsb = $&inoise_lsb"
+* raw terms for the model's own estimate (kiestep/model.py)
+let v_comp_uv = v_comp * 1e6
+let v_integ_uv = v_int * 1e6
+let s_coarse_pa = s_c * 1e12
+let s_fine_pa = s_f * 1e12
+echo "noise_comp_uv = $&v_comp_uv"
+echo "noise_integ_uv = $&v_integ_uv"
+echo "noise_coarse_pa = $&s_coarse_pa"
+echo "noise_fine_pa = $&s_fine_pa"
 .endc
 .end

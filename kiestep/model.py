@@ -238,6 +238,35 @@ def predict(params, x, trim):
     return int(codes[0]), int(ovrs[0])
 
 
+# ---- noise, an estimate from .noise ------------------------------------------------------------
+
+NOISE_KEYS = ("v_n_comp", "v_n_integ", "s_n_coarse", "s_n_fine")
+
+
+def noise_estimate(params, nc, nf):
+    """Input-referred noise of conversions with counts nc, nf, in LSB rms. It is an estimate: ngspice
+    has no periodic noise analysis and its devices are silent in transient, so each term comes from
+    .noise at the corner and is added in power:
+        sigma_Q^2 = (C v_comp)^2 + (C v_integ)^2 + S_c^2 Nc T / 2 + S_f^2 Nf T / 2
+        sigma     = sigma_Q / (I_f T)
+    v_comp is the zero-crossing comparator's input noise, v_integ the noise across C frozen when the
+    reset opens, S_c and S_f the coarse and fine sources' white current noise (A/sqrt(Hz)), each on
+    for its count of cycles. The threshold comparator's noise only moves the hand-over from coarse to
+    fine, which the fine count absorbs up to the ratio error, so it is not a term."""
+    missing = [k for k in NOISE_KEYS if k not in params]
+    if missing:
+        raise ModelError(f"parameters lack {', '.join(missing)}")
+    for k in NOISE_KEYS:
+        v = params[k]
+        if not isinstance(v, (int, float)) or not math.isfinite(v) or v < 0:
+            raise ModelError(f"noise parameter {k} must be a finite number >= 0: {v!r}")
+    T, C = params["t_clk"], params["c"]
+    nc, nf = np.asarray(nc, dtype=float), np.asarray(nf, dtype=float)
+    q2 = ((C * params["v_n_comp"]) ** 2 + (C * params["v_n_integ"]) ** 2
+          + params["s_n_coarse"] ** 2 * nc * T / 2 + params["s_n_fine"] ** 2 * nf * T / 2)
+    return np.sqrt(q2) / (params["i_f"] * T)
+
+
 # ---- linearity from a fine sweep ----------------------------------------------------------------
 
 def code_widths(codes, per_lsb, lo=1, hi=510):

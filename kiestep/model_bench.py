@@ -1,18 +1,19 @@
-"""Command bench `model`: the behavioural model's linearity at the corner (stretch row model_dnl).
+"""Command bench `model`: the behavioural model over all codes at the corner, with its parameters
+simulated at that corner (kiestep/model_params.py).
 
-signoff runs it once a corner from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER,
-SIGNOFF_NETLIST (the listed leaf cells), SIGNOFF_VDD and SIGNOFF_TEMP set. It extracts the model's
-parameters from block simulations at the corner (kiestep/model_params.py), runs the model over a
-sweep of the input, 8 points per LSB from 0 to full scale, at TRIM = 32, and prints
-  dnl_lsb        worst |DNL| over the codes 1..510 whose both edges lie in the sweep (code widths)
-  inl_lsb        worst |INL|, end-point line
-  missing_codes  codes of 1..510 that no input reads (within the sweep)
-  t_max_us       the longest conversion over the sweep, window start to DONE (103 + Nc + Nf cycles)
-  nf_max         the largest fine count (the cap is 127), and ovr_inputs, the inputs flagged OVR
-and the parameters, as "name = number". It exits non-zero when a simulation or the model fails.
+It sweeps the input 8 points per LSB from 0 to full scale at TRIM = 32 and prints, as
+"name = number", every figure below; each comes from the model:
+  dnl_lsb         worst |DNL| over the codes 1..510 whose both edges lie in the sweep
+  inl_lsb         worst |INL| after offset and gain (the line through the end points)
+  missing_codes   codes of 1..510 that no input reads
+  t_max_us        the longest conversion, window start to DONE
+  noise_est_lsb   the largest input-referred noise over the sweep, an estimate from .noise
+and the parameters. In its run folder it writes model_sweep.csv (one row an input) and
+model_codes.csv (one row a code), from which tools/datasheet_plots.py draws the datasheet's curves.
+It exits non-zero when a simulation or the model fails.
 """
+import csv
 import os
-import sys
 import time
 
 import numpy as np
@@ -21,32 +22,59 @@ from kiestep import benchenv, model, model_params
 
 PER_LSB = 8
 TRIM = 32
+OVERHEAD_CYCLES = 103        # window (100), check (1), load and done (2): cycles beyond Nc + Nf
 
 
 def fail(msg):
     benchenv.fail("model", msg)
 
 
-def linearity(params, trim=TRIM, per_lsb=PER_LSB):
-    """(dnl_lsb, inl_lsb, missing codes, codes) from the sweep 0..1 of full scale."""
+def sweep_inputs(per_lsb=PER_LSB):
+    """Inputs from 0 to full scale, per_lsb a code, each in the middle of its step."""
     xs = (np.arange(512 * per_lsb + 1) + 0.5) / (512.0 * per_lsb)
-    xs = xs[xs <= 1.0]
-    codes, _ = model.predict_many(params, xs, trim)
-    widths = model.code_widths(codes, per_lsb)
-    missing = [c for c, w in widths.items() if w == 0]
-    d = model.dnl(widths)
-    _, dnl_worst = model.worst(d)
-    _, inl_worst = model.worst(model.inl(d))
-    return abs(dnl_worst), abs(inl_worst), missing, codes
+    return xs[xs <= 1.0]
 
 
-def conversion_time(params, trim=TRIM, per_lsb=PER_LSB):
-    """(longest conversion in us from the window's start, largest fine count, inputs flagged OVR)
-    over the sweep 0..1 of full scale: a conversion takes 103 + Nc + Nf cycles."""
-    xs = (np.arange(512 * per_lsb + 1) + 0.5) / (512.0 * per_lsb)
-    xs = xs[xs <= 1.0]
+def sweep(params, trim=TRIM, per_lsb=PER_LSB):
+    """Every figure of the model over the sweep: a dict of arrays (x, code, nc, nf, ovr, t_us,
+    noise_lsb) and of the code table (widths, dnl, inl as {code: value}, missing)."""
+    xs = sweep_inputs(per_lsb)
     nc, nf, ovr = model.counts_many(params, xs, trim)
-    return (103 + int(np.max(nc + nf))) * params["t_clk"] * 1e6, int(np.max(nf)), int(np.sum(ovr))
+    codes = 32 * nc + nf
+    t_us = (OVERHEAD_CYCLES + nc + nf) * params["t_clk"] * 1e6
+    widths = model.code_widths(codes, per_lsb)
+    dnl = model.dnl(widths)
+    return {
+        "x": xs, "code": codes, "nc": nc, "nf": nf, "ovr": ovr, "t_us": t_us,
+        "noise_lsb": model.noise_estimate(params, nc, nf),
+        "widths": widths, "dnl": dnl, "inl": model.inl(dnl),
+        "missing": [c for c, w in widths.items() if w == 0],
+    }
+
+
+def code_times(codes, t_us):
+    """{code: longest conversion among the inputs that read it}."""
+    out = {}
+    for c, t in zip(codes.tolist(), t_us.tolist()):
+        out[c] = max(out.get(c, 0.0), t)
+    return out
+
+
+def write_tables(workdir, s):
+    """model_sweep.csv and model_codes.csv in workdir."""
+    with open(os.path.join(workdir, "model_sweep.csv"), "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["x", "code", "nc", "nf", "ovr", "t_us", "noise_lsb"])
+        for row in zip(s["x"], s["code"], s["nc"], s["nf"], s["ovr"], s["t_us"], s["noise_lsb"]):
+            w.writerow([f"{row[0]:.6f}", int(row[1]), int(row[2]), int(row[3]), int(row[4]),
+                        f"{row[5]:.4f}", f"{row[6]:.4f}"])
+    times = code_times(s["code"], s["t_us"])
+    with open(os.path.join(workdir, "model_codes.csv"), "w", newline="") as f:
+        w = csv.writer(f)
+        w.writerow(["code", "width_lsb", "dnl_lsb", "inl_lsb", "t_us"])
+        for c in sorted(s["widths"]):
+            w.writerow([c, f"{s['widths'][c]:.4f}", f"{s['dnl'][c]:.4f}", f"{s['inl'][c]:.4f}",
+                        f"{times.get(c, float('nan')):.4f}"])
 
 
 def main():
@@ -58,27 +86,30 @@ def main():
         fail(f"parameter simulation failed: {e}")
     t1 = time.time()
     try:
-        dnl_lsb, inl_lsb, missing, codes = linearity(p)
+        s = sweep(p)
         c5, _ = model.predict(p, 0.05, TRIM)
-        c95, ovr95 = model.predict(p, 0.95, TRIM)
-        t_max_us, nf_max, ovr_inputs = conversion_time(p)
+        c95, _ = model.predict(p, 0.95, TRIM)
+        n95 = float(model.noise_estimate(p, *model.counts_many(p, [0.95], TRIM)[:2])[0])
     except model.ModelError as e:
         fail(f"model failed: {e}")
+    write_tables(workdir, s)
     for k in ("c", "c_r", "i_f", "i_r", "q_reset", "dt_win", "a_fast", "tau_s", "t_on_c", "t_on_f",
               "q_pair_c", "q_pair_f", "v_th", "v_th_window_start", "v_th_replica", "dvg_th", "tau_vg",
-              "dv_th_strobe",
-              "tau_p", "vos_zc", "vos_th", "t_strobe"):
+              "dv_th_strobe", "tau_p", "vos_zc", "vos_th", "t_strobe",
+              "v_n_comp", "v_n_integ", "s_n_coarse", "s_n_fine"):
         print(f"param_{k} = {p[k]:.6g}")
     print(f"param_i_c32 = {p['i_c'][32]:.6g}")
     print(f"ratio_err_pct = {(32 * p['i_f'] / p['i_c'][32] - 1) * 100:.4f}")
     print(f"model_code5 = {c5}")
     print(f"model_code95 = {c95}")
-    print(f"dnl_lsb = {dnl_lsb:.4f}")
-    print(f"inl_lsb = {inl_lsb:.4f}")
-    print(f"missing_codes = {len(missing)}")
-    print(f"t_max_us = {t_max_us:.3f}")
-    print(f"nf_max = {nf_max}")
-    print(f"ovr_inputs = {ovr_inputs}")
+    print(f"dnl_lsb = {abs(model.worst(s['dnl'])[1]):.4f}")
+    print(f"inl_lsb = {abs(model.worst(s['inl'])[1]):.4f}")
+    print(f"missing_codes = {len(s['missing'])}")
+    print(f"t_max_us = {float(np.max(s['t_us'])):.3f}")
+    print(f"nf_max = {int(np.max(s['nf']))}")
+    print(f"ovr_inputs = {int(np.sum(s['ovr']))}")
+    print(f"noise_est_lsb = {float(np.max(s['noise_lsb'])):.4f}")
+    print(f"noise_est95_lsb = {n95:.4f}")
     print(f"params_wall_s = {t1 - t0:.1f}")
     print(f"model_wall_s = {time.time() - t1:.1f}")
 

@@ -3,13 +3,15 @@ blocks (decks in benches/model/, filled in here with the corner's model lines an
 
     params_at_corner(header_text, netlist_path, vdd, temp, workdir, pdk_root) -> dict
 
-runs four decks (five runs) in workdir, one ngspice thread each and at most two at once:
+runs five decks (six runs) in workdir, one ngspice thread each and at most two at once:
   sources.sp   operating points of kiestep_srcarray + kiestep_steer (+ kiestep_bias for VCAS), X held
                at the virtual ground: Ic at TRIM 0, 2^k and 63 (the other codes by superposition),
                If, and the current into X with both off
   caps.sp      AC of the integration capacitor C and the replica capacitor C_r, with the w and l that
                the netlist gives them, at the corner's capacitance per area
   comp.sp      both comparators: input offsets at their own common modes, preamp time constant
+  noise.sp     the noise bench (benches/noise.sp): the zero-crossing comparator's and the
+               integrator's noise voltages and the coarse and fine sources' current noise, from .noise
   rundown.sp   kiestep_core through a scripted, shortened conversion, twice: no input (what the
                reset leaves on C) and 2 uA (window, coarse pair, fine ramp, the integrator's lag)
 
@@ -51,6 +53,8 @@ MAX_PARALLEL = 2
 TRIM_POINTS = (0, 1, 2, 4, 8, 16, 32, 63)   # codes simulated; the others by superposition
 TRIM_SUPER_MAX = 0.25       # allowed superposition error at code 63, in trim steps (1/32 unit)
 FIGURE = re.compile(r"^MODEL (\w+) = (\S+)\s*$")
+BENCH_FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+NOISE_DECK = os.path.join(ROOT, "benches", "noise.sp")
 
 
 class ParamError(RuntimeError):
@@ -68,11 +72,12 @@ def fill(deck, fields):
     return text
 
 
-def parse(log, need):
-    """Figures printed as 'MODEL name = number'; every name in need must be there, and a number."""
+def parse(log, need, pattern=FIGURE):
+    """Figures printed as 'MODEL name = number' (or as pattern matches); every name in need must be
+    there, and a number."""
     found = {}
     for line in log.splitlines():
-        m = FIGURE.match(line.strip())
+        m = pattern.match(line.strip())
         if m:
             try:
                 value = float(m.group(2))
@@ -92,7 +97,14 @@ def run_deck(workdir, name, text, need, pdk_root, timeout_s=600):
     wd = os.path.join(workdir, name)
     log = conversion.run_ngspice(wd, "deck.sp", text, pdk_root, timeout_s, ParamError,
                                  bad=("no such vector",))
-    return parse(log, need)
+    return parse(log, need, BENCH_FIGURE if name == "noise" else FIGURE)
+
+
+def noise_deck(header, netlist_path):
+    """The noise bench (benches/noise.sp) with the corner's lines and the listed cells in place of
+    what signoff supplies to it."""
+    lines = open(NOISE_DECK).read().splitlines(keepends=True)
+    return lines[0] + header + f".include {netlist_path}\n" + "".join(lines[1:])
 
 
 def replica_cycles(rtl=os.path.join(ROOT, "rtl", "kiestep_ctrl.sv"), name="N_CHK"):
@@ -160,13 +172,15 @@ def decks(header_text, netlist_path, vdd, temp):
                                            WIN_END="450", T_W="490", RUNDOWN=rundown_meas)),
                     rundown_need + ["avc_mv", "d1_mv", "d2_mv", "d3_mv", "d4_mv", "vc_mv",
                                     "avf_mv", "vf_mv"]),
+        "noise": (noise_deck(header, netlist_path),
+                  ["noise_comp_uv", "noise_integ_uv", "noise_coarse_pa", "noise_fine_pa"]),
     }
 
 
 def simulate(header_text, netlist_path, vdd, temp, workdir, pdk_root):
     """Run the decks, at most MAX_PARALLEL at once; returns name -> figures (raw, deck units)."""
     runs = decks(header_text, netlist_path, vdd, temp)
-    order = ["rundown", "rundown0", "comp", "sources", "caps"]   # longest first
+    order = ["rundown", "rundown0", "comp", "noise", "sources", "caps"]   # longest first
     out = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
         futs = {pool.submit(run_deck, workdir, n, runs[n][0], runs[n][1], pdk_root): n for n in order}
@@ -177,7 +191,8 @@ def simulate(header_text, netlist_path, vdd, temp, workdir, pdk_root):
 
 def derive(raw, vdd, temp):
     """The model's parameters (SI units) from the decks' raw figures."""
-    src, cap, comp, r0, r = (raw[k] for k in ("sources", "caps", "comp", "rundown0", "rundown"))
+    src, cap, comp, r0, r, nz = (raw[k] for k in ("sources", "caps", "comp", "rundown0", "rundown",
+                                                  "noise"))
     T = T_CLK
     C = cap["c_ff"] * 1e-15
     C_r = cap["cr_ff"] * 1e-15
@@ -240,6 +255,8 @@ def derive(raw, vdd, temp):
         "tau_p": comp["tau_p_ns"] * 1e-9,
         "vos_zc": comp["vos_zc_mv"] * 1e-3, "vos_th": comp["vos_th_mv"] * 1e-3,
         "t_strobe": r["strobe_ns"] * 1e-9,
+        "v_n_comp": nz["noise_comp_uv"] * 1e-6, "v_n_integ": nz["noise_integ_uv"] * 1e-6,
+        "s_n_coarse": nz["noise_coarse_pa"] * 1e-12, "s_n_fine": nz["noise_fine_pa"] * 1e-12,
     }
 
 

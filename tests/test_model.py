@@ -267,3 +267,61 @@ def test_split_replica_keeps_codes_and_shortens_fine_only_conversions():
     nc_s, nf_s, _ = model.counts_many(split, xs, 32)
     nc_h, nf_h, _ = model.counts_many(held, xs, 32)
     assert max(nf_s[nc_s == 0]) <= 86 < max(nf_h[nc_h == 0])
+
+
+def noisy(**over):
+    """Ideal parameters with no noise, then the terms given."""
+    p = ideal(v_n_comp=0.0, v_n_integ=0.0, s_n_coarse=0.0, s_n_fine=0.0)
+    p.update(over)
+    return p
+
+
+def test_noise_estimate_of_one_lsb_at_the_comparator():
+    # one LSB at OUT is If T / C; that much comparator noise is 1 LSB rms, at any count
+    lsb_v = LSB_A * T / 4e-12
+    n = model.noise_estimate(noisy(v_n_comp=lsb_v), [0, 15], [0, 45])
+    assert n == pytest.approx([1.0, 1.0], rel=1e-9)
+    # comparator and integrator add in power
+    n = model.noise_estimate(noisy(v_n_comp=lsb_v, v_n_integ=lsb_v), [3], [7])
+    assert n[0] == pytest.approx(math.sqrt(2), rel=1e-9)
+
+
+def test_noise_estimate_source_terms_follow_their_own_counts():
+    # S^2 N T / 2 = (If T)^2 gives 1 LSB: S = If sqrt(2 T / N)
+    s = LSB_A * math.sqrt(2 * T / 8)
+    coarse = model.noise_estimate(noisy(s_n_coarse=s), [8, 0], [0, 8])
+    fine = model.noise_estimate(noisy(s_n_fine=s), [8, 0], [0, 8])
+    assert coarse == pytest.approx([1.0, 0.0], abs=1e-9)
+    assert fine == pytest.approx([0.0, 1.0], abs=1e-9)
+    # four times the on-time doubles the noise
+    assert model.noise_estimate(noisy(s_n_fine=s), [0], [32])[0] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_noise_estimate_needs_its_terms():
+    with pytest.raises(model.ModelError):
+        model.noise_estimate(ideal(), [1], [1])
+    with pytest.raises(model.ModelError):
+        model.noise_estimate(noisy(v_n_comp=float("nan")), [1], [1])
+    with pytest.raises(model.ModelError):
+        model.noise_estimate(noisy(s_n_fine=-1e-12), [1], [1])
+    with pytest.raises(model.ModelError):
+        model.noise_estimate(noisy(v_n_integ="1e-4"), [1], [1])
+
+
+def test_code_times_keep_the_longest_in_both_orders():
+    from kiestep import model_bench
+    codes = np.array([5, 5, 6, 6])
+    assert model_bench.code_times(codes, np.array([1.2, 1.5, 1.7, 1.6])) == {5: 1.5, 6: 1.7}
+    assert model_bench.code_times(codes, np.array([1.5, 1.2, 1.6, 1.7])) == {5: 1.5, 6: 1.7}
+
+
+def test_sweep_of_the_ideal_model():
+    from kiestep import model_bench
+    s = model_bench.sweep(noisy(), per_lsb=2)
+    # ideal: code = floor(512 x + 1/2) + 1, every code one LSB wide, none missing
+    assert s["missing"] == []
+    assert max(abs(v) for v in s["dnl"].values()) < 1e-9
+    assert max(abs(v) for v in s["inl"].values()) < 1e-9
+    assert s["code"][0] == 1 and s["code"][-1] == 513
+    # each conversion takes 103 + Nc + Nf cycles of 10 ns
+    assert s["t_us"] == pytest.approx((103 + s["nc"] + s["nf"]) * 0.01, rel=1e-9)

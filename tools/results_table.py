@@ -1,6 +1,8 @@
 """Results table in Markdown from the sign-off runs' values.csv files.
 
-    python3 tools/results_table.py signoff/kiestep.toml signoff/srcarray.toml ...
+    python3 tools/results_table.py [--run LABEL] [--write FILE ...] signoff/kiestep.toml ...
+
+With --write, the table replaces the block between BEGIN and END in each file; otherwise it is printed.
 """
 import csv
 import os
@@ -65,15 +67,48 @@ def table(config):
     return lines
 
 
-def main(configs):
+BEGIN = "<!-- results table: begin -->"
+END = "<!-- results table: end -->"
+
+
+def replace_block(text, block, where="file"):
+    """text with the lines between BEGIN and END replaced by block; each marker exactly once."""
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise SystemExit(f"results_table: {where} needs one {BEGIN} line and one {END} line after it")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    return head + BEGIN + "\n" + block + "\n" + END + tail
+
+
+def main(argv):
+    write, run = [], None
+    while argv and argv[0] in ("--write", "--run"):
+        if len(argv) < 2:
+            raise SystemExit(__doc__)
+        if argv[0] == "--write":
+            write.append(argv[1])
+        else:
+            run = argv[1]
+        argv = argv[2:]
+    configs = argv
     if not configs:
         raise SystemExit(__doc__)
-    out = [f"<!-- written by tools/results_table.py from build/signoff/*/spec/values.csv -->",
-           "| configuration | row | limit | tt | slow | fast | other | netlist |",
+    out = [f"<!-- written by tools/results_table.py from build/signoff/*/spec/values.csv -->"]
+    if run:
+        out += [f"Figures of {run} (`signoff run` of each configuration).", ""]
+    out += ["| configuration | row | limit | tt | slow | fast | other | netlist |",
            "|---|---|---|---|---|---|---|---|"]
     for config in configs:
         out += table(config)
-    print("\n".join(out))
+    block = "\n".join(out)
+    if not write:
+        print(block)
+    for path in write:
+        text = open(path).read()
+        new = replace_block(text, block, path)
+        with open(path, "w") as f:
+            f.write(new)
+        print(f"results_table: wrote the table into {path}")
 
 
 if __name__ == "__main__":

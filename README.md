@@ -38,60 +38,31 @@ conversion, window included, finishes within 2 us on a 100 MHz clock. It ships w
 
 ## Results
 
-The figures below come from `.ci/run` on a fresh clone with an empty HOME (commit 57a4518, 2026-12-23: 47 minutes of wall time and 235 CPU-minutes on 8 cores), which runs
-`signoff run` whole on each configuration in `signoff/`: `kiestep.toml` (the whole converter, every
-analog block as transistors, the kit's standard cells between logic and analog, the control logic
-as d_cosim, and the source array as its extracted layout, capacitance only), `srcarray.toml` (the
-drawn array: DRC, LVS and its own ratio row) and `crossings.toml` (the crossings of the ranges that
-came close to a row). The column "netlist" says which view each figure comes from: "extracted"
-where the bench holds the drawn array alone, "schematic" where any block of the bench is a
-schematic, as signoff labels it. In `kiestep.toml` the adc, model, ratio and noise benches hold the
-extracted source array among schematic blocks, so their rows read "schematic" there. The model
-rows (agree5, agree95, model_dnl, model_t_max) come from the model, whose parameters are simulated
-at the corner with the extracted array.
+`.ci/run` runs `signoff run` whole on each configuration in `signoff/`: `kiestep.toml` (the whole
+converter, every analog block as transistors, the kit's standard cells between logic and analog, the
+control logic as d_cosim, and the source array as its extracted layout, capacitance only),
+`srcarray.toml` (the drawn array: DRC, LVS and its own ratio row) and `crossings.toml` (the crossings
+of the ranges that came close to a row). Then `make docs` writes the table below and the datasheet's
+curves from that run's folders. The column "netlist" is signoff's label: "extracted" where the
+bench holds the drawn array alone, "schematic" where any block of the bench is a schematic. The
+adc, model, ratio and noise benches hold the extracted array among schematic blocks, so their rows
+read "schematic". The model rows (agree5, agree95 and those named model_) come from the behavioural
+model, whose parameters are simulated at the corner with the extracted array.
 
-<!-- written by tools/results_table.py from build/signoff/*/spec/values.csv -->
-| configuration | row | limit | tt | slow | fast | other | netlist |
-|---|---|---|---|---|---|---|---|
-| kiestep | conv5_tt | -2 .. 2 LSB | -0.1 |  |  |  | schematic |
-| kiestep | conv95_tt | -2 .. 2 LSB | 0.1 |  |  |  | schematic |
-| kiestep | conv5 | -3 .. 3 LSB | -0.1 | 0.4 | -0.6 |  | schematic |
-| kiestep | conv95 | -3 .. 3 LSB | 0.1 | 0.6 | -0.4 |  | schematic |
-| kiestep | t95 | <= 2 us | 1.59 | 1.6 | 1.58 |  | schematic |
-| kiestep | iavdd | <= 240 uA | 133.7 |  |  |  | schematic |
-| kiestep | agree5 | <= 1 LSB | 0 | 0 | 1 |  | schematic |
-| kiestep | agree95 | <= 1 LSB | 0 | 0 | 0 |  | schematic |
-| kiestep | pm | >= 55 deg | 76.17 | 74.26 | 72.45 |  | schematic |
-| kiestep | bias_start | >= 1 uA | 9.448 | 5.253 | 16.15 |  | schematic |
-| kiestep | ratio_mc | >= 0.95  |  |  |  | slow, mean of 100 samples: 1 | schematic |
-| kiestep | logic_bench | <= 0  | 0 |  |  |  | configured |
-| kiestep | logic_reset | <= 0  | 0 |  |  |  | configured |
-| kiestep | flow_drc | <= 0  | 0 |  |  |  | configured |
-| kiestep | flow_slack | >= 0 ns | 0.092 |  |  |  | configured |
-| kiestep | model_dnl | <= 0.5 (stretch) LSB | 0.1272 | 0.1235 | 0.1297 |  | schematic |
-| kiestep | noise | <= 0.3 (stretch) LSB | 0.2323 | 0.1987 | 0.2806 |  | schematic |
-| kiestep | comp_offset | <= 1.5 mV |  |  |  | tt, sigma of 20 samples: 1.071 | schematic |
-| kiestep | vth_hold | <= 6.25 mV | 2.155 | 1.333 | 4.427 |  | schematic |
-| kiestep | vth_reset | <= 1 mV | 0.0016 | 0.0812 | 0.0014 |  | schematic |
-| kiestep | brownout | >= 1 uA | 9.448 | 5.253 | 16.15 |  | schematic |
-| kiestep | model_t_max | <= 2 us | 1.88 | 1.9 | 1.87 |  | schematic |
-| srcarray | array_ratio | <= 1 % | 0.002057 | 0.006514 | 0.007044 |  | extracted |
-| crossings | pm_crossing | >= 55 deg |  |  |  | ss_wcs_cold_1v32: 68.77; ff_wcs_cold_1v32: 66.6 | schematic |
-| crossings | vcas_crossing | 0.69 .. 0.81 V |  |  |  | ss_wcs_hot_1v08: 0.818; ss_wcs_hot_1v32: 0.863; ss_bcs_hot_1v08: 0.8228; ss_bcs_hot_1v32: 0.8678; ff_wcs_cold_1v08: 0.6481; ff_wcs_cold_1v32: 0.6752; ff_bcs_cold_1v08: 0.6426; ff_bcs_cold_1v32: 0.6679 | schematic |
-| crossings | comp_crossing | <= 25 uA |  |  |  | ff_wcs_hot_1v32: 25.02; ff_bcs_hot_1v32: 25.41 | schematic |
+<!-- results table: begin -->
+<!-- results table: end -->
 
-A second `.ci/run` on a fresh clone of commit cae8ae8 (the circuit fault that moves the model
-swapped for c_r_half_size, README and pending text) gave the same table and verdicts, in 53 minutes
-and 265 CPU-minutes with five other conversions running beside it. All three configurations ran: srcarray ended SIGNOFF PASS, crossings SIGNOFF OPEN (its two rows
-that fail are listed) and kiestep SIGNOFF PASS (20 of 20 rows, 5 of 5 faults). Each die is trimmed
-at its corner's process, at 1.2 V and 27 C, and holds that trim at the corner. Rows not yet met and parts not yet built stand in `signoff/pending`, which CI prints: the VCAS
-drift at eight crossings and the coarse cascode's headroom at one of them, the comparator's current
-at fast, hot and high supply, its offset spread at fast, and the threshold comparator's offset
-against the room the residue window leaves, and CI's own time (47 minutes against the 30 it aims
-at). Until they are met the macro is not complete, whatever
-the verdict lines say. The hand-over sweeps at slow and fast are recorded in `doc/runs/`.
+Each die is trimmed at its corner's process, at 1.2 V and 27 C, and holds that trim at the corner.
+
+**The macro is not complete.** Rows not yet met and parts not yet built stand in `signoff/pending`,
+which CI prints, and a verdict line of SIGNOFF PASS does not cover them. The release runs are
+recorded below.
 
 ![One conversion at typical](doc/img/conversion_95_tt.png)
+
+## Release
+
+RELEASE_PLACEHOLDER
 
 ## Two commands on a fresh machine
 
@@ -121,7 +92,7 @@ stand in `signoff/pending`, each with its reason, and CI prints that list.
 | `rtl/` | `kiestep_ctrl.sv` (the conversion control) and its d_cosim wrapper |
 | `benches/` | ngspice decks (`stb` with `stb_margin.ctl`, `startup`, `brownout`, `ratio`, `steer`, `comp`, `vth`, `noise`, `array_ratio`; `model/` the model's block decks) and command benches (`logic`, `flow`) |
 | `kiestep/` | the `adc` and `model` command benches, the conversion deck, trim arithmetic, the model and its parameter extraction, the hand-over sweep, the crossings run, the main job |
-| `tools/` | `gmid/` (the gm/ID sweep deck and script; the tables it generates are in `doc/gmid/`), `results_table.py` (the results table below), `bench_times.py` (each check's and bench run's time, printed by CI), `plot_conversion.py` |
+| `tools/` | `gmid/` (the gm/ID sweep deck and script; the tables it generates are in `doc/gmid/`), `results_table.py` (the results table above and in the datasheet), `datasheet_plots.py` (the datasheet's curves), `bench_times.py` (each check's and bench run's time, printed by CI) |
 | `flow/` | the logic's OpenROAD flow configuration and constraints |
 | `layout/` | `srcarray.py` (gdstk) draws the source array; `png.py` pictures it |
 | `tests/` | unit tests of our own measurements; `tests/cases/` their inputs; `tests/faults/` the planted faults; `tests/logic/` the logic's self-checking bench |
