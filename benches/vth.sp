@@ -102,7 +102,7 @@ meas tran vsup avg v(VDDA) from=1n to=2n
 let vh = 0.5*vsup
 let tcth = -1
 meas tran tcth when v(CTH)=$&vh fall=1 td=1140n
-if tcth < 0
+if tcth < 0 or tcth > 1310n
   echo "error: the threshold comparator never fell during the rundown"
   quit 1
 end

@@ -76,3 +76,8 @@ def test_table_block_needs_both_markers_once_in_order():
                  f"{results_table.BEGIN}\n{results_table.BEGIN}\n{results_table.END}\n"):
         with pytest.raises(SystemExit):
             results_table.replace_block(text, "| new |")
+
+
+def test_crossing_values_keep_each_crossing():
+    v = plots.read_values(os.path.join(GOOD, "crossing_values.csv"))
+    assert v["pm_crossing"] == {"ss_wcs_cold_1v32": 68.77, "ff_wcs_cold_1v32": 66.6}

@@ -186,6 +186,10 @@ Sign-off:
   earlier CI folders happened to be lowercase. Fix: kiestep/conversion.py copies the compiled logic
   into each run folder and names it there (the wave file likewise);
   tests/test_conversion.py::test_folders_with_capitals fails without it.
+- **The vth bench accepted a threshold comparator that fell only after the rundown.** Its check
+  looked for CTH's first fall any time after 1140 ns, so a fall at the second reset (1475 ns)
+  passed. Found by tests/test_vth_measure.py, which runs the bench's measure on sources with known
+  answers. Fix: the fall must come before the rundown ends (1310 ns).
 
 Main job, stability bench and crossings:
 
