@@ -231,6 +231,19 @@ none) and the test or run that covers it. "pending" names a run that is not buil
      - comp_offset (``comp``, 20 samples at tt). ``signoff sim signoff/kiestep.toml comp --corner
        tt|slow|fast`` (schematic, 20 samples): sigma 1.07 / 0.84 / 2.05 mV, worst 2.3 mV at tt,
        t_dec_ns up to 1.91 ns at slow; ``noise`` at tt (0.152 mV); ``flow`` (flow_slack with 8.3 ns).
+   * - S15
+     - (found in design, at the crossings) Comparator supply current 25.02 and 25.41 uA at ff,
+       105 C, 1.32 V with wcs and bcs passives, against the block's 25 uA. Two thirds of it was
+       the static current of the bias diode and the preamp tail, and the latch and the set and
+       reset inverters grew most from tt.
+     - moderate
+     - Preamp tail 7.5 uA through a 1:1.5 mirror with 94 kohm loads, so the common mode (0.35 V),
+       the gain and the noise are kept; set and reset inverters at half width. The preamp's time
+       constant is 8.6 ns at tt (was 6.3 ns), read by the model as tau_p.
+     - comp_crossing (``comp`` at ff, 105 C, 1.32 V). ``signoff sim signoff/crossings.toml comp
+       --corner ff_wcs_hot_1v32|ff_bcs_hot_1v32`` (schematic): 21.38 / 21.77 uA.
+       ``signoff sim signoff/kiestep.toml comp --corner tt|fast --samples 20``: sigma 1.05 / 1.56 mV,
+       18.9 uA at tt; t_dec_ns 1.88 ns at slow; ``noise`` at tt (0.142 mV).
 
 Interface changes made during design
 ------------------------------------

@@ -67,6 +67,21 @@ Bias and comparator (`spice/kiestep_bias.spice`, `spice/kiestep_comp.spice`):
   W 4 um also met the offset and kept the slow decision at 1.5 ns, but raised the kickback peak on
   the bench's held INN to 4 mV at fast and the current to 27 uA there. Open: the sigma at fast
   (2.05 mV) is still above 1.5 mV, and comp_offset is judged at tt only.
+- **Comparator supply current 25.02 and 25.41 uA at ff, 105 C, 1.32 V** (wcs and bcs passives,
+  budget 25 uA, row comp_crossing). We fed each group of devices from its own VDDA source. At the
+  bcs crossing the bias diode took 5.6 uA, the preamp tail 11.4 uA, the latch 7.1 uA and the set
+  and reset inverters 1.2 uA; the output latch and the leakage took under 0.1 uA each. Against tt
+  (22.0 uA) the latch grew by 2.0 uA, because its tail node falls further in each reset (0.59 V
+  against 0.68 V), and the inverters by 0.6 uA, because both conduct while QP and QN rise together
+  before regeneration. Cause: the static current of the bias diode and the preamp tail was two
+  thirds of the total, and the tail's share bought only speed, since the preamp's gain and input
+  noise follow ID x R and its load capacitance, not ID. Fix: a 1:1.5 tail mirror (7.5 uA) with 94 kohm loads, which keeps the 0.35 V common mode and
+  the MIM, and set and reset inverters at half width. The latch keeps its offset sizes. The
+  crossings then draw 21.38 / 21.77 uA and tt 18.9 uA. The preamp gain at tt rises from 6.5 to
+  7.1, the comparator noise falls from 0.152 to 0.142 mV rms, and the offset sigma over 20 samples
+  is 1.05 mV at tt and 1.56 mV at fast (was 1.07 and 2.05). The slow decision is 1.88 ns. The
+  preamp's time constant grows from 6.3 to 8.6 ns at tt, which the model reads as tau_p. Open:
+  the sigma at fast is still above 1.5 mV.
 
 Source array and steering (`spice/kiestep_srcarray.spice`, `spice/kiestep_steer.spice`):
 
