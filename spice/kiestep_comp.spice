@@ -52,8 +52,8 @@ xmresetdn DN CLK VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
 
 * set and reset inverters
 * Trip point about 0.7 VDDA (NMOS W 0.15 L 0.5 um against PMOS W 0.5 um), so the common-mode rise
-* of QP and QN before regeneration does not set the output latch. Both conduct through that rise:
-* half the logic width halves this crowbar current and the load on QP and QN
+* of QP and QN before regeneration does not set the output latch. Both conduct through that rise,
+* so they are kept narrow to cut that current and the load on QP and QN
 xmsetn    SB QP VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u
 xmsetp    SB QP VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u
 xmresetn  RB QN VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u
