@@ -3,7 +3,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps rtl layout gmid convert test unit signoff handover crossings clean
+.PHONY: all deps constants rtl layout gmid convert test unit signoff handover crossings clean
 
 all: rtl
 
@@ -11,11 +11,16 @@ all: rtl
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest gdstk
 
+# The converter's constants package for the RTL (a generated file, committed with its generator).
+constants:
+	$(PYTHON) tools/gen_constants.py
+
 # The control logic, compiled for d_cosim (the benches compile their own copy in their run folder).
+RTL := rtl/kiestep_constants_pkg.sv rtl/kiestep_ctrl_cosim.v rtl/kiestep_ctrl.sv
 rtl: build/rtl/kiestep_ctrl.vvp
-build/rtl/kiestep_ctrl.vvp: rtl/kiestep_ctrl.sv rtl/kiestep_ctrl_cosim.v
+build/rtl/kiestep_ctrl.vvp: $(RTL)
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ rtl/kiestep_ctrl_cosim.v rtl/kiestep_ctrl.sv
+	iverilog -g2012 -Wall -o $@ $(RTL)
 
 # The drawn source array (the GDS is built here, never committed).
 layout: deps build/gds/kiestep_srcarray.gds

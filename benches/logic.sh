@@ -5,7 +5,8 @@
 set -euo pipefail
 out="${SIGNOFF_DIR:-build/logic}"
 mkdir -p "$out"
-iverilog -g2012 -Wall -o "$out/tb_kiestep_ctrl.vvp" tests/logic/tb_kiestep_ctrl.sv rtl/kiestep_ctrl.sv
+iverilog -g2012 -Wall -o "$out/tb_kiestep_ctrl.vvp" rtl/kiestep_constants_pkg.sv tests/logic/tb_kiestep_ctrl.sv \
+  rtl/kiestep_ctrl.sv
 vvp -n "$out/tb_kiestep_ctrl.vvp" > "$out/logic.log"
 grep -E '^(FAIL|UNKNOWN)' "$out/logic.log" | head -20 >&2 || true
 for fig in failures unknown_outputs checks; do

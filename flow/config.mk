@@ -3,7 +3,7 @@ export DESIGN_NAME     = kiestep_ctrl
 export DESIGN_NICKNAME = kiestep_ctrl
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES = $(KIESTEP_ROOT)/rtl/kiestep_ctrl.sv
+export VERILOG_FILES = $(KIESTEP_ROOT)/rtl/kiestep_constants_pkg.sv $(KIESTEP_ROOT)/rtl/kiestep_ctrl.sv
 export SDC_FILE      = $(KIESTEP_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -1,25 +1,17 @@
-"""One Kiestep conversion on transistors in ngspice: the whole circuit (kiestep_core with every analog
-block as transistors, kit buffer cells between logic and analog) and the control logic as d_cosim of
-the SystemVerilog behind bridges with 50 ps edges.
-
-The bench around the macro: supplies through 0.5 ohm; the 100 MHz clock from a source with 100 ps
-edges through 50 ohm into a kit clock buffer; RST_N and START through 1 kohm; the sense current
-and the reference as Norton sources (1 Gohm, 0.3 pF) sinking out of IIN and IREF; trim pins through
-1 kohm. Each conversion runs in its own folder, one ngspice thread, and stops when DONE rises.
-"""
+"""One Kiestep conversion on transistors in ngspice, with the control logic as d_cosim."""
 import os
 import re
 import shutil
 import subprocess
 
-from kiestep import corners
+from kiestep import constants, corners
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FULL_SCALE_A = 2e-6
+FULL_SCALE_A = constants.FULL_SCALE_CURRENT
 IREF_A = 3.125e-6
 T_CLK = 10e-9
 T_START = 33e-9            # START falls mid-cycle; the conversion starts on the edge at 40 ns
-MAX_CYCLES = 3 + 13 + 100 + 1 + 17 + 127 + 3   # the longest conversion (both caps)
+MAX_CYCLES = 4 + constants.RESET_CYCLES + constants.LONGEST_CYCLES   # to START's edge, then both caps
 
 
 class ConversionError(RuntimeError):
@@ -74,8 +66,8 @@ def deck(header, netlist, vvp, x, trim, vdd, temp, t_stop=None, dut=None, wave=N
     bits = [(trim >> k) & 1 for k in range(6)]
     trims = "\n".join(f"vtrim{k} trim{k}_s 0 {b * vdd:g}\nrtrim{k} trim{k}_s TRIM{k} 1k"
                       for k, b in enumerate(bits))
-    codes = " ".join(f"c{k}" for k in range(10))
-    dcodes = " ".join(f"dc{k}" for k in range(10))
+    codes = " ".join(f"c{k}" for k in range(constants.CODE_BITS))
+    dcodes = " ".join(f"dc{k}" for k in range(constants.CODE_BITS))
     return f"""* Kiestep conversion: x = {x:.6f} of full scale, TRIM = {trim}, {vdd:g} V, {temp:g} C
 {corner_header(header, vdd, temp)}
 {dut if dut is not None else CORE.format(netlist=netlist, root=ROOT)}
@@ -129,11 +121,11 @@ meas tran t_start when v(BUSY)={half:g} rise=1
 meas tran t_e0 when v(RSTNL)={half:g} rise=1
 meas tran t_done when v(DONE)={half:g} rise=1
 let t_read = t_done - 3n
-{chr(10).join(f"meas tran b{k} find v(c{k}) at=$&t_read" for k in range(10))}
+{chr(10).join(f"meas tran b{k} find v(c{k}) at=$&t_read" for k in range(constants.CODE_BITS))}
 meas tran ovr find v(OVR) at=$&t_read
 meas tran i_avdd avg i(vdda) from=t_start to=t_done
 let code = 0
-{chr(10).join(f"let code = code + {2 ** k} * (b{k} gt {half:g})" for k in range(10))}
+{chr(10).join(f"let code = code + {2 ** k} * (b{k} gt {half:g})" for k in range(constants.CODE_BITS))}
 let ovr_bit = ovr gt {half:g}
 let t_conv_us = (t_done - t_e0) * 1e6
 let iavdd_ua = -i_avdd * 1e6
@@ -165,8 +157,8 @@ def parse(log):
     if missing:
         raise ConversionError(f"conversion log lacks {', '.join(missing)}")
     code = found["code"]
-    if code != int(code) or not 0 <= code <= 1023:
-        raise ConversionError(f"code {code} is not a 10-bit count")
+    if code != int(code) or not 0 <= code < 2 ** constants.CODE_BITS:
+        raise ConversionError(f"code {code} is not a {constants.CODE_BITS}-bit count")
     if found["t_conv_us"] <= 0:
         raise ConversionError(f"conversion time {found['t_conv_us']} us is not positive")
     found["code"] = int(code)
@@ -201,10 +193,13 @@ def run_ngspice(workdir, deck_name, text, pdk_root, timeout_s, error, bad=()):
     return log
 
 
+RTL = ("kiestep_constants_pkg.sv", "kiestep_ctrl_cosim.v", "kiestep_ctrl.sv")
+
+
 def compile_logic(outdir):
     """The control logic compiled for d_cosim into outdir; returns the .vvp path."""
     vvp = os.path.join(outdir, "kiestep_ctrl.vvp")
-    src = [os.path.join(ROOT, "rtl", f) for f in ("kiestep_ctrl_cosim.v", "kiestep_ctrl.sv")]
+    src = [os.path.join(ROOT, "rtl", f) for f in RTL]
     res = subprocess.run(["iverilog", "-g2012", "-o", vvp] + src, capture_output=True, text=True)
     if res.returncode != 0:
         raise ConversionError(f"iverilog failed:\n{res.stdout}{res.stderr}")

@@ -1,16 +1,10 @@
-"""The hand-over sweep (design review R1): conversions on transistors at inputs stepped by 1/2 LSB
-across a coarse boundary, so that every code there is seen and the hand-over from coarse to fine
-shows no missing or doubled code.
+"""The hand-over sweep across a coarse boundary, on transistors (design review R1).
 
     python3 -m kiestep.handover [--corner tt] [--trim 32] [--center 224] [--half-width 6] [--jobs 6]
                                 [--from-runs build/handover/FOLDER]
 
-Runs the whole circuit (as kiestep.convert does) at inputs (center - half_width .. center +
-half_width) / 512 of full scale in 1/2 LSB steps, in folders of its own under build/handover/, and
-writes doc/runs/handover_<corner>.md: each input, its raw code, the code steps and the coarse and
-fine counts (from the conversion time, 103 + Nc + Nf cycles), with a verdict line. Failures are
-recorded too. --from-runs rewrites the record from the logs of an earlier sweep's folder instead of
-converting again. Exits non-zero when a conversion fails.
+It writes doc/runs/handover_<corner>.md, and --from-runs rewrites that record from the logs of an
+earlier sweep. It exits non-zero when a conversion fails.
 """
 import argparse
 import concurrent.futures
@@ -18,13 +12,14 @@ import datetime
 import os
 import sys
 
-from kiestep import conversion, corners
+from kiestep import constants, conversion, corners
 
 
 def counts(result):
-    """(Nc, Nf) of a conversion from its code (32 Nc + Nf) and its time (103 + Nc + Nf cycles)."""
-    n = round(result["t_conv_us"] * 1e-6 / conversion.T_CLK) - 103
-    nc, rem = divmod(result["code"] - n, 31)
+    """(Nc, Nf) of a conversion from its code, FINE_PER_COARSE Nc + Nf, and its time,
+    OVERHEAD_CYCLES + Nc + Nf cycles."""
+    n = round(result["t_conv_us"] * 1e-6 / conversion.T_CLK) - constants.OVERHEAD_CYCLES
+    nc, rem = divmod(result["code"] - n, constants.FINE_PER_COARSE - 1)
     if rem or nc < 0 or n - nc < 0:
         raise conversion.ConversionError(
             f"code {result['code']} and {n} rundown cycles give no whole Nc and Nf")
@@ -35,7 +30,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS))
     ap.add_argument("--trim", type=int, default=32)
-    ap.add_argument("--center", type=int, default=224, help="the code at the sweep's middle: put it on a coarse hand-over, where Nc steps up (not at a multiple of 32; near 32 k + 22 at tt)")
+    ap.add_argument("--center", type=int, default=224, help="the code at the sweep's middle, on a coarse hand-over where Nc steps up")
     ap.add_argument("--half-width", type=int, default=6, help="LSB each side of the boundary")
     ap.add_argument("--jobs", type=int, default=6)
     ap.add_argument("--from-runs", help="an earlier sweep's folder: read its conversion logs")
@@ -49,7 +44,7 @@ def main(argv=None):
     vdd, temp = corners.CORNERS[a.corner][5:7]
     header = corners.header(a.corner)
     steps = range(-2 * a.half_width, 2 * a.half_width + 1)
-    xs = [(a.center + 0.5 * k) / 512.0 for k in steps]
+    xs = [(a.center + 0.5 * k) / constants.FULL_SCALE_CODE for k in steps]
 
     def one(x):
         wd = os.path.join(base, f"x{x:.6f}")
@@ -87,7 +82,7 @@ def main(argv=None):
     bad_steps = []
     coarse = set()
     for x in xs:
-        lsb = x * 512
+        lsb = x * constants.FULL_SCALE_CODE
         if x in failures:
             lines.append(f"| {lsb:.1f} | failed: {failures[x]} | | | |")
             prev = None

@@ -1,25 +1,14 @@
-"""Behavioural model of a Kiestep conversion (numpy): the charge on the integration capacitor, cycle by
-cycle, under the control logic's counting rules (rtl/kiestep_ctrl.sv), with the parameters that
-kiestep/model_params.py takes from block simulations at a corner.
-
-    predict(params, x, trim) -> (raw code, ovr)         one input, fraction x of full scale
-    predict_many(params, xs, trim) -> (codes, ovrs)     numpy arrays, all inputs side by side
-
-Time t runs from E0, the clock's rising edge at the macro's pin on which RST opens; E_k = k T.
-Voltages are OUT - VG, the quantity that both comparators look at (VTH - VG for the threshold).
-The sequence (rtl/kiestep_ctrl.sv): window cycles 0..99 (IIN on X), check cycle 100 (CTH strobed),
-coarse cycles while the strobe says OUT > VTH, then fine cycles while it says OUT > VG; each
-comparator strobes at E_k + t_strobe, and the logic acts on the decision at E_(k+1).
-CODE = 32 Nc + Nf; Nc <= 17 and Nf <= 127, a count that reaches its cap sets OVR.
-"""
+"""Behavioural model of a Kiestep conversion: the integrator's charge, cycle by cycle."""
 import math
 
 import numpy as np
 
-FULL_SCALE_A = 2e-6
-N_WIN = 100
-NC_MAX = 17
-NF_MAX = 127
+from kiestep import constants
+
+FULL_SCALE_A = constants.FULL_SCALE_CURRENT
+N_WIN = constants.WINDOW_CYCLES
+NC_MAX = constants.NC_MAX
+NF_MAX = constants.NF_MAX
 SUBSTEPS = 8                 # time steps from a clock edge to the strobe, and from there to the next
 
 PARAM_KEYS = ("t_clk", "c", "i_c", "i_f", "i_off", "q_reset", "dt_win", "t_on_c", "t_on_f",
@@ -138,7 +127,15 @@ IDLE, WINDOW, CHECK, COARSE, FINE, DONE = range(6)
 
 def counts_many(params, xs, trim):
     """Coarse and fine counts Nc, Nf and OVR flags of inputs xs (fractions of full scale) at trim
-    code `trim`; the conversion takes 103 + Nc + Nf cycles from the window's start."""
+    code `trim`, under the control logic's counting rules.
+
+    Time t runs from E0, the clock's rising edge at the macro's pin on which RST opens, and
+    E_k = k T. Voltages are OUT - VG, which both comparators see. The window takes cycles
+    0 .. N_WIN - 1, the check cycle N_WIN strobes CTH, coarse cycles follow while the strobe reads
+    OUT above VTH and fine cycles while it reads OUT above VG. Each comparator strobes at
+    E_k + t_strobe, and the logic acts on the decision at E_(k+1). A count that reaches its cap
+    (NC_MAX, NF_MAX) sets OVR, and the conversion takes OVERHEAD_CYCLES + Nc + Nf cycles from the
+    window's start."""
     check_params(params)
     p = params
     xs = np.atleast_1d(np.asarray(xs, dtype=float))
@@ -179,7 +176,7 @@ def counts_many(params, xs, trim):
     s = u.copy()
     v = integrator_output(p["a_fast"], u, s)
     pre = v.copy()
-    last_cycle = N_WIN + 1 + NC_MAX + NF_MAX + 1
+    last_cycle = N_WIN + constants.CHECK_CYCLES + NC_MAX + NF_MAX + 1
     h1 = p["t_strobe"] / SUBSTEPS
     h2 = (T - p["t_strobe"]) / SUBSTEPS
     for k in range(-2, last_cycle):
@@ -225,9 +222,9 @@ def counts_many(params, xs, trim):
 
 
 def predict_many(params, xs, trim):
-    """Raw codes 32 Nc + Nf and OVR flags of inputs xs (fractions of full scale) at trim."""
+    """Raw codes FINE_PER_COARSE Nc + Nf and OVR flags of inputs xs (fractions of full scale)."""
     nc, nf, ovr = counts_many(params, xs, trim)
-    return 32 * nc + nf, ovr
+    return constants.FINE_PER_COARSE * nc + nf, ovr
 
 
 def predict(params, x, trim):
@@ -240,7 +237,7 @@ def predict(params, x, trim):
 
 # ---- linearity from a fine sweep ----------------------------------------------------------------
 
-def code_widths(codes, per_lsb, lo=1, hi=510):
+def code_widths(codes, per_lsb, lo=1, hi=constants.FULL_SCALE_CODE - 2):
     """Width in LSB of each code lo..hi from a monotonic sweep with per_lsb inputs per LSB:
         W(c) = (number of sweep points that read c) / per_lsb
     Only codes whose both edges lie inside the sweep are counted (the first and last code read are

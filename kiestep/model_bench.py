@@ -4,11 +4,11 @@ signoff runs it once a corner from the project's root with SIGNOFF_DIR, SIGNOFF_
 SIGNOFF_NETLIST (the listed leaf cells), SIGNOFF_VDD and SIGNOFF_TEMP set. It extracts the model's
 parameters from block simulations at the corner (kiestep/model_params.py), runs the model over a
 sweep of the input, 8 points per LSB from 0 to full scale, at TRIM = 32, and prints
-  dnl_lsb        worst |DNL| over the codes 1..510 whose both edges lie in the sweep (code widths)
+  dnl_lsb        worst |DNL| over the codes whose both edges lie in the sweep (code widths)
   inl_lsb        worst |INL|, end-point line
-  missing_codes  codes of 1..510 that no input reads (within the sweep)
-  t_max_us       the longest conversion over the sweep, window start to DONE (103 + Nc + Nf cycles)
-  nf_max         the largest fine count (the cap is 127), and ovr_inputs, the inputs flagged OVR
+  missing_codes  codes that no input reads (within the sweep)
+  t_max_us       the longest conversion over the sweep, window start to DONE
+  nf_max         the largest fine count, and ovr_inputs, the inputs flagged OVR
 and the parameters, as "name = number". It exits non-zero when a simulation or the model fails.
 """
 import os
@@ -17,7 +17,7 @@ import time
 
 import numpy as np
 
-from kiestep import benchenv, model, model_params
+from kiestep import benchenv, constants, model, model_params
 
 PER_LSB = 8
 TRIM = 32
@@ -27,10 +27,16 @@ def fail(msg):
     benchenv.fail("model", msg)
 
 
+def sweep(per_lsb):
+    """per_lsb inputs a code from 0 to full scale, each half a step above the grid."""
+    points = constants.FULL_SCALE_CODE * per_lsb
+    xs = (np.arange(points + 1) + 0.5) / points
+    return xs[xs <= 1.0]
+
+
 def linearity(params, trim=TRIM, per_lsb=PER_LSB):
     """(dnl_lsb, inl_lsb, missing codes, codes) from the sweep 0..1 of full scale."""
-    xs = (np.arange(512 * per_lsb + 1) + 0.5) / (512.0 * per_lsb)
-    xs = xs[xs <= 1.0]
+    xs = sweep(per_lsb)
     codes, _ = model.predict_many(params, xs, trim)
     widths = model.code_widths(codes, per_lsb)
     missing = [c for c, w in widths.items() if w == 0]
@@ -42,11 +48,10 @@ def linearity(params, trim=TRIM, per_lsb=PER_LSB):
 
 def conversion_time(params, trim=TRIM, per_lsb=PER_LSB):
     """(longest conversion in us from the window's start, largest fine count, inputs flagged OVR)
-    over the sweep 0..1 of full scale: a conversion takes 103 + Nc + Nf cycles."""
-    xs = (np.arange(512 * per_lsb + 1) + 0.5) / (512.0 * per_lsb)
-    xs = xs[xs <= 1.0]
-    nc, nf, ovr = model.counts_many(params, xs, trim)
-    return (103 + int(np.max(nc + nf))) * params["t_clk"] * 1e6, int(np.max(nf)), int(np.sum(ovr))
+    over the sweep 0..1 of full scale."""
+    nc, nf, ovr = model.counts_many(params, sweep(per_lsb), trim)
+    cycles = constants.OVERHEAD_CYCLES + int(np.max(nc + nf))
+    return cycles * params["t_clk"] * 1e6, int(np.max(nf)), int(np.sum(ovr))
 
 
 def main():
@@ -69,8 +74,8 @@ def main():
               "dv_th_strobe",
               "tau_p", "vos_zc", "vos_th", "t_strobe"):
         print(f"param_{k} = {p[k]:.6g}")
-    print(f"param_i_c32 = {p['i_c'][32]:.6g}")
-    print(f"ratio_err_pct = {(32 * p['i_f'] / p['i_c'][32] - 1) * 100:.4f}")
+    print(f"param_i_c32 = {p['i_c'][TRIM]:.6g}")
+    print(f"ratio_err_pct = {(constants.FINE_PER_COARSE * p['i_f'] / p['i_c'][TRIM] - 1) * 100:.4f}")
     print(f"model_code5 = {c5}")
     print(f"model_code95 = {c95}")
     print(f"dnl_lsb = {dnl_lsb:.4f}")

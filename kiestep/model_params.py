@@ -1,36 +1,4 @@
-"""The behavioural model's parameters at one corner, each from a short ngspice simulation of the real
-blocks (decks in benches/model/, filled in here with the corner's model lines and the listed cells).
-
-    params_at_corner(header_text, netlist_path, vdd, temp, workdir, pdk_root) -> dict
-
-runs four decks (five runs) in workdir, one ngspice thread each and at most two at once:
-  sources.sp   operating points of kiestep_srcarray + kiestep_steer (+ kiestep_bias for VCAS), X held
-               at the virtual ground: Ic at TRIM 0, 2^k and 63 (the other codes by superposition),
-               If, and the current into X with both off
-  caps.sp      AC of the integration capacitor C and the replica capacitor C_r, with the w and l that
-               the netlist gives them, at the corner's capacitance per area
-  comp.sp      both comparators: input offsets at their own common modes, preamp time constant
-  rundown.sp   kiestep_core through a scripted, shortened conversion, twice: no input (what the
-               reset leaves on C) and 2 uA (window, coarse pair, fine ramp, the integrator's lag)
-
-Every figure of the returned dict is in SI units (A, F, s, V, C); times are from the clock's rising
-edge at the macro's pin. Derivations (n the deck's window in cycles, T the period, v = OUT - VG):
-  q_reset    = C v_w(0)                           charge at OUT after a window with no input
-  dt_win     = C (v_w(I) - v_w(0)) / I - n T       the window's length beyond n T
-  tau_s      from the tail of v after the coarse pair (15 to 30 ns after it, past the ringing):
-             e(t) = A exp(-t / tau_s), least squares of ln e
-  a_fast     the share of the loop's response that follows at once: the tail's amplitude at the
-             turn-off is (1 - a) (Ic / C) tau_s (1 - exp(-3 T / tau_s))
-  t_on_c     the coarse current's on-time after its edge, from the mean of v over the coarse ramp,
-             given a_fast and tau_s (solved together with a_fast by a fixed point)
-  q_pair_c   = C (v_w - v_c) - 3 T Ic              charge of one coarse on/off pair beyond Ic x on-time
-  t_on_f     the same as t_on_c for the fine ramp, against the settled level before it
-  v_th       VTH - VG at the end of the 2 uA window (OUT above VTH, as at the check); dvg_th and
-             tau_vg: VG's excess over its operating point then, and its decay (VG recovering from
-             the charge of C_r's reset); dv_th_strobe: its change per strobe of the threshold
-             comparator
-  tau_p, vos_zc, vos_th   from comp.sp; t_strobe from the clock's fall through the core's gating
-"""
+"""The behavioural model's parameters at one corner, from short ngspice runs of benches/model/."""
 import concurrent.futures
 import math
 import os
@@ -38,7 +6,7 @@ import re
 
 import numpy as np
 
-from kiestep import conversion
+from kiestep import constants, conversion
 
 ROOT = conversion.ROOT
 DECKS = os.path.join(ROOT, "benches", "model")
@@ -95,15 +63,6 @@ def run_deck(workdir, name, text, need, pdk_root, timeout_s=600):
     return parse(log, need)
 
 
-def replica_cycles(rtl=os.path.join(ROOT, "rtl", "kiestep_ctrl.sv"), name="N_CHK"):
-    """The replica's charging cycles as the control logic's parameters set them: N_CHK in reset,
-    N_ADD from the check cycle on."""
-    m = re.search(r"parameter\s+int\s+%s\s*=\s*(\d+)" % name, open(rtl).read())
-    if not m:
-        raise ParamError(f"{rtl} sets no {name}")
-    return int(m.group(1))
-
-
 def cap_size(netlist_text, subckt, instance):
     """(w, l) of a cap_cmim instance inside a subcircuit of the netlist, as written there."""
     body = None
@@ -142,7 +101,7 @@ def decks(header_text, netlist_path, vdd, temp):
                     "vg_a_mv", "vg_b_mv"]
     rundown_meas = open(os.path.join(DECKS, "rundown_meas.inc")).read()
     core = os.path.join(ROOT, "spice", "kiestep_core.spice")
-    n_thr = replica_cycles()
+    n_thr = constants.N_CHK
     if not 1 <= n_thr <= 20:
         raise ParamError(f"N_CHK {n_thr} does not fit the rundown deck (1..20)")
     # C_r held at OUT, then TEN for N_CHK cycles ending at E20, as the logic's reset phase does
@@ -176,7 +135,25 @@ def simulate(header_text, netlist_path, vdd, temp, workdir, pdk_root):
 
 
 def derive(raw, vdd, temp):
-    """The model's parameters (SI units) from the decks' raw figures."""
+    """The model's parameters (SI units) from the decks' raw figures.
+
+    Times are from the clock's rising edge at the macro's pin. The derivations, with n the deck's
+    window in cycles, T the period and v = OUT - VG:
+      q_reset    = C v_w(0)                           charge at OUT after a window with no input
+      dt_win     = C (v_w(I) - v_w(0)) / I - n T       the window's length beyond n T
+      tau_s      from the tail of v after the coarse pair (15 to 30 ns after it, past the ringing):
+                 e(t) = A exp(-t / tau_s), least squares of ln e
+      a_fast     the share of the loop's response that follows at once: the tail's amplitude at the
+                 turn-off is (1 - a) (Ic / C) tau_s (1 - exp(-3 T / tau_s))
+      t_on_c     the coarse current's on-time after its edge, from the mean of v over the coarse ramp,
+                 given a_fast and tau_s (solved together with a_fast by a fixed point)
+      q_pair_c   = C (v_w - v_c) - 3 T Ic              charge of a coarse on/off pair beyond Ic x on-time
+      t_on_f     the same as t_on_c for the fine ramp, against the settled level before it
+      v_th       VTH - VG at the end of the 2 uA window (OUT above VTH, as at the check); dvg_th and
+                 tau_vg: VG's excess over its operating point then, and its decay (VG recovering from
+                 the charge of C_r's reset); dv_th_strobe: its change per strobe of the threshold
+                 comparator
+      tau_p, vos_zc, vos_th   from comp.sp; t_strobe from the clock's fall through the core's gating"""
     src, cap, comp, r0, r = (raw[k] for k in ("sources", "caps", "comp", "rundown0", "rundown"))
     T = T_CLK
     C = cap["c_ff"] * 1e-15
@@ -226,8 +203,7 @@ def derive(raw, vdd, temp):
     dv_th_strobe = (r["vth_c_mv"] - r["vth_b_mv"]) * 1e-3 / 4
     i_r = src["ir_na"] * 1e-9
     return {
-        "vdd": vdd, "temp": temp, "t_clk": T, "n_thr": replica_cycles(),
-        "n_add": replica_cycles(name="N_ADD"),
+        "vdd": vdd, "temp": temp, "t_clk": T, "n_thr": constants.N_CHK, "n_add": constants.N_ADD,
         "c": C, "c_r": C_r, "i_r": i_r,
         "i_c": i_c, "i_f": i_f, "i_off": i_off,
         "q_reset": q_reset, "dt_win": dt_win,
@@ -236,7 +212,7 @@ def derive(raw, vdd, temp):
         "q_pair_c": q_pair_c, "q_pair_f": C * (v_c - r["vf_mv"] * 1e-3) - RUNDOWN_FINE * T * i_f,
         "v_th": v_th, "t_th": t_th, "dvg_th": vg_b, "tau_vg": tau_vg, "dv_th_strobe": dv_th_strobe,
         "v_th_window_start": r["vth_a_mv"] * 1e-3,
-        "v_th_replica": replica_cycles() * T * i_r / C_r,
+        "v_th_replica": constants.N_CHK * T * i_r / C_r,
         "tau_p": comp["tau_p_ns"] * 1e-9,
         "vos_zc": comp["vos_zc_mv"] * 1e-3, "vos_th": comp["vos_th_mv"] * 1e-3,
         "t_strobe": r["strobe_ns"] * 1e-9,

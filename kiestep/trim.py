@@ -1,16 +1,20 @@
-"""The trim procedure's arithmetic (plan section 5; doc/trim_procedure.md holds the product text).
-
-Codes are raw CODE values (32 Nc + Nf, unsaturated). An input x is a fraction of full scale
-(2 uA over the 1 us window); its ideal code is 512 x. A trim point is read by four conversions:
-10 % and 90 % of full scale, each also half an LSB higher.
-"""
+"""The trim procedure's arithmetic on raw codes, inputs given as fractions of full scale."""
 import math
 
-FULL_SCALE_CODE = 512.0          # codes per full scale (9 bits)
-TRIM_READS = (0.10, 0.10 + 0.5 / 512, 0.90, 0.90 + 0.5 / 512)
-SPAN = (TRIM_READS[2] - TRIM_READS[0]) * FULL_SCALE_CODE   # 409.6 codes between 10 % and 90 %
-TRIM_NOMINAL = 32                # 32 units of coarse current: 31 fixed + the 1-unit leg
+from kiestep import constants
+
+FULL_SCALE_CODE = float(constants.FULL_SCALE_CODE)
+MAX_RAW_CODE = 2 ** constants.CODE_BITS - 1
+MAX_HOST_CODE = constants.FULL_SCALE_CODE - 1
+
+# four reads a trim point: 10 % and 90 % of full scale, each also half an LSB higher
+TRIM_READS = (0.10, 0.10 + 0.5 / FULL_SCALE_CODE, 0.90, 0.90 + 0.5 / FULL_SCALE_CODE)
+SPAN = (TRIM_READS[2] - TRIM_READS[0]) * FULL_SCALE_CODE   # codes between 10 % and 90 %
+
+# trim legs
+TRIM_NOMINAL = 32                # trim steps in one unit: the 1-unit leg alone
 TRIM_MAX = 63
+FIXED_UNITS = constants.FINE_PER_COARSE - 1   # coarse units outside the trim legs
 ACCEPT = 0.0017                  # |g - 1| accepted: resolution plus half a trim step (R5)
 
 
@@ -36,14 +40,15 @@ def _check_reads(reads):
     for x in TRIM_READS:
         key = min(reads, key=lambda k: abs(k - x))
         code = reads[key]
-        if isinstance(code, bool) or not isinstance(code, int) or code < 0 or code > 1023:
-            raise ValueError(f"code at {x:.5f} of full scale is not a 10-bit count: {code!r}")
+        if isinstance(code, bool) or not isinstance(code, int) or code < 0 or code > MAX_RAW_CODE:
+            raise ValueError(f"code at {x:.5f} of full scale is not a {constants.CODE_BITS}-bit "
+                             f"count: {code!r}")
         out[x] = code
     return out
 
 
 def gain(reads):
-    """g = (mean code at 90 % - mean code at 10 %) / 409.6, from the four trim reads."""
+    """g = (mean code at 90 % - mean code at 10 %) / SPAN, from the four trim reads."""
     r = _check_reads(reads)
     lo = (r[TRIM_READS[0]] + r[TRIM_READS[1]]) / 2.0
     hi = (r[TRIM_READS[2]] + r[TRIM_READS[3]]) / 2.0
@@ -51,12 +56,14 @@ def gain(reads):
 
 
 def trim_from_gain(g):
-    """Trim code that brings the coarse current to 32 g units: t = round(32 (32 g - 31)).
+    """Trim code that brings the coarse current to FINE_PER_COARSE g units:
+        t = round(TRIM_NOMINAL (FINE_PER_COARSE g - FIXED_UNITS))
 
     Outside 0..63 is a trim failure, raised as TrimError and never clamped."""
     if not isinstance(g, (int, float)) or math.isnan(g) or g <= 0:
         raise ValueError(f"gain must be a positive number, got {g!r}")
-    t = int(math.floor(32.0 * (32.0 * g - 31.0) + 0.5))
+    ratio = float(constants.FINE_PER_COARSE)
+    t = int(math.floor(float(TRIM_NOMINAL) * (ratio * g - float(FIXED_UNITS)) + 0.5))
     if t < 0 or t > TRIM_MAX:
         raise TrimError(f"trim {t} for gain {g:.5f} is outside 0..{TRIM_MAX}")
     return t
@@ -90,14 +97,14 @@ def offset_word(reads):
 
 
 def error_lsb(x, code, offset):
-    """Error at input x after offset subtraction: (code - offset word) - 512 x."""
+    """Error at input x after offset subtraction: (code - offset word) - FULL_SCALE_CODE x."""
     if isinstance(code, bool) or not isinstance(code, int):
         raise ValueError(f"code must be an integer count, got {code!r}")
     return (code - offset) - ideal_code(x)
 
 
 def host_code(code, offset):
-    """What the host reports: raw count less the offset word, rounded, then saturated to nine bits;
-    over range when the corrected count passes 511."""
+    """What the host reports: raw count less the offset word, rounded, then saturated to the
+    resolution, and over range when the corrected count passes MAX_HOST_CODE."""
     v = int(math.floor(code - offset + 0.5))
-    return min(max(v, 0), 511), v > 511
+    return min(max(v, 0), MAX_HOST_CODE), v > MAX_HOST_CODE

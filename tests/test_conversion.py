@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from kiestep import conversion, corners
+from kiestep import constants, conversion, corners
 
 TOOLS = all(shutil.which(t) for t in ("ngspice", "iverilog"))
 
@@ -28,7 +28,7 @@ def vvp(tmp_path_factory):
     if not TOOLS:
         pytest.fail("ngspice and iverilog are needed for these tests")
     out = tmp_path_factory.mktemp("logic") / "kiestep_ctrl.vvp"
-    src = [os.path.join(conversion.ROOT, "rtl", f) for f in ("kiestep_ctrl_cosim.v", "kiestep_ctrl.sv")]
+    src = [os.path.join(conversion.ROOT, "rtl", f) for f in conversion.RTL]
     subprocess.run(["iverilog", "-g2012", "-o", str(out)] + src, check=True)
     return str(out)
 
@@ -79,9 +79,9 @@ def test_fine_only_and_other_load(tmp_path, vvp):
 
 
 def test_coarse_cap_sets_ovr(tmp_path, vvp):
-    # CTH never falls: the coarse count stops at its cap of 17 with OVR.
+    # CTH never falls: the coarse count stops at its cap with OVR.
     r = run_known(tmp_path, vvp, 5000, 5000)
-    assert r["code"] == 17 * 32
+    assert r["code"] == constants.NC_MAX * constants.FINE_PER_COARSE
     assert r["ovr"] == 1
 
 

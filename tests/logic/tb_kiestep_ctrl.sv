@@ -1,39 +1,31 @@
-// Self-checking bench of kiestep_ctrl in Icarus, around a behavioural charge model of the analog core.
-//
-// The model keeps the integrator's charge q in LSB (If x T): the window adds 512 x / 100 each cycle,
-// a coarse cycle removes 32, a fine cycle 1; the charge moves linearly within a cycle. Each
-// comparator strobes on CLK's falling edge while CMPEN is high and holds its decision (CTH: q above
-// the effective threshold QTH; CZC: q above 0), as the comparators' set-reset latches do.
-// Checked for each input: the sequence (C_r reset through reset cycles 0..1 and in idle, TEN N_CHK cycles in reset and then N_ADD
-// cycles from the check on, or until the load, RST low exactly during the 100 WIN cycles, CEN and FEN never together, CMPEN through check/coarse/fine), DONE rising
-// 103 + Nc + Nf cycles after RST opens with CODE already stable a cycle before, CODE = 32 Nc + Nf,
-// the code within [0, 1.5] LSB above 512 x (the half-cycle strobe), OVR exactly when a cap is hit.
-// Reset test: RST_N asserted at reset and in the middle of conversions; every output must be known
-// (no X or Z) and at its reset value, and known at every clock edge after the first reset.
-// Prints "failures = N" and "unknown_outputs = N".
+// Self-checking testbench of kiestep_ctrl in Icarus, around a behavioural charge model of the analog core.
 `timescale 1ns / 1ps
 module tb_kiestep_ctrl;
-  localparam real QTH = 70.4;   // effective coarse threshold, 2.2 Qc (plan section 1)
+  import kiestep_constants_pkg::*;
+  localparam real QTH = 2.2 * FINE_PER_COARSE;   // effective coarse threshold in LSB, 2.2 Qc
+  localparam int CYCLE_LIMIT = 2 * (RESET_CYCLES + LONGEST_CYCLES);   // DONE overdue
   logic clk = 0, rst_n = 0, start = 0, cth = 0, czc = 0;
   logic rstn, win, cen, fen, ten, trstn, cmpen, done, ovr, busy;
   wire  rst = ~rstn;   // the integrator's reset, as the analog core sees it
-  logic [9:0] code;
+  logic [CODE_BITS-1:0] code;
   int failures = 0, unknown_outputs = 0, checks = 0;
 
   kiestep_ctrl dut (.*);
   always #5 clk = ~clk;
 
+  // The charge q is kept in LSB (If T) and moves linearly within a cycle. It is taken at the start
+  // and the end of each cycle from the cycle's registered outputs, read 0.1 ns after the edge.
+  // Each comparator strobes on CLK's falling edge while CMPEN is high and holds its decision, as
+  // the comparators' set-reset latches do.
   real q = 0.0, x_in = 0.0;
   real q_start = 0.0, q_next = 0.0;
-  // Charge at the start of each cycle and at its end, from the registered outputs of the cycle
-  // (read 0.1 ns after the edge, once the registers have settled).
   always @(posedge clk) begin
     #0.1;
     q = q_next;
     q_start = q;
     q_next = q;
-    if (win) q_next = q_next + 512.0 * x_in / 100.0;
-    if (cen) q_next = q_next - 32.0;
+    if (win) q_next = q_next + FULL_SCALE_CODE * x_in / WINDOW_CYCLES;
+    if (cen) q_next = q_next - FINE_PER_COARSE;
     if (fen) q_next = q_next - 1.0;
   end
   always @(negedge clk) if (cmpen) begin
@@ -69,12 +61,12 @@ module tb_kiestep_ctrl;
 
   task automatic convert(input real x);
     int n_trst = 0, n_ten = 0, n_ten_after = 0, n_win = 0, n_cen = 0, n_fen = 0, cyc = 0, t_open = -1, t_done = -1;
-    logic [9:0] code_before;
+    logic [CODE_BITS-1:0] code_before;
     real ideal;
     x_in = x;
     q = 0.0; q_next = 0.0;
     @(negedge clk) start = 1;
-    while ((done !== 1 || cyc == 0) && cyc < 400) begin
+    while ((done !== 1 || cyc == 0) && cyc < CYCLE_LIMIT) begin
       @(posedge clk); #1;
       start = 0;
       cyc++;
@@ -95,23 +87,27 @@ module tb_kiestep_ctrl;
     end
     checks++;
     if (done !== 1) begin
-      fail("no DONE within 400 cycles");
+      fail($sformatf("no DONE within %0d cycles", CYCLE_LIMIT));
       return;
     end
-    if (n_trst != 2) fail($sformatf("C_r reset for %0d cycles of reset, not 2", n_trst));
+    if (n_trst != C_R_RESET_CYCLES)
+      fail($sformatf("C_r reset for %0d cycles of reset, not %0d", n_trst, C_R_RESET_CYCLES));
     if (trstn !== 0) fail("C_r not held in reset after DONE");
-    if (n_ten != dut.N_CHK) fail($sformatf("TEN for %0d cycles in reset, not %0d", n_ten, dut.N_CHK));
-    if (n_ten_after != ((1 + n_cen + n_fen) < dut.N_ADD ? (1 + n_cen + n_fen) : dut.N_ADD))
-      fail($sformatf("TEN for %0d cycles after the window, not min(%0d, 1 + Nc + Nf)", n_ten_after, dut.N_ADD));
-    if (n_win != 100) fail($sformatf("WIN for %0d cycles, not 100", n_win));
+    if (n_ten != N_CHK) fail($sformatf("TEN for %0d cycles in reset, not %0d", n_ten, N_CHK));
+    if (n_ten_after != ((1 + n_cen + n_fen) < N_ADD ? (1 + n_cen + n_fen) : N_ADD))
+      fail($sformatf("TEN for %0d cycles after the window, not min(%0d, 1 + Nc + Nf)", n_ten_after, N_ADD));
+    if (n_win != WINDOW_CYCLES) fail($sformatf("WIN for %0d cycles, not %0d", n_win, WINDOW_CYCLES));
     if (code_before !== code) fail("CODE changed on DONE's edge");
-    if (t_done - t_open != 103 + n_cen + n_fen)
-      fail($sformatf("DONE %0d cycles after RST opened, not 103 + Nc + Nf = %0d",
-                     t_done - t_open, 103 + n_cen + n_fen));
-    if (!ovr && code != 32 * n_cen + n_fen) fail($sformatf("CODE %0d is not 32 x %0d + %0d", code, n_cen, n_fen));
-    ideal = 512.0 * x;
+    if (t_done - t_open != OVERHEAD_CYCLES + n_cen + n_fen)
+      fail($sformatf("DONE %0d cycles after RST opened, not %0d + Nc + Nf = %0d",
+                     t_done - t_open, OVERHEAD_CYCLES, OVERHEAD_CYCLES + n_cen + n_fen));
+    if (!ovr && code != FINE_PER_COARSE * n_cen + n_fen)
+      fail($sformatf("CODE %0d is not %0d x %0d + %0d", code, FINE_PER_COARSE, n_cen, n_fen));
+
+    // the half-cycle strobe reads up to 1.5 LSB above the ideal code
+    ideal = FULL_SCALE_CODE * x;
     if (ovr) begin
-      if (n_cen != 17 && n_fen != 127) fail("OVR without a count at its cap");
+      if (n_cen != NC_MAX && n_fen != NF_MAX) fail("OVR without a count at its cap");
     end else if (code - ideal < 0.0 || code - ideal > 1.5)
       fail($sformatf("code %0d for ideal %0.2f", code, ideal));
   endtask
@@ -132,10 +128,10 @@ module tb_kiestep_ctrl;
     // reset in the middle of a conversion (window, then rundown)
     x_in = 0.7; q = 0.0; q_next = 0.0;
     @(negedge clk) start = 1; @(negedge clk) start = 0;
-    repeat (60) @(posedge clk);
+    repeat (RESET_CYCLES + WINDOW_CYCLES / 2) @(posedge clk);
     #2 rst_n = 0; #3 check_reset_values("in the window"); #5 rst_n = 1;
     @(negedge clk) start = 1; @(negedge clk) start = 0;
-    repeat (130) @(posedge clk);
+    repeat (RESET_CYCLES + WINDOW_CYCLES + CHECK_CYCLES + FULL_SCALE_COARSE_STEPS) @(posedge clk);
     #2 rst_n = 0; #3 check_reset_values("in the rundown"); #5 rst_n = 1;
     // and the converter still converts afterwards
     convert(0.3);
