@@ -3,9 +3,9 @@ simulated at that corner (kiestep/model_params.py).
 
 It sweeps the input 8 points per LSB from 0 to full scale at TRIM = 32 and prints, as
 "name = number", every figure below; each comes from the model:
-  dnl_lsb         worst |DNL| over the codes 1..510 whose both edges lie in the sweep
+  dnl_lsb         worst |DNL| over the codes whose both edges lie in the sweep
   inl_lsb         worst |INL| after offset and gain (the line through the end points)
-  missing_codes   codes of 1..510 that no input reads
+  missing_codes   codes inside the sweep that no input reads
   t_max_us        the longest conversion, window start to DONE
   noise_est_lsb   the largest input-referred noise over the sweep, an estimate from .noise
 and the parameters. In its run folder it writes model_sweep.csv (one row an input) and
@@ -18,11 +18,10 @@ import time
 
 import numpy as np
 
-from kiestep import benchenv, model, model_params
+from kiestep import benchenv, constants, model, model_params
 
 PER_LSB = 8
 TRIM = 32
-OVERHEAD_CYCLES = 103        # window (100), check (1), load and done (2): cycles beyond Nc + Nf
 
 
 def fail(msg):
@@ -31,7 +30,8 @@ def fail(msg):
 
 def sweep_inputs(per_lsb=PER_LSB):
     """Inputs from 0 to full scale, per_lsb a code, each in the middle of its step."""
-    xs = (np.arange(512 * per_lsb + 1) + 0.5) / (512.0 * per_lsb)
+    points = constants.FULL_SCALE_CODE * per_lsb
+    xs = (np.arange(points + 1) + 0.5) / points
     return xs[xs <= 1.0]
 
 
@@ -40,8 +40,8 @@ def sweep(params, trim=TRIM, per_lsb=PER_LSB):
     noise_lsb) and of the code table (widths, dnl, inl as {code: value}, missing)."""
     xs = sweep_inputs(per_lsb)
     nc, nf, ovr = model.counts_many(params, xs, trim)
-    codes = 32 * nc + nf
-    t_us = (OVERHEAD_CYCLES + nc + nf) * params["t_clk"] * 1e6
+    codes = constants.LSB_PER_COARSE * nc + nf
+    t_us = (constants.OVERHEAD_CYCLES + nc + nf) * params["t_clk"] * 1e6
     widths = model.code_widths(codes, per_lsb)
     dnl = model.dnl(widths)
     return {
@@ -98,8 +98,8 @@ def main():
               "dv_th_strobe", "tau_p", "vos_zc", "vos_th", "t_strobe",
               "v_n_comp", "v_n_integ", "s_n_coarse", "s_n_fine"):
         print(f"param_{k} = {p[k]:.6g}")
-    print(f"param_i_c32 = {p['i_c'][32]:.6g}")
-    print(f"ratio_err_pct = {(32 * p['i_f'] / p['i_c'][32] - 1) * 100:.4f}")
+    print(f"param_i_c32 = {p['i_c'][TRIM]:.6g}")
+    print(f"ratio_err_pct = {(constants.FINE_PER_COARSE * p['i_f'] / p['i_c'][TRIM] - 1) * 100:.4f}")
     print(f"model_code5 = {c5}")
     print(f"model_code95 = {c95}")
     print(f"dnl_lsb = {abs(model.worst(s['dnl'])[1]):.4f}")
