@@ -1,9 +1,9 @@
 * kiestep_srcarray: cascoded PMOS rundown source array, drawn by layout/srcarray.py
-* Unit: two sg13_lv_pmos W 4 um L 10 um in series (gm/ID 10 at ss, -40 C: sigma(If/Ic) 0.27 %).
-* The 34 dummy units of the drawn array have every terminal at VDDA; LVS drops them.
 .subckt kiestep_srcarray VDDA VSSA IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5
 
-* ---- units: two PMOS of W 4 um, L 10 um in series, each pair with its own midpoint as drawn
+* ---- units
+* Each unit is two devices in series with a midpoint of its own, as drawn. The drawn dummy units
+* have every terminal at VDDA and are left out, since LVS drops them.
 * reference diode, 8 units
 xud01a md01 IREF VDDA VDDA sg13_lv_pmos w=4u l=10u ng=1
 xud01b sd IREF md01 VDDA sg13_lv_pmos w=4u l=10u ng=1
@@ -99,26 +99,24 @@ xutb st5 IREF mt VDDA sg13_lv_pmos w=4u l=10u ng=1
 xusa ms IREF VDDA VDDA sg13_lv_pmos w=4u l=10u ng=1
 xusb ss IREF ms VDDA sg13_lv_pmos w=4u l=10u ng=1
 
-* ---- cascodes: 2 um of width a unit, L 1 um
-* The same current per square in every cascode keeps every unit at the same VSD (VCAS - its VSG).
-* Wider cascodes put the reference cascode in triode at fast; narrower ones leave the unit under
-* 0.2 V of VSD at slow.
-* reference cascode: its drain ties the gate line (cascoded diode)
+* ---- cascodes
+* Every cascode has 2 um of width a unit, so the same current per square keeps every unit at the
+* same Vsd.
+* reference cascode, its drain on the gate line
 xcd IREF VCAS sd VDDA sg13_lv_pmos w=16u l=1u ng=8
 xcc DC VCAS sc VDDA sg13_lv_pmos w=62u l=1u ng=31
 xcf DF VCAS sf VDDA sg13_lv_pmos w=2u l=1u ng=1
 xcr DR VCAS sr VDDA sg13_lv_pmos w=4u l=1u ng=2
 xct5 DT5 VCAS st5 VDDA sg13_lv_pmos w=2u l=1u ng=1
 
-* ---- splitter: 32 fingers of W 0.5 um, L 8 um on the split unit's drain
-* W/L 1/16 at 12.2 nA gives the fingers the other cascodes' current per square, so the split node
-* stays above the DC bus at fast, hot, 1.08 V (wider fingers sat in deep weak inversion there).
+* ---- splitter
+* 32 fingers at the other cascodes' current per square, so the split node stays above the DC bus
 xct4 DT4 VCAS ss VDDA sg13_lv_pmos w=8u l=8u ng=16
 xct3 DT3 VCAS ss VDDA sg13_lv_pmos w=4u l=8u ng=8
 xct2 DT2 VCAS ss VDDA sg13_lv_pmos w=2u l=8u ng=4
 xct1 DT1 VCAS ss VDDA sg13_lv_pmos w=1u l=8u ng=2
 xct0 DT0 VCAS ss VDDA sg13_lv_pmos w=0.5u l=8u ng=1
-* 32nd finger to VSSA, so that TRIM = 63 gives 31 + 63/32 units
+* 32nd finger to VSSA, so TRIM = 63 gives 31 + 63/32 units
 xctd VSSA VCAS ss VDDA sg13_lv_pmos w=0.5u l=8u ng=1
 
 .ends kiestep_srcarray
