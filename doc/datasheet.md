@@ -82,3 +82,70 @@ slow and fast), are in the README's results table. The main ones:
 | integrator phase margin (deg) | 68.6 | 62.8 | 71.5 | schematic |
 | DNL over all codes (LSB) | 0.13 | 0.12 | 0.13 | model |
 | input-referred noise (LSB rms), an estimate from .noise | 0.24 | 0.20 | 0.29 | schematic |
+
+## Design notes
+
+The figures below back the short sizing reasons in the netlists. They are from the gm/ID tables
+in doc/gmid/ and from the block testbenches, at tt and 27 C unless stated.
+
+### Bias
+
+The constant-gm core runs at I0 = 2.5 uA at tt, set by a 30 kohm rppd under four repeated NMOS
+units (I0 R = n Vt ln 4), so I0 tracks 1/R and temperature. We chose rppd for its small
+temperature coefficient (+170 ppm/K). IBN1 sinks 4 I0 (10 uA) and IBN2 and IBN3 sink 2 I0 (5 uA)
+each, into PMOS diodes at about 0.5 to 0.75 V. Every output unit sits under an NMOS cascode,
+because a unit of L 2 um alone gives a gm/gds of only about 30 over that range. The cascode gate
+is I0 Rc (about 0.22 V at tt, 0.15 V at slow and 0.30 V at fast) above a unit's Vgs, which keeps
+the units at 0.1 V of Vds or more. Once the core is on, the start-up detector draws about 0.1 uA.
+
+VCAS is a PMOS diode (W 4 um, L 5 um, Vsg 0.61 V at tt, slow and fast alike) plus I0 Rv across
+rhigh, 0.14 V at tt. I0 spreads 0.68 to 1.44 times over the corners and rhigh (-2300 ppm/K) the
+other way, so I0 Rv holds within about 10 %. A 0.6 pF MIM capacitor holds VCAS against the gate
+coupling of the array.
+
+### Integrator
+
+The input pair runs at gm/ID 16 (7.5 uA a side, gm 115 uS), and the Miller capacitor of 0.54 pF
+puts gm1 / (2 pi Cc) at 34 MHz at tt. The nulling resistor (about 18 kohm) puts its left-half-plane
+zero near 15 MHz, below the output pole, and lifts the crossover to 43 MHz at tt (59 MHz at slow).
+The pair has L 1 um because L 2 um gained 3 dB but lost 18 degrees of margin. The output resistor
+(about 80 ohm) is where the stability testbench breaks the loop, and its pole with the load lies
+above 1 GHz. C is 4 pF (52 x 52 um), and the reset switch has an R_on of 270 ohm at 1.08 V, slow,
+-40 C.
+
+When WIN falls, the input switch opens three gate delays before the dump diode forms. In that gap
+the sense mirror's 2 uA moves IIN (0.3 pF) by about 1 mV. When RST rises the order is
+make-before-break, and the closing reset switch absorbs it.
+
+### Threshold comparator
+
+The input pair of kiestep_compth (W 4 um, L 0.5 um) puts about 20 fF of gate on the held VTH,
+against 0.27 pF for the zero-crossing comparator's pair. Its offset, about 2 mV sigma, moves only
+the coarse threshold. The 60 kohm rppd loads set the preamp's output common mode at 0.3 V, so the
+latch's PMOS inputs get about 0.8 V of |Vgs|, and rppd spreads 10 % over corners where rhigh would
+spread 44 %. The 80 fF load capacitors give the preamp a pole of about 6 ns, which bounds the
+noise at 0.15 mV rms. The inverters after the latch trip at about 0.7 VDDA.
+
+### Source array and steering
+
+A unit is two PMOS of W 4 um, L 10 um in series (gm/ID 10 at ss, -40 C), which gives a sigma of
+0.27 % on If/Ic. Every cascode has 2 um of width a unit. Wider cascodes put the reference cascode
+in triode at fast, and narrower ones leave the unit below 0.2 V of Vsd at slow.
+
+Every steering switch is a PMOS with its bulk at VDDA and its on-gate at VSSA. The body effect
+(source at the bus, 0.47 to 0.68 V) raises its |Vt| above VG at tt, slow and fast, so the switch
+stays saturated and the bus sits at its Vsg whether it drains to X or to VSSA. Only DIBL moves the
+bus, by 2.7 to 4.7 mV. The C_r reset switch is about 5 kohm at slow (tau 5 ns), and a to-DC trim
+switch drops a few mV at 0.39 uA.
+
+### Testbenches
+
+The stability testbench uses Tian's two injections at the break between VO and OUT. With the
+voltage injection Tv = -v(VO) / v(OUT), with the current injection Ti = i(VO side) / i(OUT side),
+and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2). Two copies of the integrator are measured,
+one in reset and one integrating.
+
+The noise testbench adds four terms in power. These are the zero-crossing comparator's preamp
+noise referred to its input, the noise across C that the opening reset freezes, and the coarse and
+fine sources' white current noise at 10 MHz over their on-time at 95 % of full scale (q^2 =
+S_I t_on / 2). One LSB is If T / C = 0.977 mV at OUT.
