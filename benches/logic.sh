@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# Command bench `logic`: the control logic's self-checking bench and reset test in Icarus
-# (tests/logic/tb_kiestep_ctrl.sv). Prints failures, unknown_outputs and checks; exits non-zero
-# when the bench cannot be built or run, or does not print its figures.
+# logic: the control logic's self-checking testbench and reset test in Icarus
 set -euo pipefail
 out="${SIGNOFF_DIR:-build/logic}"
 mkdir -p "$out"

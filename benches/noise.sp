@@ -1,40 +1,31 @@
-* noise bench: input-referred noise of a Kiestep conversion, an estimate from .noise (ngspice has
-* no periodic noise analysis and its devices are silent in transient). Four terms, added in power:
-*  1. the zero-crossing comparator: its preamp's output noise (CLK high, the preamp amplifying, the
-*     latch reset) integrated 1 kHz .. 10 GHz, divided by the preamp's gain at 1 kHz;
-*  2. the integrator in reset (unity feedback through the reset switch): the noise across C,
-*     OUT - X, integrated 1 kHz .. 10 GHz, is frozen onto C when the reset opens;
-*  3. the coarse source's current noise, white level at 10 MHz, integrated over its on-time at 95 %
-*     of full scale (15 cycles): q^2 = S_I x t_on / 2;
-*  4. the fine source's likewise over 45 cycles.
-* 1 LSB = If T / C = 0.390625 uA x 10 ns / 4 pF = 0.977 mV at OUT. The input current's own noise
-* (the sense mirror's) is outside the macro and not counted.
+* noise: input-referred noise of a conversion, an estimate from .noise
 
-* ---- 1. comparator, preamp active, latch in reset (CLK high); INP driven, INN held by 0.5 pF at VG
-xc VDDA 0 CINP CINN VDDA COUT CIB kiestep_comp
+* ---- zero-crossing comparator, preamp active with the latch in reset
+xcomp VDDA 0 CINP CINN VDDA COUT CIB kiestep_comp
 xcload CBUF COUT VDD 0 sg13g2_buf_1
 vcinp CINP 0 dc {0.2*vdd} ac 1
 vcinn CINN 0 dc {0.2*vdd}
 icib CIB 0 5u
 
-* ---- 2. integrator in reset: RST high, IIN on X; the rundown drains at X as a 1.5 pF load
-xi VDDA 0 IX IOUT IVG IIB VDDA IIN 0 kiestep_integ
+* ---- integrator in reset
+* the rundown drains as a load on X
+xinteg VDDA 0 IX IOUT IVG IIB VDDA IIN 0 kiestep_integ
 vivg IVG 0 dc {0.2*vdd} ac 0
 iiib IIB 0 10u
 iiin IIN 0 1u
 cix IX 0 1.5p
 ciout IOUT 0 0.1p
 
-* ---- 3, 4. source array and steering: coarse and fine on, into a 1 ohm sense resistor at VG
-xs VDDA 0 SIREF SVCAS SDC SDF SDR SDT0 SDT1 SDT2 SDT3 SDT4 SDT5 kiestep_srcarray
-xst VDDA 0 SDC SDF SDR SDT0 SDT1 SDT2 SDT3 SDT4 SDT5 SX SVG SVTH CEN FEN TEN TRST
+* ---- source array and steering into a sense resistor at VG
+xarray VDDA 0 SIREF SVCAS SDC SDF SDR SDT0 SDT1 SDT2 SDT3 SDT4 SDT5 kiestep_srcarray
+xsteer VDDA 0 SDC SDF SDR SDT0 SDT1 SDT2 SDT3 SDT4 SDT5 SX SVG SVTH CEN FEN TEN TRST
 + T0 T1 T2 T3 T4 T5 kiestep_steer
 isref SIREF 0 3.125u
 vsvcas SVCAS 0 dc {vdd-0.75}
 vsvg SVG 0 dc {0.2*vdd} ac 1
-* the sense resistor is noiseless (noisy=0), so the voltage across it is the sources' noise alone
+* noiseless, so the voltage across it is the sources' noise alone
 rsense SX SVG 1 noisy=0
-* CEN = 1 for the coarse term; the fine term uses the same bench with FEN = 1 (see below)
+* coarse on first, fine on in the second run
 vcen CEN 0 dc {vdd}
 vfen FEN 0 dc 0
 vten TEN 0 dc 0
@@ -47,6 +38,7 @@ vt1 T1 0 dc 0
 vt0 T0 0 dc 0
 cvth SVTH 0 0.5p
 
+* ---- supplies
 vdda VDDA 0 {vdd}
 vddl VDD 0 {vdd}
 
@@ -56,20 +48,27 @@ vddl VDD 0 {vdd}
 .control
 set num_threads=1
 set sqrnoise=0
-* each noise analysis makes two plots (spectra, then totals): noise1/2 .. noise7/8
-* 1. comparator
-noise v(xc.pa, xc.pb) vcinp dec 10 1k 10G
-* 2. integrator in reset: the noise across C (OUT - X), frozen onto C when the reset opens
+
+* ---- noise runs
+* ngspice has no periodic noise analysis and its devices are silent in a transient, so four terms
+* from .noise are added in power. The sense mirror's own noise is outside the macro.
+* Each noise analysis makes two plots, spectra and then totals (noise1 to noise8).
+* comparator, the preamp's output
+noise v(xcomp.pa, xcomp.pb) vcinp dec 10 1k 10G
+* integrator, the noise across C that the opening reset freezes
 noise v(IOUT, IX) vivg dec 10 1k 10G
-* 3. coarse current noise (1 ohm sense), spectrum 1 kHz .. 100 MHz: index 40 is 10 MHz
+* coarse current, index 40 is 10 MHz
 noise v(SX, SVG) vsvg dec 10 1k 100Meg
 alter vcen dc = 0
 alter vfen dc = $&vsup
-* 4. fine current noise
+* fine current
 noise v(SX, SVG) vsvg dec 10 1k 100Meg
-* the preamp's gain at 1 kHz (the figures below are computed in this AC plot)
+
+* ---- figures
+* The comparator's term is referred to its input by the preamp's gain at 1 kHz. Each source's white
+* level is integrated over its on-time at 95 % of full scale (15 coarse, 45 fine cycles).
 ac lin 1 1k 1k
-let gain_pa = abs(v(xc.pa) - v(xc.pb))
+let gain_pa = abs(v(xcomp.pa) - v(xcomp.pb))
 let v_comp = noise2.onoise_total / gain_pa
 let v_int = noise4.onoise_total
 let s_c = noise5.onoise_spectrum[40]

@@ -1,36 +1,28 @@
 * ratio: untrimmed fine-to-coarse current ratio of kiestep_srcarray through kiestep_steer
-*
-* The array and the steering as in the macro; X held at VG by a bench source through a kit resistor;
-* TRIM = 32 (DT5 on: coarse = 32 units). Three operating points, one mismatch sample:
-*   1. CEN = 1, FEN = 1: I(X) = Ic + If (both buses on X, as in the rundown's hand-over)
-*   2. CEN = 1, FEN = 0: I(X) = Ic
-*   3. CEN = 0, FEN = 1: I(X) = If
-* Prints ratio_err_pct = (32 If/Ic - 1) x 100, ratio_ok = 1 when |ratio_err_pct| <= 1, and the
-* currents in uA. The sum of 2 and 3 against 1 checks that the buses do not interact.
 
-* Numerical aid: 1 Tohm from every node to ground (1 pA at 1 V, 3 ppm of the fine current). Without it
-* the operating point at reltol 1e-4 fails to converge and ngspice falls back to a transient start.
+* Every node gets 1 Tohm to ground, because the operating point at reltol 1e-4 does not converge
+* without it (1 pA at 1 V, a few ppm of the fine current).
 .option rshunt=1e12
 
 * ---- supplies
 vdda VDDA 0 {vdd}
 
-* ---- reference: the bench sinks 3.125 uA (8 units) out of IREF through a kit resistor (about 2 kohm)
+* ---- reference, 8 units sunk through a kit resistor
 xrref IREF niref 0 rppd w=0.5u l=4u
 iref niref 0 3.125u
 
-* ---- cascode gate: a source at VDDA - 0.75 V through a kit resistor stands in for kiestep_bias
-* (a PMOS-diode stand-in would tie VCAS to this bench's bias current; the source gives the nominal)
+* ---- cascode gate
+* A source stands in for kiestep_bias, so VCAS does not depend on this testbench's bias current.
 vcas nvcas 0 {vdd-0.75}
 xrcas VCAS nvcas 0 rppd w=0.5u l=4u
 
-* ---- virtual ground: X held at VG = 0.2 VDDA by a source through about 250 ohm; vx measures I(X)
+* ---- virtual ground, vx measures I(X)
 vx nx 0 {0.2*vdd}
 xrx X nx 0 rppd w=1u l=1u
 vvg nvg 0 {0.2*vdd}
 xrvg VG nvg 0 rppd w=0.5u l=4u
 
-* ---- logic inputs through kit resistors: CEN = FEN = 1, TEN = TRST = 0, TRIM = 32 (TRIM5 only)
+* ---- logic inputs, TRIM = 32
 vcen ncen 0 {vdd}
 xrcen CEN ncen 0 rppd w=0.5u l=4u
 vfen nfen 0 {vdd}
@@ -47,14 +39,16 @@ vtr4 TRIM4 0 0
 vtr5 ntr5 0 {vdd}
 xrtr5 TRIM5 ntr5 0 rppd w=0.5u l=4u
 
-* ---- the two blocks
-xsa VDDA 0 IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 kiestep_srcarray
-xst VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X VG VTH CEN FEN TEN TRST
+* ---- devices under test
+xarray VDDA 0 IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 kiestep_srcarray
+xsteer VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X VG VTH CEN FEN TEN TRST
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_steer
 
 .control
 set num_threads=1
 save i(vx) v(VDDA) v(DC) v(DF)
+
+* ---- both buses, coarse alone, fine alone
 op
 set s_both = "$&i(vx)"
 set s_vhi = "$&v(VDDA)"
@@ -65,6 +59,8 @@ set s_vdc = "$&v(DC)"
 alter vcen dc = 0
 alter vfen dc = $s_vhi
 op
+
+* ---- figures
 let i_f = i(vx)
 let i_c = $s_ic
 let i_both = $s_both

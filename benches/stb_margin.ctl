@@ -1,7 +1,4 @@
-* Phase margin of one loop from Tian's two injections, included inside the .control block of the
-* stability bench and of its test decks. The deck sets f, tv, ti and the string loopname; these lines
-* leave pm_loop, fc_loop, nx_loop, a0_loop_db and pm_worst (the smallest margin over the loops so
-* far), and stop the run with quit 1 when the loop can't be measured.
+* Phase margin of one loop from Tian's injections, for the stability testbench's .control block
 
 * loop gain
 let tloop = (tv*ti - 1)/(tv + ti + 2)
@@ -11,30 +8,30 @@ let n = length(f)
 
 * input checks
 if n lt 2
-  echo "FAIL: $loopname loop: fewer than two frequencies"
+  echo "stb: $loopname loop: fewer than two frequencies"
   quit 1
 end
 let nanpoints = mean(tmag ne tmag)
 if nanpoints gt 0
-  echo "FAIL: $loopname loop: loop gain is not a number at some frequencies"
+  echo "stb: $loopname loop: loop gain is not a number at some frequencies"
   quit 1
 end
 if tmag[0] le 1
-  echo "FAIL: $loopname loop: loop gain not above 1 at the lowest frequency"
+  echo "stb: $loopname loop: loop gain not above 1 at the lowest frequency"
   quit 1
 end
 if abs(tph[0]) ge 30
-  echo "FAIL: $loopname loop: loop gain not in phase at the lowest frequency (not negative feedback)"
+  echo "stb: $loopname loop: loop gain not in phase at the lowest frequency (not negative feedback)"
   quit 1
 end
 if tmag[n-1] ge 1
-  echo "FAIL: $loopname loop: loop gain still at or above 1 at the highest frequency"
+  echo "stb: $loopname loop: loop gain still at or above 1 at the highest frequency"
   quit 1
 end
 
 * unity crossings
-* Every crossing counts, rising or falling: |T| is interpolated linearly in log f, the phase linearly
-* between the same two points, and the smallest margin is kept.
+* Every crossing counts, rising or falling, and the smallest margin is kept. |T| is interpolated
+* linearly in log f and the phase linearly between the same two points.
 let nx_loop = 0
 let pm_loop = 1e9
 let fc_loop = 0
@@ -57,7 +54,7 @@ while k lt n
   let k = k + 1
 end
 if nx_loop lt 1
-  echo "FAIL: $loopname loop: no unity crossing"
+  echo "stb: $loopname loop: no unity crossing"
   quit 1
 end
 let a0_loop_db = db(tmag[0])

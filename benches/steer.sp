@@ -1,57 +1,31 @@
 * steer: rundown steering, threshold replica and trim of kiestep_steer on kiestep_srcarray
-*
-* The logic's registered outputs reach the block through kit buffers (sg13g2_buf_2) as in the macro;
-* the logic itself is one bench source a signal, 50 ps edges at 0.25 ns after CLK's rising edges E_k at
-* 5 + 10 k ns. X is held at VG by a bench source through a kit resistor; vx measures the current
-* into X.
-*   TRST  E1..E3   (2 cycles): C_r reset to the bench's VG source, at the block's OUT port
-*   TEN   E3..E14  (11 cycles): the replica unit charges C_r; VTH then holds
-*   CEN   E20..E24 (4 cycles): one coarse on/off pair into X
-*   FEN   E30..E34 (4 cycles): one fine on/off pair into X
-*   TRIM  before the transient, operating points with CEN = 1 at codes 0, 2^k and 63
-* Figures (charge-based, so the switching spikes at X count where they land):
-*   Q      charge into X over the pair window, less the off-state current
-*   Ion    steady current into X mid-pulse
-*   t_on_eff  = t_m - Q(t0..t_m)/Ion, t_m mid-pulse; t_off_eff = t_on_eff + Q/Ion
-*   q_pair_fc     Q - Ion x (CEN pin's on-time at VDDA/2): charge per on/off pair against the block's
-*                 input pulse
-*   t_on_err_ps   (t_off_eff - t_on_eff) - (E24 - E20): on-time error of buffer and block against
-*                 the CLK-aligned logic pulse (a flop's own rise/fall skew comes on top)
-*   t_clk_cur_ns  t_on_eff - E20: CLK-to-current, the 0.25 ns clock-to-output and the buffer included
-*   bus_move_mv   largest |V(bus on) - V(bus off)| of DC and DF, steady states
-*   vth_mv        VTH - VG after TEN; vth_droop_mv the change of VTH from 160 to 360 ns of hold,
-*                 scaled to 1 us (leakage, constant over the hold)
-*   trim_*        coarse current into X over the TRIM codes: each leg's weight w_k = I(2^k) - I(0),
-*                 every code's current I(0) + sum of its legs' weights, checked at 63 (trim_super_err,
-*                 in trim steps); end points in units (the transient's fine current is 1 unit), and
-*                 the smallest and largest of the 63 steps in trim steps (1/32 unit): monotonic when
-*                 trim_step_min > 0
 
-* Numerical aid: 1 Tohm from every node to ground (1 pA at 1 V); see benches/ratio.sp
+* 1 Tohm from every node to ground, for the operating point as in the ratio testbench
 .option rshunt=1e12
 
-* ---- supplies: VDDA for the analog blocks, VDD for the logic, both at the corner's vdd
+* ---- supplies
 vdda VDDA 0 {vdd}
 vdd VDD 0 {vdd}
 
-* ---- reference and cascode gate, as in benches/ratio.sp
+* ---- reference and cascode gate, as in the ratio testbench
 xrref IREF niref 0 rppd w=0.5u l=4u
 iref niref 0 3.125u
-* a source at VDDA - 0.75 V through a kit resistor stands in for kiestep_bias
 vcas nvcas 0 {vdd-0.75}
 xrcas VCAS nvcas 0 rppd w=0.5u l=4u
 
-* ---- virtual ground X held at VG through about 250 ohm; VG from a source through a kit resistor
+* ---- virtual ground, vx measures the current into X
 vx nx 0 {0.2*vdd}
 xrx X nx 0 rppd w=1u l=1u
 vvg nvg 0 {0.2*vdd}
 xrvg VG nvg 0 rppd w=0.5u l=4u
 
-* ---- logic outputs: registered on CLK's rising edges E_k = 5 + 10 k ns. Each is a bench source with
-* 50 ps edges at E_k + 0.25 ns (the kit flop's clock-to-output, 0.19 to 0.29 ns, as the macro's
-* logic bridges give it), through a kit resistor into the kit buffer that drives the block.
-* CEN starts at 1 (the trim operating points need it) and falls at 1 ns.
+* ---- logic outputs
+* Each register output is a bench source switching tcq after CLK's rising edge at 5 + 10 k ns,
+* as the macro's logic bridges give it, into the kit buffer that drives the block. The sources
+* stand in for a kit flop, whose own skew would otherwise decide the on-time error. CEN starts at
+* 1 for the trim operating points.
 .param tcq=0.25n
+* TRST 2 cycles, TEN 11 cycles, one coarse pair, one fine pair
 vqtrst nqtrst 0 pwl(0 0 {15n+tcq} 0 {15.05n+tcq} {vdd} {35n+tcq} {vdd} {35.05n+tcq} 0)
 vqten nqten 0 pwl(0 0 {35n+tcq} 0 {35.05n+tcq} {vdd} {145n+tcq} {vdd} {145.05n+tcq} 0)
 vqcen nqcen 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 {205n+tcq} 0 {205.05n+tcq} {vdd} {245n+tcq} {vdd} {245.05n+tcq} 0)
@@ -65,8 +39,8 @@ xbten TEN QTEN VDD 0 sg13g2_buf_2
 xbcen CEN QCEN VDD 0 sg13g2_buf_2
 xbfen FEN QFEN VDD 0 sg13g2_buf_2
 
-* ---- trim pins: TRIM = vcode = 32 in the transient; before it, operating points at codes 0, 1, 2,
-* 4, 8, 16, 32 and 63 give each leg's weight (bench decoder, behavioural: bit k of vcode + 0.5)
+* ---- trim pins
+* behavioural decoder, bit k of vcode
 vcode ncode 0 dc 32
 btr0 ntr0 0 v = {vdd}*(floor((v(ncode)+0.5)/1) - 2*floor((v(ncode)+0.5)/2))
 btr1 ntr1 0 v = {vdd}*(floor((v(ncode)+0.5)/2) - 2*floor((v(ncode)+0.5)/4))
@@ -81,16 +55,17 @@ xrtr3 TRIM3 ntr3 0 rppd w=0.5u l=4u
 xrtr4 TRIM4 ntr4 0 rppd w=0.5u l=4u
 xrtr5 TRIM5 ntr5 0 rppd w=0.5u l=4u
 
-* ---- the two blocks
-xsa VDDA 0 IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 kiestep_srcarray
-xst VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X VG VTH CEN FEN TEN TRST
+* ---- devices under test
+xarray VDDA 0 IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 kiestep_srcarray
+xsteer VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X VG VTH CEN FEN TEN TRST
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_steer
 
 .control
 set num_threads=1
 save i(vx) v(VDDA) v(CEN) v(FEN) v(DC) v(DF) v(VTH) v(VG)
-* ---- trim: operating points at codes 0, 1, 2, 4, 8, 16, 32, 63, coarse current into X. A trim step
-* is 1e-3 of the current: at reltol 1e-4 the operating points scatter by 0.3 step, so these take 1e-5
+
+* ---- trim operating points
+* A trim step is 1e-3 of the current, so these points run at reltol 1e-5 to settle.
 option reltol=1e-5
 set s_icode = ( )
 foreach c 0 1 2 4 8 16 32 63
@@ -100,16 +75,24 @@ foreach c 0 1 2 4 8 16 32 63
 end
 alter vcode dc = 32
 option reltol=1e-4
+
+* ---- transient
 tran 10p 370n 0 200p
 meas tran vdda_v find v(VDDA) at=1n
 let hv = vdda_v/2
+
 * ---- replica
+* droop scaled to 1 us
 meas tran vth_a find v(VTH) at=160n
 meas tran vg_a find v(VG) at=160n
 meas tran vth_b find v(VTH) at=360n
 let vth_mv = (vth_a - vg_a)*1000
 let vth_droop_mv = (vth_b - vth_a)*1000*(1000/200)
-* ---- coarse pair: E20 = 205 ns, E24 = 245 ns
+
+* ---- coarse pair
+* Q is the charge into X over the pair, less the off current, and Ion the current mid-pulse.
+* The effective on and off times follow from Q and Ion, and q_pair_fc is Q less Ion times the
+* CEN pin's on-time.
 let tc_on = 205n
 let tc_off = 245n
 meas tran cen_on when v(CEN)=hv rise=1 td=200n
@@ -129,7 +112,8 @@ let q_pair_fc = (qt - ic*(cen_off - cen_on))*1e15
 let t_on_err_ps = ((toff_c - ton_c) - (tc_off - tc_on))*1e12
 let t_clk_cur_ns = (ton_c - tc_on)*1e9
 let t_off_delay_ns = (toff_c - tc_off)*1e9
-* ---- fine pair: E30 = 305 ns, E34 = 345 ns
+
+* ---- fine pair
 let tf_on = 305n
 let tf_off = 345n
 meas tran fen_on when v(FEN)=hv rise=1 td=300n
@@ -147,11 +131,15 @@ let ton_f = 332n - qmf/ifn
 let toff_f = ton_f + qtf/ifn
 let q_pair_fine_fc = (qtf - ifn*(fen_off - fen_on))*1e15
 let t_on_err_fine_ps = ((toff_f - ton_f) - (tf_off - tf_on))*1e12
-* ---- buses
+
+* ---- bus movement between on and off
 let bus_move_c_mv = (vdc_on - vdc_off)*1000
 let bus_move_f_mv = (vdf_on - vdf_off)*1000
 let bus_move_mv = max(abs(bus_move_c_mv), abs(bus_move_f_mv))
-* ---- trim figures, with the fine current of the transient as the unit
+
+* ---- trim figures
+* Each leg's weight is I(2^k) - I(0), and every code's current the sum of its legs' weights,
+* checked at code 63. The transient's fine current is the unit, and a trim step 1/32 of it.
 let ipt = vector(8)
 let j = 0
 foreach v $s_icode
@@ -179,6 +167,8 @@ let trim_hi_units = ipt[7]/ifn
 let trim_super_err = (ipt[7] - icode[63])/step
 let ic_ua = ic*1e6
 let if_ua = ifn*1e6
+
+* ---- figures
 echo "vth_mv = $&vth_mv"
 echo "vth_droop_mv = $&vth_droop_mv"
 echo "ic_ua = $&ic_ua"

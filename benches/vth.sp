@@ -1,33 +1,26 @@
-* vth bench: movement of the held threshold VTH over the window and the coarse rundown
-* kiestep_steer holds VTH on C_r and kiestep_compth reads it, biased by kiestep_bias, as in kiestep_core; the source array's
-* legs are ideal currents and OUT is a bench source through a kit resistor, so that VTH moves only
-* through the replica, its reset switch and the threshold comparator.
-* Clock edges E_k at 10 k ns; the controls switch 0.1 ns after an edge, as the logic's registers do.
-*   E0..E2      C_r held at OUT (TRST)         E2..E12     TEN: the replica charges C_r, 10 cycles
-*   E13..E113   window: OUT ramps 0.49 V up (2 uA for 1 us into 4.06 pF)
-*   E113..E117  check and TEN for 4 more cycles; comparator strobes at every falling edge to E131
-*   E114..E130  coarse: OUT ramps down 31 mV a cycle, through VTH
-*   E132..E136  C_r held at OUT again (done, idle, reset cycles 0 and 1)
-*   E136..E146  TEN for the next conversion; its window would open at E147
+* vth: movement of the held threshold VTH over the window and the coarse rundown
+
+* The array's legs are ideal and OUT is a bench source, so VTH moves only through the replica, its
+* reset switch and the threshold comparator.
 .param vgn={0.2*vdd}
 .param vfs=0.49
 .param iu=0.390625u
 
 * ---- devices under test
-xst VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X OUT VTH CEN FEN TEN TRST
+xsteer VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X OUT VTH CEN FEN TEN TRST
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_steer
 xcth VDDA 0 OUT VTH cclk CTH IB kiestep_compth
 xbcth CTHB CTH VDD 0 sg13g2_buf_1
 
-* wire loads as in kiestep_core
+* ---- wire loads as in the core
 cwout OUT 0 60f
 cwvth VTH 0 20f
 
-* supplies
+* ---- supplies
 vdda VDDA 0 {vdd}
 vddl VDD 0 {vdd}
 
-* source array legs, ideal (the replica leg is two units)
+* ---- source array legs, ideal
 idc VDDA DC {32*iu}
 idf VDDA DF {iu}
 idr VDDA DR {2*iu}
@@ -47,23 +40,25 @@ vtr0 TRIM0 0 0
 vcen CEN 0 0
 vfen FEN 0 0
 
-* comparator bias from the bias block, as in kiestep_core (its other outputs sink from VDDA)
+* ---- comparator bias, the other outputs sink from VDDA
 xbias VDDA 0 VDDA IB VDDA VCAS VGB kiestep_bias
 
-* clock and its gating as in kiestep_core: cclk = NAND(NOT CLK, CMPEN)
+* ---- clock and its gating, as in the core
 vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clk_s clk_r 50
 xclkbuf CLK clk_r VDD 0 sg13g2_buf_4
 xiclk clkb CLK VDD 0 sg13g2_inv_1
 xncl cclk clkb CMPEN VDD 0 sg13g2_nand2_2
 
-* controls
+* ---- controls, 0.1 ns after a clock edge at 10 k ns
+* C_r reset, 10 cycles of TEN, window, check and 4 more cycles of TEN, coarse, then the next
+* conversion's reset and TEN
 vtrst TRST 0 pwl(0 {vdd} 20.1n {vdd} 20.15n 0 1320.1n 0 1320.15n {vdd} 1360.1n {vdd} 1360.15n 0)
 vten TEN 0 pwl(0 0 20.1n 0 20.15n {vdd} 120.1n {vdd} 120.15n 0 1130.1n 0 1130.15n {vdd}
 + 1170.1n {vdd} 1170.15n 0 1360.1n 0 1360.15n {vdd} 1460.1n {vdd} 1460.15n 0)
 vcmpen CMPEN 0 pwl(0 0 1130.1n 0 1130.15n {vdd} 1310.1n {vdd} 1310.15n 0)
 
-* OUT: the integrator's output, through a kit resistor (about 250 ohm)
+* ---- OUT, ramps up over the window and down through VTH in coarse
 vout nout 0 pwl(0 {vgn} 130.1n {vgn} 1130.1n {vgn+vfs} 1140.1n {vgn+vfs} 1300.1n {vgn+vfs-0.496}
 + 1310.1n {vgn+vfs-0.496} 1315.1n {vgn})
 xrout OUT nout 0 rppd w=1u l=1u
@@ -75,7 +70,8 @@ set num_threads=1
 tran 20p 1480n 0 0.2n
 let vth_mv = v(VTH)*1e3
 
-* a measure that finds nothing keeps its old value, so each starts out of range
+* ---- VTH at the window's start, over the window, over coarse, and at the next conversion
+* A measure that finds nothing keeps its old value, so each starts out of range.
 let v0 = -1
 let vwhi = -1
 let vwlo = -1
@@ -93,20 +89,21 @@ meas tran vchi max vth_mv from=1171n to=1310n
 meas tran vclo min vth_mv from=1171n to=1310n
 meas tran v2 find vth_mv at=1469n
 if v0 < 0 or v1 < 0 or v2 < 0 or vwlo < 0 or vclo < 0 or vo0 < 0
-  echo "error: a VTH measure found nothing"
+  echo "vth: a VTH measure found nothing"
   quit 1
 end
 
-* the comparator must have turned low in the rundown, or the strobes did not cross VTH
+* ---- the comparator must fall in the rundown, or the strobes did not cross VTH
 meas tran vsup avg v(VDDA) from=1n to=2n
 let vh = 0.5*vsup
 let tcth = -1
 meas tran tcth when v(CTH)=$&vh fall=1 td=1140n
 if tcth < 0
-  echo "error: the threshold comparator never fell during the rundown"
+  echo "vth: the threshold comparator never fell during the rundown"
   quit 1
 end
 
+* ---- figures
 let move_w = vwhi - v0
 if v0 - vwlo > move_w
   let move_w = v0 - vwlo

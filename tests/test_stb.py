@@ -106,7 +106,7 @@ def test_smallest_margin_over_crossings(deck, loop_gain, worst):
 def test_unmeasurable_loop_fails(deck, reason):
     rc, figures, log = run_deck(deck)
     assert rc == 1, log
-    failures = [line for line in log.splitlines() if line.startswith("FAIL: test loop: ")]
+    failures = [line for line in log.splitlines() if line.startswith("stb: test loop: ")]
     assert len(failures) == 1 and reason in failures[0], log
     assert "pm_deg" not in figures
 

@@ -1,14 +1,11 @@
 * model parameters: the integration capacitor C and the replica capacitor C_r at the corner
-*
-* Filled in and run by kiestep/model_params.py: the two cap_cmim instances with the w and l that the
-* netlist gives kiestep_integ's XCI and kiestep_steer's xcr (the fields between at signs), each
-* driven by 1 V of AC at 1 MHz; C = |Im I| / (2 pi f). The corner sets capacitance per area and edge.
 @HEADER@
 
+* ---- the two capacitors as the netlist sizes them, 1 V of AC each
 vc nc 0 dc 0 ac 1
-xc nc 0 cap_cmim w=@C_W@ l=@C_L@
+xcap_c nc 0 cap_cmim w=@C_W@ l=@C_L@
 vr nr 0 dc 0 ac 1
-xcr nr 0 cap_cmim w=@CR_W@ l=@CR_L@
+xcap_cr nr 0 cap_cmim w=@CR_W@ l=@CR_L@
 
 .control
 set num_threads=1

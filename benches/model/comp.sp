@@ -1,27 +1,16 @@
 * model parameters: offsets and preamp time constant of the two comparators
-*
-* Filled in and run by kiestep/model_params.py with the corner's model lines and the listed cells.
-* kiestep_comp (zero crossing) and kiestep_compth (threshold) as in kiestep_core: IB from kiestep_bias (ibc1, ibc2), the clock through the
-* core's gating (cclk = NAND(NOT CLK, CMPEN)), each output into one kit buffer.
-*   zc: INN at 0.2 VDDA (VG);  th: INN at 0.2 VDDA + 86 mV (VTH), each a bench source through a
-*   kit resistor onto a capacitor (4.6 pF for VG, 1 pF for C_r), as the macro holds them.
-*   INP of each: a bench source through a kit resistor (about 250 ohm, the integrator's output).
-* Schedule, CLK rising at 10 k ns at its source:
-*   0..80 ns      CMPEN low (latches in reset); INP = INN - 1 mV, stepping to INN + 1 mV at 30 ns:
-*                 tau_p = time for the preamp's differential output to make 63.2 % of its step
-*   80 ns         CMPEN rises: a decision at every falling edge from then on
-*   100..600 ns   INP ramps INN - 1 mV -> INN + 1 mV (0.04 mV a cycle): upward trip
-*   600..1100 ns  INP ramps back down: downward trip
-* Offset = INP - INN sampled 0.2 ns before the strobe of the first decision that flips OUT, less
-* (upward) or plus (downward) half a step; the mean of the two cancels the preamp's lag.
 @HEADER@
 .include @NETLIST@
 
+* ---- supplies
 vdda VDDA 0 {vdd}
 vdd VDD 0 {vdd}
+
+* ---- bias, as in the core
 xbias VDDA 0 VDDA IBC1 IBC2 VCAS VGB kiestep_bias
 
-* clock and its gating as in kiestep_core
+* ---- clock and its gating, as in the core
+* CMPEN rises at 80 ns, then a decision at every falling edge
 vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clk_s clk_r 50
 xclkbuf CLK clk_r VDD 0 sg13g2_buf_4
@@ -30,7 +19,7 @@ xrcmpen CMPEN ncmpen 0 rppd w=1u l=1u
 xiclk clkb CLK VDD 0 sg13g2_inv_1
 xncl cclk clkb CMPEN VDD 0 sg13g2_nand2_2
 
-* references
+* ---- INN of each, VG and VTH held on their capacitors
 .param vgn={0.2*vdd}
 .param vthn={0.2*vdd + 0.086}
 vinnz ninnz 0 {vgn}
@@ -40,7 +29,8 @@ vinnt ninnt 0 {vthn}
 xrinnt INNT ninnt 0 rppd w=0.5u l=4u
 xcinnt INNT 0 cap_cmim w=25.8u l=25.8u
 
-* inputs
+* ---- INP of each
+* a 2 mV step at 30 ns for the preamp's time constant, then a ramp up and down across INN
 vinpz ninpz 0 pwl(0 {vgn-1m} 30n {vgn-1m} 30.05n {vgn+1m} 90n {vgn+1m} 90.05n {vgn-1m}
 + 100n {vgn-1m} 600n {vgn+1m} 1100n {vgn-1m})
 xrinpz INPZ ninpz 0 rppd w=1u l=1u
@@ -48,6 +38,7 @@ vinpt ninpt 0 pwl(0 {vthn-1m} 30n {vthn-1m} 30.05n {vthn+1m} 90n {vthn+1m} 90.05
 + 100n {vthn-1m} 600n {vthn+1m} 1100n {vthn-1m})
 xrinpt INPT ninpt 0 rppd w=1u l=1u
 
+* ---- comparators
 xczc VDDA 0 INPZ INNZ cclk OZ IBC2 kiestep_comp
 xcth VDDA 0 INPT INNT cclk OT IBC1 kiestep_compth
 xbz BZ OZ VDD 0 sg13g2_buf_1
@@ -59,7 +50,8 @@ save v(VDDA) v(cclk) v(OZ) v(OT) v(INPZ) v(INNZ) v(INPT) v(INNT) v(xczc.pa) v(xc
 tran 20p 1100n 0 200p
 meas tran vsup avg v(VDDA) from=1n to=2n
 let vh = 0.5*vsup
-* ---- preamp time constant (zc instance)
+
+* ---- preamp time constant
 meas tran d0 find v(xczc.pa) at=29.9n
 meas tran d0b find v(xczc.pb) at=29.9n
 meas tran d1 find v(xczc.pa) at=79n
@@ -72,7 +64,10 @@ meas tran t63 when pdiff=$&d63 cross=1 td=30n
 let tau_p_ns = (t63 - 30.025n)*1e9
 echo "MODEL tau_p_ns = $&tau_p_ns"
 let step_mv = 0.04
+
 * ---- zero-crossing comparator offset
+* INP - INN 0.2 ns before the strobe of the first decision that flips OUT, less half a step up and
+* plus half a step down. The preamp's lag cancels in the mean.
 meas tran tupz when v(OZ)=$&vh rise=1 td=101n
 meas tran tdwz when v(OZ)=$&vh fall=1 td=601n
 let tupzw = tupz - 10n
@@ -93,6 +88,7 @@ echo "MODEL vos_zc_mv = $&vos_zc_mv"
 echo "MODEL lag_zc_mv = $&lag_zc_mv"
 echo "MODEL tup_zc_ns = $&tup_zc_ns"
 echo "MODEL tdw_zc_ns = $&tdw_zc_ns"
+
 * ---- threshold comparator offset
 meas tran tupt when v(OT)=$&vh rise=1 td=101n
 meas tran tdwt when v(OT)=$&vh fall=1 td=601n

@@ -1,27 +1,14 @@
 * model parameters: the analog core through a scripted, shortened conversion
-*
-* Filled in and run by kiestep/model_params.py (the fields between at signs) with the corner's model lines and the
-* listed cells: kiestep_core as in the conversion deck (every block on transistors, the kit cells
-* between logic and analog, the estimated wire loads), but its logic inputs come from bench sources
-* in a fixed sequence rather than from the control logic, so that every phase has a known length.
-* The bench around it is the conversion deck's: supplies through 0.5 ohm, the clock through 50 ohm
-* into a kit buffer, IIN and IREF as Norton sources, trim pins through 1 kohm at TRIM = 32.
-* Logic edges: 50 ps, 0.1 ns after the clock source's rising edge E_k = 10 k ns, through a kit
-* resistor (about 250 ohm) into the core's buffers.
-*   TRSTN low (C_r held at OUT) until TEN rises; TEN for N_CHK cycles (the logic's parameter),
-*         ending at E20: the replica charges C_r; one cycle of hold, as the logic's reset phase ends
-*   RST   0..E21    integrator in reset      WIN   E21 to @WIN_END@ ns: the window (24 cycles; 4 with no input)
-*   CMPEN from the window's end              CEN   E49..E52  3 coarse cycles
-*   FEN   E60..E76  16 fine cycles           the run ends at @TSTOP@
-* Every figure is a voltage at a named time; kiestep/model_params.py turns them into parameters.
 @HEADER@
 .include @NETLIST@
 .include @CORE@
 .option rshunt=1e12
 
+* ---- core, every block on transistors
 xcore VDDA 0 VDD 0 CLK IIN IREF RSTNL WINL CENL FENL TENL TRSTNL CMPENL CTH CZC
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_core
 
+* ---- supplies, clock, input and reference as in the conversion deck
 vdda vdda_s 0 {vdd}
 rvdda vdda_s VDDA 0.5
 vddd vddd_s 0 {vdd}
@@ -38,7 +25,7 @@ iref IREF 0 dc 3.125u
 rref IREF 0 1G
 cref IREF 0 0.3p
 
-* TRIM = 32: TRIM5 high
+* ---- trim pins, TRIM = 32
 vtrim5 ntr5 0 {vdd}
 rtrim5 ntr5 TRIM5 1k
 vtrim4 ntr4 0 0
@@ -52,7 +39,9 @@ rtrim1 ntr1 TRIM1 1k
 vtrim0 ntr0 0 0
 rtrim0 ntr0 TRIM0 1k
 
-* the scripted logic
+* ---- scripted logic
+* Bench sources in a fixed sequence stand in for the control logic, so that every phase has a
+* known length.
 vrst nrst 0 pwl(0 0 210.1n 0 210.15n {vdd})
 vtrst ntrst 0 pwl(0 0 @TEN_ON@.1n 0 @TEN_ON@.15n {vdd})
 vten nten 0 pwl(0 0 @TEN_ON@.1n 0 @TEN_ON@.15n {vdd} 200.1n {vdd} 200.15n 0)
@@ -74,23 +63,23 @@ save v(VDDA) v(CLK) v(xcore.out) v(xcore.vg) v(xcore.vth) v(xcore.cclk)
 tran 20p @TSTOP@ 0 0.2n
 meas tran vsup avg v(VDDA) from=1n to=2n
 let vh = 0.5*vsup
-* the clock at the macro's pin: its delay from the source, rising and falling
+
+* ---- clock delay and strobe at the macro's pin
 meas tran tclkr when v(CLK)=$&vh rise=1 td=199n
 meas tran tcclkf when v(xcore.cclk)=$&vh fall=1 td=@T_W@n
 let clk_delay_ns = (tclkr - 200n)*1e9
 let strobe_ns = (tcclkf - tclkr - (@T_W@n - 200n))*1e9
 echo "MODEL clk_delay_ns = $&clk_delay_ns"
 echo "MODEL strobe_ns = $&strobe_ns"
-* threshold replica: VTH - VG at window start, at the window's end before the first strobe, and
-* after four strobes
+
+* ---- threshold replica, VTH - VG at three points
 meas tran vth_a find v(xcore.vth) at=220n
 meas tran vg_a find v(xcore.vg) at=220n
 meas tran vth_b find v(xcore.vth) at=@WIN_END@n
 meas tran vg_b find v(xcore.vg) at=@WIN_END@n
 meas tran vth_c find v(xcore.vth) at=@T_W@n
 meas tran vg_c find v(xcore.vg) at=@T_W@n
-* VG before the replica reset (its operating point) and at window start and end: its recovery
-* from the charge that the C_r reset shares with it
+* VG's recovery from the C_r reset
 meas tran vg_op find v(xcore.vg) at=5n
 let vg_a_mv = (vg_a - vg_op)*1e3
 let vg_b_mv = (vg_b - vg_op)*1e3
@@ -102,7 +91,8 @@ let vth_c_mv = (vth_c - vg_c)*1e3
 echo "MODEL vth_a_mv = $&vth_a_mv"
 echo "MODEL vth_b_mv = $&vth_b_mv"
 echo "MODEL vth_c_mv = $&vth_c_mv"
-* OUT - VG after the window, four cycles after WIN fell
+
+* ---- OUT - VG after the window
 meas tran vo_w find v(xcore.out) at=@T_W@n
 meas tran vg_w find v(xcore.vg) at=@T_W@n
 let vw_mv = (vo_w - vg_w)*1e3

@@ -1,6 +1,5 @@
-* (rundown part of benches/model/rundown.sp: only in the run with an input current)
-* coarse ramp, after the turn-on transient; the tail after the coarse pair, relative to the level
-* reached before the fine starts; the fine ramp; the level after the fine pair
+* rundown measures of the model's core run, in the run with an input current
+* coarse ramp, tail after the coarse pair, fine ramp and the level after the fine pair
 meas tran avo_c avg v(xcore.out) from=502n to=520n
 meas tran avg_c avg v(xcore.vg) from=502n to=520n
 meas tran vo_d1 find v(xcore.out) at=533n

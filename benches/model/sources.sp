@@ -1,32 +1,24 @@
 * model parameters: rundown currents of kiestep_srcarray through kiestep_steer, biased by kiestep_bias
-*
-* Filled in and run by kiestep/model_params.py (the fields between at signs) with the corner's model
-* lines and the listed cells. Operating points only:
-*   CEN = 1, FEN = 0 at TRIM codes 0, 1, 2, 4, 8, 16, 32 and 63: the coarse current into X, from
-*   which each trim leg's weight w_k = Ic(2^k) - Ic(0) and every code's current by superposition
-*   (code 63 checks it)
-*   CEN = 0, FEN = 1: the fine current If;  CEN = FEN = 0: the current into X while both are off;
-*   TEN = 1: the replica current I_r into a source holding VTH at 0.2 VDDA + 80 mV
-* X is held at 0.2 VDDA (the virtual ground) by a bench source through a kit resistor; vx measures
-* the current into X (positive: the direction in which the rundown sources run the charge down).
-* IREF: the bench sinks 3.125 uA out of it, a Norton source as in the conversion deck. VCAS comes
-* from kiestep_bias; its current outputs are tied to VDDA (they only sink).
 @HEADER@
 .include @NETLIST@
 .option rshunt=1e12
 
+* ---- supplies
 vdda VDDA 0 {vdd}
+
+* ---- bias and reference
+* the bias block's current outputs only sink, so they go to VDDA
 xbias VDDA 0 VDDA VDDA VDDA VCAS VGB kiestep_bias
 iref IREF 0 dc 3.125u
 rref IREF 0 1G
 
-* virtual ground X
+* ---- virtual ground, vx measures the current into X
 vx nx 0 {0.2*vdd}
 xrx X nx 0 rppd w=1u l=1u
 vvg nvg 0 {0.2*vdd}
 xrvg VG nvg 0 rppd w=0.5u l=4u
 
-* logic inputs through kit resistors
+* ---- logic inputs
 vcen ncen 0 {vdd}
 xrcen CEN ncen 0 rppd w=0.5u l=4u
 vfen nfen 0 0
@@ -34,8 +26,9 @@ xrfen FEN nfen 0 rppd w=0.5u l=4u
 vten TEN 0 0
 vtrst TRST 0 0
 vvth VTH 0 {0.2*vdd + 0.08}
-* trim pins: the code is vcode's value; a bench decoder gives bit k at VDDA (bit k of vcode + 0.5),
-* through kit resistors
+
+* ---- trim pins
+* behavioural decoder, bit k of vcode
 vcode ncode 0 dc 32
 btr0 ntr0 0 v = {vdd}*(floor((v(ncode)+0.5)/1) - 2*floor((v(ncode)+0.5)/2))
 btr1 ntr1 0 v = {vdd}*(floor((v(ncode)+0.5)/2) - 2*floor((v(ncode)+0.5)/4))
@@ -50,8 +43,9 @@ xrtr3 TRIM3 ntr3 0 rppd w=0.5u l=4u
 xrtr4 TRIM4 ntr4 0 rppd w=0.5u l=4u
 xrtr5 TRIM5 ntr5 0 rppd w=0.5u l=4u
 
-xsa VDDA 0 IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 kiestep_srcarray
-xst VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X VG VTH CEN FEN TEN TRST
+* ---- devices under test
+xarray VDDA 0 IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 kiestep_srcarray
+xsteer VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X VG VTH CEN FEN TEN TRST
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_steer
 
 .control
@@ -59,13 +53,16 @@ set num_threads=1
 save i(vx) i(vvth) v(VDDA)
 op
 set vhi = "$&v(VDDA)"
+
+* ---- coarse current at codes 0, 2^k and 63
 foreach c 0 1 2 4 8 16 32 63
   alter vcode dc = $c
   op
   let ic_na = i(vx)*1e9
   echo "MODEL ic_na_$c = $&ic_na"
 end
-* fine alone (TRIM back to 32; the fine leg does not depend on it), then both off
+
+* ---- fine alone, then both off
 alter vcode dc = 32
 alter vcen dc = 0
 alter vfen dc = $vhi
@@ -76,7 +73,8 @@ alter vfen dc = 0
 op
 let ioff_na = i(vx)*1e9
 echo "MODEL ioff_na = $&ioff_na"
-* the replica units into VTH
+
+* ---- replica into VTH
 alter vten dc = $vhi
 op
 let ir_na = i(vvth)*1e9
