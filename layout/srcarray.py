@@ -1,7 +1,4 @@
-"""Layout of kiestep_srcarray: the rundown source array, drawn with gdstk.
-
-    python3 layout/srcarray.py [--out build/gds/kiestep_srcarray.gds] [--png doc/img/srcarray.png]
-"""
+"""Layout of kiestep_srcarray, the rundown source array, drawn with gdstk."""
 import argparse
 import os
 import sys
@@ -76,7 +73,7 @@ def snap(v):
 
 
 class Drawing:
-    """Shapes of one cell, and the nets that the script meant each connection to carry."""
+    """Shapes of one cell."""
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Generate the gm/ID sizing tables of the Kiestep blocks from ngspice sweeps of the kit.
-
-For each device type (lv_nmos, lv_pmos), channel length and corner, gmid_sweep.sp.in is run with
-VGS swept from 0 to 1.2 V at |VDS| = 0.3 V, W = 1 um. The table written to doc/gmid/<type>.csv
-gives, per point: corner, temp, L, |VGS|, ID/W (A/um), gm/ID (1/V), gm/gds and fT (gm/(2 pi cgg)).
-Run: python3 tools/gmid/gmid_tables.py  (needs ngspice and $PDK_ROOT). The CSVs it writes are
-generated files and say so in their first line.
-"""
+"""gm/ID tables of the kit's low-voltage devices from ngspice sweeps, written to doc/gmid/."""
 import os
 import subprocess
 import sys
