@@ -110,8 +110,8 @@ puts gm1 / (2 pi Cc) at 34 MHz at tt. The nulling resistor (about 18 kohm) puts 
 zero near 15 MHz, below the output pole, and lifts the crossover to 43 MHz at tt (59 MHz at slow).
 The pair has L 1 um because L 2 um gained 3 dB but lost 18 degrees of margin. The output resistor
 (about 80 ohm) is where the stability testbench breaks the loop, and its pole with the load lies
-above 1 GHz. C is 4 pF (52 x 52 um), and the reset switch has an R_on of 270 ohm at 1.08 V, slow,
--40 C.
+above 1 GHz. C is 4 pF (52 x 52 um), and the reset switch stays below 300 ohm of R_on at
+1.08 V, slow, -40 C.
 
 When WIN falls, the input switch opens three gate delays before the dump diode forms. In that gap
 the sense mirror's 2 uA moves IIN (0.3 pF) by about 1 mV. When RST rises the order is
