@@ -1,12 +1,5 @@
-"""Command bench `adc`: the trim procedure at the die's 1.2 V and 27 C, then the 5 % and 95 %
-conversions at the corner, all on transistors (plan sections 5 and 6), and the model's codes for
-the same two conversions from parameters that block simulations give at the same corner.
-
-signoff runs it once a corner from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER (the kit's
-corner lines), SIGNOFF_NETLIST (the listed leaf cells), SIGNOFF_VDD and SIGNOFF_TEMP set. It prints
-err5_lsb, err95_lsb, t95_us, iavdd_ua, agree5_lsb, agree95_lsb and the trim's own figures as "name = number", and exits
-non-zero when any conversion fails or the trim is out of range.
-"""
+"""Command bench `adc`: the trim procedure at 1.2 V and 27 C, then the 5 % and 95 % conversions at
+the corner on transistors, with the model's codes for the same two inputs."""
 import concurrent.futures
 import os
 import sys

@@ -1,5 +1,4 @@
-"""What every command bench of this project shares: a failure that exits non-zero with its reason,
-and the variables that signoff sets for a command bench."""
+"""The failure and the signoff variables that every command bench shares."""
 import os
 import sys
 

@@ -1,5 +1,4 @@
-"""The kit's corner lines for decks run outside signoff (the main job and the tests); signoff's
-own benches get the same lines from SIGNOFF_HEADER."""
+"""The kit's corner lines for decks run outside signoff, as SIGNOFF_HEADER gives them to its benches."""
 import os
 import tomllib
 
