@@ -50,7 +50,7 @@ signoff: layout
 # The datasheet's curves and the results table in README.md and doc/datasheet.md, from the runs that
 # `make convert` and `make test` leave in build/ (generated files, committed with their generators).
 RUN ?= a local run
-docs:
+docs: layout
 	$(PYTHON) tools/datasheet_plots.py --run "$(RUN)"
 	klayout -zz -rd gds=build/gds/kiestep_srcarray.gds -rd png=doc/img/srcarray_layout.png -r layout/png.py
 	$(PYTHON) tools/results_table.py --run "$(RUN)" --write README.md --write doc/datasheet.md \
