@@ -188,4 +188,7 @@ one in reset and one integrating.
 The noise testbench adds four terms in power. These are the zero-crossing comparator's preamp
 noise referred to its input, the noise across C that the opening reset freezes, and the coarse and
 fine sources' white current noise at 10 MHz over their on-time at 95 % of full scale (q^2 =
-S_I t_on / 2). One LSB is If T / C = 0.977 mV at OUT.
+S_I t_on / 2). One LSB is If T / C = 0.977 mV at OUT. The model bench runs the same deck at its
+corner and scales the source terms with each code's own coarse and fine counts, which gives the
+row model_noise. Both are estimates, because ngspice has no periodic noise analysis and its devices
+are silent in transient.
