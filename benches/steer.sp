@@ -10,7 +10,9 @@ vdd VDD 0 {vdd}
 * ---- reference and cascode gate, as in the ratio testbench
 xrref IREF niref 0 rppd w=0.5u l=4u
 iref niref 0 3.125u
-vcas nvcas 0 {vdd-0.75}
+* VDDA - VCAS; --at vcas_drop=0.82 gives the bias's own value at ss, 105 C, 1.08 V
+.param vcas_drop=0.75
+vcas nvcas 0 {vdd-vcas_drop}
 xrcas VCAS nvcas 0 rppd w=0.5u l=4u
 
 * ---- virtual ground, vx measures the current into X
@@ -60,9 +62,18 @@ xarray VDDA 0 IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 kiestep_srcarray
 xsteer VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X VG VTH CEN FEN TEN TRST
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_steer
 
+* ---- coarse cascode probe
+* The extraction renumbers the array's devices, so the coarse cascode's Vdsat is read from a copy
+* of one of its fingers (W 2 L 1 um) whose source and drain follow the cascode's nodes and carry
+* no current of the array.
+ecasc_s ncasc_s 0 xarray.sc 0 1
+ecasc_d ncasc_d 0 DC 0 1
+xcasc_probe ncasc_d VCAS ncasc_s VDDA sg13_lv_pmos w=2u l=1u ng=1
+
 .control
 set num_threads=1
-save i(vx) v(VDDA) v(CEN) v(FEN) v(DC) v(DF) v(VTH) v(VG)
+save i(vx) v(VDDA) v(CEN) v(FEN) v(DC) v(DF) v(VTH) v(VG) v(xarray.sc)
++ @n.xcasc_probe.nsg13_lv_pmos[vdss]
 
 * ---- trim operating points
 * A trim step is 1e-3 of the current, so these points run at reltol 1e-5 to settle.
@@ -75,6 +86,14 @@ foreach c 0 1 2 4 8 16 32 63
 end
 alter vcode dc = 32
 option reltol=1e-4
+
+* ---- coarse cascode margin, Vdsat from the model's vdss
+* CEN is still high, so the coarse current flows into X.
+op
+let vsd = (v(xarray.sc) - v(DC))*1000
+let vdsat = @n.xcasc_probe.nsg13_lv_pmos[vdss]*1000
+let margin = vsd - vdsat
+set s_casc = ( $&vsd $&vdsat $&margin )
 
 * ---- transient
 tran 10p 370n 0 200p
@@ -187,5 +206,8 @@ echo "trim_hi_units = $&trim_hi_units"
 echo "trim_step_min = $&trim_step_min"
 echo "trim_step_max = $&trim_step_max"
 echo "trim_super_err = $&trim_super_err"
+echo "casc_vsd_mv = $s_casc[1]"
+echo "casc_vdsat_mv = $s_casc[2]"
+echo "casc_margin_mv = $s_casc[3]"
 .endc
 .end

@@ -39,6 +39,7 @@ CHECKS = [
     ("steer", "t_on_err_ps", -50.0, 50.0, "steering budget, on-time error 50 ps"),
     ("steer", "t_clk_cur_ns", None, 1.0, "steering budget, CLK to current 1 ns"),
     ("steer", "trim_step_min", 0.0, None, "trim monotonic"),
+    ("steer", "casc_margin_mv", 0.0, None, "source array budget, coarse cascode saturated"),
     ("ratio", "ratio_err_pct", -1.0, 1.0, "ratio within 1 % of 1/32 (nominal sample)"),
     ("vth", "vth_move_mv", None, 6.25, "row vth_hold"),
 ]
@@ -188,6 +189,7 @@ COLUMNS = [("stb", "pm_deg", "pm (deg)"), ("startup", "ib_ua", "start (uA)"),
            ("comp", "iavg_ua", "comp (uA)"), ("steer", "bus_move_mv", "bus (mV)"),
            ("steer", "q_pair_fc", "q_pair (fC)"), ("steer", "t_on_err_ps", "t_on_err (ps)"),
            ("steer", "t_clk_cur_ns", "CLK to I (ns)"), ("steer", "trim_step_min", "trim step min"),
+           ("steer", "casc_margin_mv", "cascode margin (mV)"),
            ("ratio", "ratio_err_pct", "ratio (%)"), ("vth", "vth_move_mv", "VTH move (mV)")]
 
 

@@ -84,7 +84,7 @@ GOOD = {"stb": {"pm_deg": 62.0}, "startup": {"ib_ua": 6.0, "vcas_drop_v": 0.75},
         "brownout": {"ib_ua": 6.0, "t_recover_us": 0.8},
         "comp": {"t_dec_ns": 1.5, "iavg_ua": 20.0},
         "steer": {"bus_move_mv": 3.0, "q_pair_fc": 0.1, "t_on_err_ps": 10.0, "t_clk_cur_ns": 0.8,
-                  "trim_step_min": 0.99},
+                  "trim_step_min": 0.99, "casc_margin_mv": 80.0},
         "ratio": {"ratio_err_pct": 0.01}, "vth": {"vth_move_mv": 2.0}}
 
 
