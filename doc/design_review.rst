@@ -244,6 +244,23 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        --corner ff_wcs_hot_1v32|ff_bcs_hot_1v32`` (schematic): 21.38 / 21.77 uA.
        ``signoff sim signoff/kiestep.toml comp --corner tt|fast --samples 20``: sigma 1.05 / 1.56 mV,
        18.9 uA at tt; t_dec_ns 1.88 ns at slow; ``noise`` at tt (0.142 mV).
+   * - S16
+     - (found in design, at the crossings) The coarse cascode of the source array left saturation
+       at ss, 105 C, 1.08 V (Vsd 70 mV against a Vdsat of 155 mV with VCAS 0.82 V below VDDA),
+       because the DC bus sits at VG plus the coarse switch's Vsg, 0.57 to 0.71 V over the
+       crossings.
+     - moderate
+     - Coarse steering pair W 12 L 0.25 um (was W 4 L 0.5 um), sized from the gm/ID tables, which
+       lowers the bus by 84 to 125 mV and keeps the switch saturated. A 2.7 fF MIM capacitor on X,
+       driven against the coarse gate, takes back part of the wider gate's kick so CLK-to-current
+       stays under 1 ns. The off switch's leakage into X at fast grows from 0.15 to 0.41 nA.
+     - ``steer`` bench, casc_margin_mv (Vsd less the model's vdss), judged at the 16 crossings by
+       ``make crossings``. ``signoff sim signoff/kiestep.toml steer --corner tt|slow|fast``: 223 /
+       143 / 298 mV (was 119 / 60 / 174), CLK-to-current 0.71 / 0.78 / 0.72 ns, charge per pair
+       -0.20 / -0.20 / -0.34 fC, bus moves 4.7 / 3.9 / 6.4 mV. ``signoff sim
+       build/crossings/sweep.toml steer --corner ss_wcs --at vdd=1.08 --at temp=105`` (schematic):
+       89 mV (was -31 mV), and 29 mV with ``--at vcas_drop=0.82`` (was -85 mV). ``ratio`` at slow:
+       0.0004 % (was 0.0067 %).
 
 Interface changes made during design
 ------------------------------------

@@ -8,10 +8,17 @@
 * leaves saturation.
 
 * ---- coarse steering
-* W 4 um keeps the gate's pull on the DC bus small at turn-on
-xcoarse_to_x    X GC1 DC VDDA sg13_lv_pmos w=4u l=0.5u ng=1
+* W 12 L 0.25 um runs at gm/ID 15 to 20, so its Vsg and the DC bus sit 90 to 130 mV lower than
+* with W 4 L 0.5 um and the coarse cascode stays saturated at ss, 105 C, 1.08 V. At L 0.25 um
+* gm/gds is still about 40, so the bus moves under 10 mV between X and VSSA.
+xcoarse_to_x    X GC1 DC VDDA sg13_lv_pmos w=12u l=0.25u ng=3
 * twin to VSSA, the same Vsg
-xcoarse_to_vssa VSSA GC0 DC VDDA sg13_lv_pmos w=4u l=0.5u ng=1
+xcoarse_to_vssa VSSA GC0 DC VDDA sg13_lv_pmos w=12u l=0.25u ng=3
+* The wide gate's kick into X at each edge put CLK-to-current at 1.03 ns at slow. This capacitor
+* (2.7 fF) swings against GC1 and takes back about 3 fC of it, which gives 0.78 ns. It is a MIM
+* because a PMOS capacitor there added 0.17 nA of leakage into X at fast.
+xcoarse_cancel     X GC1B cap_cmim w=1.3u l=1.3u
+xcoarse_cancel_inv GC1B GC1 VDDA VSSA sg13g2_inv_1
 xcoarse_inv      CENB CEN VDDA VSSA sg13g2_inv_1
 xcoarse_nor_x    GC1 CEN GC0 VDDA VSSA sg13g2_nor2_1
 xcoarse_nor_vssa GC0 CENB GC1 VDDA VSSA sg13g2_nor2_1

@@ -173,10 +173,13 @@ A unit is two PMOS of W 4 um, L 10 um in series (gm/ID 10 at ss, -40 C), which g
 in triode at fast, and narrower ones leave the unit below 0.2 V of Vsd at slow.
 
 Every steering switch is a PMOS with its bulk at VDDA and its on-gate at VSSA. The body effect
-(source at the bus, 0.47 to 0.68 V) raises its |Vt| above VG at tt, slow and fast, so the switch
+(source at the bus, 0.47 to 0.59 V) raises its |Vt| above VG at tt, slow and fast, so the switch
 stays saturated and the bus sits at its Vsg whether it drains to X or to VSSA. Only DIBL moves the
-bus, by 2.7 to 4.7 mV. The C_r reset switch is about 5 kohm at slow (tau 5 ns), and a to-DC trim
-switch drops a few mV at 0.39 uA.
+bus, by 3.9 to 6.4 mV. The coarse pair is W 12 L 0.25 um, wide enough at 12.5 uA that the DC bus
+stays low and the coarse cascode keeps 29 mV of Vsd above its Vdsat at ss, 105 C, 1.08 V with VCAS
+0.82 V below VDDA. A 2.7 fF MIM capacitor on X, switched against the coarse gate, takes back part
+of that gate's kick, which keeps CLK-to-current under 0.8 ns. The C_r reset switch is about 5 kohm
+at slow (tau 5 ns), and a to-DC trim switch drops a few mV at 0.39 uA.
 
 ### Testbenches
 

@@ -106,6 +106,21 @@ Source array and steering (`spice/kiestep_srcarray.spice`, `spice/kiestep_steer.
   voltage would make the split exact.
 - **Open: fine on-time error -107 ps at slow against 50 ps.** The fine pair's fixed edge charge
   (-0.045 fC) over 0.39 uA; in charge it is 0.012 LSB, inside the 1 fC charge budget.
+- **Coarse cascode in triode at ss, 105 C, 1.08 V (a crossing).** With VCAS 0.82 V below VDDA, as
+  the bias gives it there, the cascode had 70 mV of Vsd against a Vdsat of 155 mV (margin -85 mV,
+  or -31 mV with the benches' 0.75 V). Cause: the DC bus sits at VG plus the coarse switch's Vsg,
+  and the W 4 L 0.5 um switch ran at gm/ID 8 to 11, which put the bus at 0.60 to 0.68 V at the
+  sign-off corners. Fix: the coarse pair is W 12 L 0.25 um (gm/ID 15 to 20), and the bus comes down
+  by 84 to 125 mV. The steer bench prints the margin as casc_margin_mv, with Vdsat read as the
+  model's vdss, and the crossings judge it. It is 223 / 143 / 298 mV at tt / slow / fast (was 119 /
+  60 / 174), at least 89 mV at the 16 crossings and 29 mV at ss, 105 C, 1.08 V with VCAS 0.82 V
+  below VDDA. The wider gate kicked more charge into X and CLK-to-current reached 1.03 ns at slow,
+  so a 2.7 fF MIM capacitor on X, driven from GC1 through an inverter, takes part of it back.
+  CLK-to-current is then 0.71 / 0.78 / 0.72 ns, and the charge per pair -0.20 / -0.20 / -0.34 fC
+  (spread 0.14 fC, was 0.24). A PMOS capacitor driven from GC0 slowed the make-before-break edge
+  and moved the charge per pair by +0.2 to +0.5 fC at slow, and one driven from GC1 added 0.17 nA
+  of leakage into X at fast. Open: the off switch's leakage into X grows with its width, from 0.15
+  to 0.41 nA at fast.
 
 Whole circuit (`spice/kiestep_core.spice`, conversion at typical):
 
