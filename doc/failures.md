@@ -120,7 +120,8 @@ Source array and steering (`spice/kiestep_srcarray.spice`, `spice/kiestep_steer.
   (spread 0.14 fC, was 0.24). A PMOS capacitor driven from GC0 slowed the make-before-break edge
   and moved the charge per pair by +0.2 to +0.5 fC at slow, and one driven from GC1 added 0.17 nA
   of leakage into X at fast. Open: the off switch's leakage into X grows with its width, from 0.15
-  to 0.41 nA at fast.
+  to 0.41 nA at fast. In the crossings run it moves the nominal ratio at 105 C from about 0.04 % to
+  0.06 .. 0.10 %, while at -40 C the ratio error falls below 0.004 %.
 
 Whole circuit (`spice/kiestep_core.spice`, conversion at typical):
 

@@ -1,6 +1,6 @@
 # Crossings: each block's shortest bench outside the sign-off corners
 
-Made by `make crossings` (`python3 -m kiestep.crossings`) on 2026-12-23 at commit 275d439, from the schematic netlists. For each pair of transistor and passive corners (res, cap and hbt together) it ran
+Made by `make crossings` (`python3 -m kiestep.crossings`) on 2026-12-23 at commit 8a97944, from the schematic netlists. For each pair of transistor and passive corners (res, cap and hbt together) it ran
 
 ```
 signoff sim build/crossings/sweep.toml stb startup brownout comp steer ratio vth --corner ss_wcs --at vdd=1.08,1.32 --at temp=-40,105
@@ -8,24 +8,24 @@ signoff sim build/crossings/sweep.toml stb startup brownout comp steer ratio vth
 
 where `build/crossings/sweep.toml` holds the four corners ss_wcs, ss_bcs, ff_wcs and ff_bcs with the library and simulator settings of `signoff/kiestep.toml`. The ratio figure is the nominal sample (no mismatch). A figure marked miss is outside its bound, and one marked close lies within 5% of the bound's span from it.
 
-| process | passives | temp (C) | vdd (V) | pm (deg) | start (uA) | VDDA - VCAS (V) | after dip (uA) | recovery (us) | t_dec (ns) | comp (uA) | bus (mV) | q_pair (fC) | t_on_err (ps) | CLK to I (ns) | trim step min | ratio (%) | VTH move (mV) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | wcs | -40 | 1.08 | 74.26 | 5.253 | 0.7101 | 5.253 | 0.8209 | 1.816 | 19.47 | 2.741 | 0.1256 | 18.35 | 0.8082 | 0.992 | 0.006174 | 1.333 |
-| ss | wcs | -40 | 1.32 | 68.77 | 6.025 | 0.7411 | 6.025 | 0.8004 | 0.9838 | 22.23 | 3.41 | -0.04634 | 0.8898 | 0.7255 | 0.9919 | 0.002385 | 1.479 |
-| ss | wcs | 105 | 1.08 | 82.69 | 10.29 | 0.818 (miss) | 10.29 | 0.7957 | 2.098 | 20.34 | 2.943 | 0.03781 | 9.428 | 0.8278 | 0.943 | 0.04618 | 2.009 |
-| ss | wcs | 105 | 1.32 | 80.11 | 11.53 | 0.863 (miss) | 11.53 | 0.7852 | 1.296 | 22.92 | 3.665 | 0.01226 | 4.982 | 0.7482 | 0.992 | 0.03511 | 2.233 |
-| ss | bcs | -40 | 1.08 | 75.11 | 6.787 | 0.7091 | 6.787 | 0.8261 | 1.607 | 19.7 | 2.731 | 0.1119 | 18.06 | 0.8077 | 0.992 | 0.006176 | 1.887 |
-| ss | bcs | -40 | 1.32 | 71.72 | 7.804 | 0.7383 | 7.804 | 0.8086 | 0.9351 | 22.52 | 3.399 | -0.03239 | 2.107 | 0.725 | 0.9919 | 0.002385 | 2.099 |
-| ss | bcs | 105 | 1.08 | 75.41 | 13.19 | 0.8228 (miss) | 13.19 | 0.8048 | 1.885 | 20.59 | 2.932 | 0.02951 | 8.764 | 0.8276 | 0.943 | 0.04618 | 2.644 |
-| ss | bcs | 105 | 1.32 | 74.45 | 14.81 | 0.8678 (miss) | 14.81 | 0.7904 | 1.236 | 23.25 | 3.653 | 0.007261 | 4.581 | 0.7479 | 0.992 | 0.03511 | 3.037 |
-| ff | wcs | -40 | 1.08 | 70.49 | 6.135 | 0.6481 (miss) | 6.135 | 0.7538 | 1.186 | 21.12 | 3.317 | -0.02902 | 1.172 | 0.7161 | 0.9854 | 0.003115 | 1.563 |
-| ff | wcs | -40 | 1.32 | 66.6 | 6.832 | 0.6752 (miss) | 6.832 | 0.7436 | 0.7565 | 24.09 (close) | 4.15 | -0.1208 | -7.284 | 0.6901 | 0.9936 | 0.001961 | 1.697 |
-| ff | wcs | 105 | 1.08 | 79.69 | 11.57 | 0.7559 | 11.57 | 0.7266 | 1.503 | 22.17 | 3.765 | -0.1508 | -9.924 | 0.737 | 0.9218 | 0.03897 | 3.062 |
-| ff | wcs | 105 | 1.32 | 76.68 | 12.67 | 0.7931 | 12.67 | 0.7288 | 1.043 | 25.02 (miss) | 4.741 | -0.1183 | -7.908 | 0.7074 | 0.9958 | 0.04234 | 3.317 |
-| ff | bcs | -40 | 1.08 | 72.41 | 7.865 | 0.6426 (miss) | 7.865 | 0.764 | 1.068 | 21.39 | 3.305 | -0.02857 | 1.309 | 0.7156 | 0.9854 | 0.003111 | 2.196 |
-| ff | bcs | -40 | 1.32 | 70.03 | 8.779 | 0.6679 (miss) | 8.779 | 0.7553 | 0.7202 | 24.42 (close) | 4.136 | -0.1168 | -7.067 | 0.6894 | 0.9936 | 0.001963 | 2.386 |
-| ff | bcs | 105 | 1.08 | 73.62 | 14.72 | 0.7557 | 14.72 | 0.7349 | 1.362 | 22.47 | 3.748 | -0.1533 | -10.13 | 0.7366 | 0.9218 | 0.03897 | 3.974 |
-| ff | bcs | 105 | 1.32 | 72.45 | 16.15 | 0.7922 | 16.15 | 0.7361 | 0.9964 | 25.41 (miss) | 4.721 | -0.1151 | -7.747 | 0.7069 | 0.9958 | 0.04236 | 4.427 |
+| process | passives | temp (C) | vdd (V) | pm (deg) | start (uA) | VDDA - VCAS (V) | after dip (uA) | recovery (us) | t_dec (ns) | comp (uA) | bus (mV) | q_pair (fC) | t_on_err (ps) | CLK to I (ns) | trim step min | cascode margin (mV) | ratio (%) | VTH move (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | wcs | -40 | 1.08 | 74.26 | 5.253 | 0.7101 | 5.253 | 0.8209 | 1.884 | 16.67 | 3.922 | -0.1503 | -3.835 | 0.755 | 0.992 | 143.4 | -0.0001614 | 1.333 |
+| ss | wcs | -40 | 1.32 | 68.77 | 6.025 | 0.7411 | 6.025 | 0.8004 | 1.045 | 19.08 | 4.983 | -0.2475 | -15.21 | 0.6674 | 0.9919 | 353.3 | 0.000131 | 1.48 |
+| ss | wcs | 105 | 1.08 | 82.69 | 10.29 | 0.818 (miss) | 10.29 | 0.7957 | 2.134 | 17.36 | 4.073 | -0.09663 | -1.338 | 0.7487 | 0.9922 | 88.75 | 0.06359 | 2.009 |
+| ss | wcs | 105 | 1.32 | 80.11 | 11.53 | 0.863 (miss) | 11.53 | 0.7852 | 1.347 | 19.64 | 5.173 | -0.1838 | -10.71 | 0.6752 | 0.9838 | 297 | 0.07695 | 2.233 |
+| ss | bcs | -40 | 1.08 | 75.11 | 6.787 | 0.7091 | 6.787 | 0.8261 | 1.662 | 16.89 | 3.909 | -0.1372 | -2.882 | 0.7992 | 0.992 | 143.4 | -0.0001675 | 1.887 |
+| ss | bcs | -40 | 1.32 | 71.72 | 7.804 | 0.7383 | 7.804 | 0.8086 | 0.9716 | 19.36 | 4.968 | -0.2154 | -12.54 | 0.7168 | 0.9919 | 353.3 | 0.0001311 | 2.099 |
+| ss | bcs | 105 | 1.08 | 75.41 | 13.19 | 0.8228 (miss) | 13.19 | 0.8048 | 1.918 | 17.62 | 4.058 | -0.04338 | 3.027 | 0.7909 | 0.9922 | 88.76 | 0.06359 | 2.644 |
+| ss | bcs | 105 | 1.32 | 74.45 | 14.81 | 0.8678 (miss) | 14.81 | 0.7904 | 1.255 | 19.96 | 5.157 | -0.1348 | -6.79 | 0.7257 | 0.9838 | 297 | 0.07695 | 3.037 |
+| ff | wcs | -40 | 1.08 | 70.49 | 6.135 | 0.6481 (miss) | 6.135 | 0.7538 | 1.177 | 18.02 | 4.44 | -0.1875 | -11.63 | 0.6785 | 0.9936 | 140.3 | 0.002545 | 1.563 |
+| ff | wcs | -40 | 1.32 | 66.6 | 6.832 | 0.6752 (miss) | 6.832 | 0.7436 | 0.7558 | 20.61 | 5.646 | -0.2699 | -19.25 | 0.6489 | 0.9854 | 350.3 | 0.003845 | 1.697 |
+| ff | wcs | 105 | 1.08 | 79.69 | 11.57 | 0.7559 | 11.57 | 0.7266 | 1.476 | 18.87 | 4.986 | -0.1402 | -8.97 | 0.6728 | 0.9876 | 89.72 | 0.08271 | 3.062 |
+| ff | wcs | 105 | 1.32 | 76.68 | 12.67 | 0.7931 | 12.67 | 0.7288 | 1.031 | 21.38 | 6.387 | -0.2863 | -21.41 | 0.6558 | 0.9875 | 298.2 | 0.1027 | 3.317 |
+| ff | bcs | -40 | 1.08 | 72.41 | 7.865 | 0.6426 (miss) | 7.865 | 0.764 | 1.063 | 18.3 | 4.424 | -0.2061 | -12.92 | 0.7192 | 0.9936 | 140.3 | 0.002543 | 2.196 |
+| ff | bcs | -40 | 1.32 | 70.03 | 8.779 | 0.6679 (miss) | 8.779 | 0.7553 | 0.7195 | 20.96 | 5.629 | -0.2573 | -18.23 | 0.6989 | 0.9854 | 350.3 | 0.003854 | 2.386 |
+| ff | bcs | 105 | 1.08 | 73.62 | 14.72 | 0.7557 | 14.72 | 0.7349 | 1.343 | 19.18 | 4.965 | -0.1065 | -6.358 | 0.7137 | 0.5843 | 89.74 | 0.08271 | 3.974 |
+| ff | bcs | 105 | 1.32 | 72.45 | 16.15 | 0.7922 | 16.15 | 0.7361 | 0.9862 | 21.77 | 6.362 | -0.2896 | -21.77 | 0.7065 | 0.9875 | 298.2 | 0.1026 | 4.427 |
 
 | crossing | figure | value | verdict | bound |
 |---|---|---|---|---|
@@ -35,12 +35,8 @@ where `build/crossings/sweep.toml` holds the four corners ss_wcs, ss_bcs, ff_wcs
 | ss bcs, 105 C, 1.32 V | startup.vcas_drop_v | 0.8678 | miss | VCAS budget, VDDA - 0.75 V +- 0.06 V |
 | ff wcs, -40 C, 1.08 V | startup.vcas_drop_v | 0.6481 | miss | VCAS budget, VDDA - 0.75 V +- 0.06 V |
 | ff wcs, -40 C, 1.32 V | startup.vcas_drop_v | 0.6752 | miss | VCAS budget, VDDA - 0.75 V +- 0.06 V |
-| ff wcs, -40 C, 1.32 V | comp.iavg_ua | 24.09 | close | comparator budget, 25 uA |
-| ff wcs, 105 C, 1.32 V | comp.iavg_ua | 25.02 | miss | comparator budget, 25 uA |
 | ff bcs, -40 C, 1.08 V | startup.vcas_drop_v | 0.6426 | miss | VCAS budget, VDDA - 0.75 V +- 0.06 V |
 | ff bcs, -40 C, 1.32 V | startup.vcas_drop_v | 0.6679 | miss | VCAS budget, VDDA - 0.75 V +- 0.06 V |
-| ff bcs, -40 C, 1.32 V | comp.iavg_ua | 24.42 | close | comparator budget, 25 uA |
-| ff bcs, 105 C, 1.32 V | comp.iavg_ua | 25.41 | miss | comparator budget, 25 uA |
 
 ## Notes
 
@@ -66,6 +62,11 @@ running the ratio and steer benches with their VCAS source moved to the crossing
 scratch copy of the decks, not committed). At ss_bcs, 105 C, 1.08 V a drop of 0.87 V instead of
 0.75 V lowers the coarse current by 0.06 % and moves the nominal ratio error from 0.045 % to
 0.081 %. At ff_bcs, -40 C, 1.08 V a drop of 0.64 V moves it from 0.003 % to 0.006 %.
+
+The cascode margin is the coarse cascode's Vsd less its Vdsat with the benches' VCAS, 0.75 V below
+VDDA. With the bias's own value at ss, 105 C, 1.08 V (`--at vcas_drop=0.82` on the steer bench)
+it is 29 mV with wcs and 27 mV with bcs passives, and it was -85 mV with the W 4 L 0.5 um coarse
+switch.
 
 The brownout bench restarts at all 16 crossings. At ss the core current falls to 0.03 uA during
 the dip, and at ff the core still runs at 0.4 V (0.7 to 2.1 uA). The restart does not rely on the
