@@ -244,6 +244,21 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        --corner ff_wcs_hot_1v32|ff_bcs_hot_1v32`` (schematic): 21.38 / 21.77 uA.
        ``signoff sim signoff/kiestep.toml comp --corner tt|fast --samples 20``: sigma 1.05 / 1.56 mV,
        18.9 uA at tt; t_dec_ns 1.88 ns at slow; ``noise`` at tt (0.142 mV).
+   * - S16
+     - (found in design) Threshold comparator offset sigma 3.38 mV over 20 mismatch samples at tt,
+       where the model allows about -8 .. +9 mV at slow. Its W 4 L 0.5 um pair alone gave about
+       2.2 mV, and the latch reached the input through a preamp gain of about 4.
+     - moderate
+     - A W 16 L 0.25 um pair (the charge it moves onto C_r grows as L squared), a 7.5 uA tail with
+       80 kohm loads, NMOS diodes across the preamp outputs that keep the INN device saturated at
+       ff, 105 C, gate overlaps from INN to PA that return its Cgd charge, no load MIM, and
+       kiestep_comp's latch. Open: 2.37 mV against the 2.0 mV aimed at. Larger pairs met it but
+       lowered the threshold replica and loaded OUT, and the model lost codes at slow.
+     - threshold_offset (``compth``, 20 samples at tt, at most 2.67 mV). ``signoff sim
+       signoff/kiestep.toml compth --corner tt,fast --samples 20`` (schematic): sigma 2.37 /
+       3.33 mV (3.38 / 5.38 mV before), 21.96 uA at fast; t_dec_ns 1.61 ns at slow; ``vth`` at
+       tt / slow / fast: 2.29 / 1.81 / 2.90 mV; ``model`` at tt / slow / fast: DNL 0.377 /
+       0.374 / 0.255 LSB (0.128 / 0.249 / 0.130 before), 1.88 / 1.90 / 1.86 us.
 
 Interface changes made during design
 ------------------------------------

@@ -82,6 +82,31 @@ Bias and comparator (`spice/kiestep_bias.spice`, `spice/kiestep_comp.spice`):
   is 1.05 mV at tt and 1.56 mV at fast (was 1.07 and 2.05). The slow decision is 1.88 ns. The
   preamp's time constant grows from 6.3 to 8.6 ns at tt, which the model reads as tau_p. Open:
   the sigma at fast is still above 1.5 mV.
+- **Threshold comparator offset sigma 3.38 mV over 20 mismatch samples at tt** (benches/compth.sp),
+  where the model allows about -8 .. +9 mV at slow. Cause: the input pair (W 4 L 0.5 um) alone
+  gives about 2.2 mV, and the latch reached the input through a preamp gain of about 4. The pair
+  was small because the charge it moves onto C_r as OUT steers it moves VTH. We found that charge
+  to be mostly the pair's channel charge, which grows as L squared, and the charge through the
+  INN device's Cgd as PB swings. At ff, 105 C the tail carries 1.4 times its typical current, so
+  PB reached the tail, the INN device went into triode and the tail followed OUT (a W 16 L 0.25 um
+  pair with 94 kohm loads moved VTH 13.6 mV at fast). Fix: a W 16 L 0.25 um pair, a 7.5 uA tail
+  with 80 kohm loads (gain 7.9 at slow, was 4.3), NMOS diodes across PA and PB that keep the INN
+  device saturated, gate overlaps from INN to PA that return its Cgd charge, no load MIM (preamp
+  time constant 4.5 ns at slow, was 6.1), and kiestep_comp's latch. Sigma is then 2.37 mV at tt
+  and 3.33 mV at fast (was 5.38), vth_hold 2.29 / 1.81 / 2.90 mV at tt / slow / fast (was 2.15 /
+  1.33 / 4.43), the slow decision 1.61 ns and the current 21.96 uA at ff, 105 C, 1.32 V (21.60 uA
+  with wcs passives). The model gives DNL 0.377 / 0.374 / 0.255 LSB at tt / slow / fast (was
+  0.128 / 0.249 / 0.130) and 1.88 / 1.90 / 1.86 us (was 1.89 / 1.91 / 1.87). At slow the lower
+  threshold costs the DNL, and at tt the OUT level after the coarse pair (0.13 mV lower, read as
+  0.8 fC more charge per coarse pair), which the larger pair's gate and kickback on OUT move.
+  Open: sigma above the 2.0 mV aimed at. Three attempts at it, each run with the vth bench and
+  the model at slow (schematic): (1) a W 32 L 0.25 um pair gave 1.81 mV at tt and 2.75 mV at
+  fast with vth_hold 4.04 mV, but its gate charge lowered the threshold replica by 2.2 mV and its
+  load on OUT lengthened the integrator's lag, so the model showed DNL 1.0 LSB and 6 missing codes
+  at slow. (2) A W 24 um pair with the PB-side overlaps gated from VDDA, to take them off OUT,
+  still gave DNL 0.75 LSB. (3) The W 16 um pair above, whose threshold is 0.8 mV lower than
+  before at slow, costs the model one step of its 1/8 LSB sweep. A latch of twice the area gave
+  1.44 mV with the W 32 um pair but drew 27.6 uA at ff, 105 C, 1.32 V.
 
 Source array and steering (`spice/kiestep_srcarray.spice`, `spice/kiestep_steer.spice`):
 
