@@ -159,12 +159,13 @@ make-before-break, and the closing reset switch absorbs it.
 
 ### Threshold comparator
 
-The input pair of kiestep_compth (W 4 um, L 0.5 um) puts about 20 fF of gate on the held VTH,
-against 0.27 pF for the zero-crossing comparator's pair. Its offset, about 2 mV sigma, moves only
-the coarse threshold. The 60 kohm rppd loads set the preamp's output common mode at 0.3 V, so the
-latch's PMOS inputs get about 0.8 V of |Vgs|, and rppd spreads 10 % over corners where rhigh would
-spread 44 %. The 80 fF load capacitors give the preamp a pole of about 6 ns, which bounds the
-noise at 0.15 mV rms. The inverters after the latch trip at about 0.7 VDDA.
+kiestep_compth compares OUT with VTH, which is held on C_r with nothing else driving it, so its
+input pair must move as little charge onto C_r as it can. The channel charge that the pair moves
+as OUT steers the tail grows as L squared, so the pair takes its matching area in width (W 16 um,
+L 0.25 um). NMOS diodes across the preamp outputs stop the INN device from entering triode at ff,
+105 C, where the tail carries 1.4 times its typical current, and gate overlaps from INN to PA
+return the charge that its Cgd takes. The 7.5 uA tail and 80 kohm rppd loads give a preamp gain
+of about 6.5 (7.9 at slow), and the latch is the zero-crossing comparator's.
 
 ### Source array and steering
 
