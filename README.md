@@ -55,8 +55,12 @@ model, whose parameters are simulated at the corner with the extracted array.
 Each die is trimmed at its corner's process, at 1.2 V and 27 C, and holds that trim at the corner.
 
 **The macro is not complete.** Rows not yet met and parts not yet built stand in `signoff/pending`,
-which CI prints, and a verdict line of SIGNOFF PASS does not cover them. The release runs are
-recorded below.
+which CI prints, and a verdict line of SIGNOFF PASS does not cover them. They are: VDDA - VCAS at
+eight crossings (row vcas_crossing, out of reach with this generator after three recorded attempts,
+`doc/runs/vcas_attempt_*.md`), the zero-crossing comparator's offset spread at fast (1.56 mV
+sigma, where its row judges tt), the threshold comparator's offset spread at fast (3.33 mV sigma,
+where its row judges tt), and CI's own time, which is too long for a 2-core machine. The release
+runs are recorded below.
 
 ![One conversion at typical](doc/img/conversion_95_tt.png)
 
