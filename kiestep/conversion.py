@@ -169,7 +169,9 @@ def parse(log):
 def run_ngspice(workdir, deck_name, text, pdk_root, timeout_s, error, bad=()):
     """Write deck_name (and a .spiceinit) in workdir, run ngspice on it with one thread, keep its
     log beside it, and return the log; raise `error` on a time-out, a non-zero exit, or an error
-    line in the log (a failed meas among them)."""
+    line in the log (a failed meas among them). With timeout_s None the run has no wall-clock
+    limit of its own: under signoff the bench's `minutes` bound it, and a wall-clock limit per
+    deck fails runs on a loaded machine."""
     os.makedirs(workdir, exist_ok=True)
     with open(os.path.join(workdir, ".spiceinit"), "w") as f:
         f.write(spiceinit(pdk_root))
@@ -222,7 +224,7 @@ LOGIC = "kiestep_ctrl.vvp"
 WAVE = "wave.txt"
 
 
-def run(workdir, header, netlist, vvp, x, trim, vdd, temp, pdk_root, timeout_s=900, dut=None,
+def run(workdir, header, netlist, vvp, x, trim, vdd, temp, pdk_root, timeout_s=None, dut=None,
         wave=None):
     """Run one conversion in workdir; returns its figures or raises ConversionError.
 

@@ -58,7 +58,7 @@ def parse(log, need, pattern=FIGURE):
     return found
 
 
-def run_deck(workdir, name, text, need, pdk_root, timeout_s=600):
+def run_deck(workdir, name, text, need, pdk_root, timeout_s=None):
     """Run one filled deck in workdir/name/ (one ngspice thread); returns its figures."""
     wd = os.path.join(workdir, name)
     log = conversion.run_ngspice(wd, "deck.sp", text, pdk_root, timeout_s, ParamError,

@@ -246,6 +246,12 @@ Sign-off:
   looked for CTH's first fall any time after 1140 ns, so a fall at the second reset (1475 ns)
   passed. Found by tests/test_vth_measure.py, which runs the bench's measure on sources with known
   answers. Fix: the fall must come before the rundown ends (1310 ns).
+- **A CI run failed with conversions that timed out.** A release run of the whole converter ran
+  beside CI on the same 8 cores (load about 20), and a conversion of the adc bench passed the
+  900 s wall-clock limit that kiestep/conversion.py set for each deck. The limit was in seconds,
+  so it judged the machine's load, not the circuit. Fix: the decks have no wall-clock limit of
+  their own; signoff's `minutes` for each bench bound them, and the heavy runs are not started side
+  by side.
 
 Main job, stability bench and crossings:
 
