@@ -80,6 +80,41 @@ come from the behavioural model, whose parameters are simulated at each corner w
 source array.
 
 <!-- results table: begin -->
+<!-- written by tools/results_table.py from build/signoff/*/spec/values.csv -->
+Figures of CI on c211c1f (`signoff run` of each configuration).
+
+| configuration | row | limit | tt | slow | fast | other | netlist |
+|---|---|---|---|---|---|---|---|
+| kiestep | conv5_tt | -2 .. 2 LSB | -0.35 |  |  |  | schematic |
+| kiestep | conv95_tt | -2 .. 2 LSB | -0.15 |  |  |  | schematic |
+| kiestep | conv5 | -3 .. 3 LSB | -0.35 | 0.4 | -0.1 |  | schematic |
+| kiestep | conv95 | -3 .. 3 LSB | -0.15 | 0.6 | 0.1 |  | schematic |
+| kiestep | t95 | <= 2 us | 1.59 | 1.6 | 1.59 |  | schematic |
+| kiestep | iavdd | <= 240 uA | 129.6 |  |  |  | schematic |
+| kiestep | agree5 | <= 1 LSB | 0 | 0 | 0 |  | schematic |
+| kiestep | agree95 | <= 1 LSB | 0 | 0 | 0 |  | schematic |
+| kiestep | pm | >= 55 deg | 76.17 | 74.26 | 72.45 |  | schematic |
+| kiestep | bias_start | >= 1 uA | 9.448 | 5.253 | 16.15 |  | schematic |
+| kiestep | ratio_mc | >= 0.95  |  |  |  | slow, mean of 100 samples: 1 | schematic |
+| kiestep | logic_bench | <= 0  | 0 |  |  |  | configured |
+| kiestep | logic_reset | <= 0  | 0 |  |  |  | configured |
+| kiestep | flow_drc | <= 0  | 0 |  |  |  | configured |
+| kiestep | flow_slack | >= 0 ns | 0.092 |  |  |  | configured |
+| kiestep | model_dnl | <= 0.5 (stretch) LSB | 0.2522 | 0.3739 | 0.1295 |  | schematic |
+| kiestep | noise | <= 0.3 (stretch) LSB | 0.2253 | 0.1941 | 0.2705 |  | schematic |
+| kiestep | comp_offset | <= 1.5 mV |  |  |  | tt, sigma of 20 samples: 1.052 | schematic |
+| kiestep | threshold_offset | <= 2.67 mV |  |  |  | tt, sigma of 20 samples: 2.374 | schematic |
+| kiestep | vth_hold | <= 6.25 mV | 2.289 | 1.806 | 2.897 |  | schematic |
+| kiestep | vth_reset | <= 1 mV | 0.0026 | 0.0777 | 0.0032 |  | schematic |
+| kiestep | brownout | >= 1 uA | 9.448 | 5.253 | 16.15 |  | schematic |
+| kiestep | model_t_max | <= 2 us | 1.88 | 1.9 | 1.86 |  | schematic |
+| kiestep | model_missing | <= 0  | 0 | 0 | 0 |  | schematic |
+| kiestep | model_inl | <= 1 (stretch) LSB | 0.2666 | 0.4084 | 0.3088 |  | schematic |
+| kiestep | model_noise | <= 0.3 (stretch) LSB | 0.2263 | 0.2028 | 0.2577 |  | schematic |
+| srcarray | array_ratio | <= 1 % | 0.002057 | 0.006514 | 0.007044 |  | extracted |
+| crossings | pm_crossing | >= 55 deg |  |  |  | ss_wcs_cold_1v32: 68.77; ff_wcs_cold_1v32: 66.6 | schematic |
+| crossings | vcas_crossing | 0.69 .. 0.81 V |  |  |  | ss_wcs_hot_1v08: 0.818; ss_wcs_hot_1v32: 0.863; ss_bcs_hot_1v08: 0.8228; ss_bcs_hot_1v32: 0.8678; ff_wcs_cold_1v08: 0.6481; ff_wcs_cold_1v32: 0.6752; ff_bcs_cold_1v08: 0.6426; ff_bcs_cold_1v32: 0.6679 | schematic |
+| crossings | comp_crossing | <= 25 uA |  |  |  | ff_wcs_hot_1v32: 21.38; ff_bcs_hot_1v32: 21.77 | schematic |
 <!-- results table: end -->
 
 ## Curves
