@@ -106,7 +106,18 @@ runs are recorded below.
 
 ## Release
 
-RELEASE_PLACEHOLDER
+`signoff run signoff/NAME.toml --release` was run on each configuration at commit c211c1f, in a
+clone beside the shared folder so that the lock check could run (2026-12-24):
+
+| configuration | verdict | note |
+|---|---|---|
+| srcarray | SIGNOFF PASS | lock, pex, LVS, spec, DRC and faults passed |
+| crossings | SIGNOFF OPEN | vcas_crossing is unmet and recorded as out of reach (`doc/runs/vcas_attempt_1.md` to `_3.md`) |
+| kiestep | SIGNOFF PASS | lock passed, 22 of 22 rows, 5 of 5 faults |
+
+These verdicts do not make a release. The project's own open items in `signoff/pending` (the two
+offset spreads at fast and CI's time) are not read by signoff, and the specification allows no
+release while one stands. The macro is not complete.
 
 ## Two commands on a fresh machine
 
