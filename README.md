@@ -116,7 +116,7 @@ clone beside the shared folder so that the lock check could run (2026-12-24):
 | kiestep | SIGNOFF PASS | lock passed, 22 of 22 rows, 5 of 5 faults |
 
 These verdicts do not make a release. The project's own open items in `signoff/pending` (the two
-offset spreads at fast and CI's time) are not read by signoff, and the specification allows no
+offset spreads at fast and CI's time) did not stop these runs, and the specification allows no
 release while one stands. The macro is not complete.
 
 ## Two commands on a fresh machine
