@@ -221,10 +221,15 @@ def counts_many(params, xs, trim):
     return nc, nf, ovr.astype(int)
 
 
+def raw_code(nc, nf):
+    """The raw code the logic registers from its counts: FINE_PER_COARSE Nc + Nf."""
+    return constants.FINE_PER_COARSE * nc + nf
+
+
 def predict_many(params, xs, trim):
-    """Raw codes FINE_PER_COARSE Nc + Nf and OVR flags of inputs xs (fractions of full scale)."""
+    """Raw codes and OVR flags of inputs xs (fractions of full scale) at trim."""
     nc, nf, ovr = counts_many(params, xs, trim)
-    return constants.FINE_PER_COARSE * nc + nf, ovr
+    return raw_code(nc, nf), ovr
 
 
 def predict(params, x, trim):

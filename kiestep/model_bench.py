@@ -40,7 +40,7 @@ def sweep(params, trim=TRIM, per_lsb=PER_LSB):
     noise_lsb) and of the code table (widths, dnl, inl as {code: value}, missing)."""
     xs = sweep_inputs(per_lsb)
     nc, nf, ovr = model.counts_many(params, xs, trim)
-    codes = constants.LSB_PER_COARSE * nc + nf
+    codes = model.raw_code(nc, nf)
     t_us = (constants.OVERHEAD_CYCLES + nc + nf) * params["t_clk"] * 1e6
     widths = model.code_widths(codes, per_lsb)
     dnl = model.dnl(widths)
@@ -87,9 +87,9 @@ def main():
     t1 = time.time()
     try:
         s = sweep(p)
-        c5, _ = model.predict(p, 0.05, TRIM)
-        c95, _ = model.predict(p, 0.95, TRIM)
-        n95 = float(model.noise_estimate(p, *model.counts_many(p, [0.95], TRIM)[:2])[0])
+        nc, nf, _ = model.counts_many(p, [0.05, 0.95], TRIM)
+        c5, c95 = (int(c) for c in model.raw_code(nc, nf))
+        n95 = float(model.noise_estimate(p, nc, nf)[1])
     except model.ModelError as e:
         fail(f"model failed: {e}")
     write_tables(workdir, s)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The datasheet's curves, drawn from the run folders that `make test` and `make convert` leave.
 
-    python3 tools/datasheet_plots.py --run "CI on abc1234" [--build build] [--out doc/img]
+    PYTHONPATH=. python3 tools/datasheet_plots.py --run "CI on abc1234" [--build build] [--out doc/img]
 
 The PNGs it writes are generated files, committed with this generator.
 """
@@ -14,11 +14,11 @@ import sys
 
 import numpy as np
 
+from kiestep import conversion, model_params
+
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "#1f77b4", "slow": "#d62728", "fast": "#2ca02c"}
 CONVERSION_DIR = re.compile(r"^conv_x(\d+\.\d+)_t(\d+)_v(\d+(?:\.\d+)?)_T(-?\d+(?:\.\d+)?)$")
-KIESTEP_FIGURE = re.compile(r"^KIESTEP (\w+) = (\S+)\s*$")
-BENCH_FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 WAVE_NAMES = ("out", "vg", "vth", "rstn", "win", "cen", "fen", "done")
 
 
@@ -28,17 +28,8 @@ class PlotError(RuntimeError):
 
 def read_table(path, need):
     """Rows of a CSV file as dicts of floats; every column in need must be there."""
-    if not os.path.exists(path):
-        raise PlotError(f"{path} is missing")
-    with open(path, newline="") as f:
-        rows = list(csv.DictReader(f))
-    if not rows:
-        raise PlotError(f"{path} holds no rows")
-    missing = [k for k in need if k not in rows[0]]
-    if missing:
-        raise PlotError(f"{path} lacks columns {', '.join(missing)}")
     out = []
-    for n, row in enumerate(rows, 2):
+    for n, row in enumerate(read_table_raw(path, need), 2):
         try:
             out.append({k: float(row[k]) for k in need})
         except (TypeError, ValueError):
@@ -67,19 +58,6 @@ def read_table_raw(path, need):
     return rows
 
 
-def figures(text, pattern):
-    """{name: number} of every line that matches pattern; an unreadable number fails."""
-    out = {}
-    for line in text.splitlines():
-        m = pattern.match(line.strip())
-        if m:
-            try:
-                out[m.group(1)] = float(m.group(2))
-            except ValueError:
-                raise PlotError(f"unreadable figure in line {line.strip()!r}")
-    return out
-
-
 def conversions(adc_dir, corner):
     """The adc bench's conversions at one corner: (x, trim, vdd, temp, code, t_conv_us) each, from
     its run folders conv_x<X>_t<TRIM>_v<VDD>_T<TEMP>/conversion.log."""
@@ -91,9 +69,10 @@ def conversions(adc_dir, corner):
         log = os.path.join(path, "conversion.log")
         if not os.path.exists(log):
             raise PlotError(f"{log} is missing")
-        f = figures(open(log, errors="replace").read(), KIESTEP_FIGURE)
-        if "code" not in f or "t_conv_us" not in f:
-            raise PlotError(f"{log} lacks the code or the conversion time")
+        try:
+            f = conversion.parse(open(log, errors="replace").read())
+        except conversion.ConversionError as e:
+            raise PlotError(f"{log}: {e}")
         found.append((float(m.group(1)), int(m.group(2)), float(m.group(3)), float(m.group(4)),
                       int(f["code"]), f["t_conv_us"]))
     if not found:
@@ -105,9 +84,11 @@ def ratio_samples(ratio_dir, figure="ratio_err_pct"):
     """The ratio bench's figure of every mismatch sample (run folders *_sample_N/run.log)."""
     values = []
     for path in sorted(glob.glob(os.path.join(ratio_dir, "*_sample_*", "run.log"))):
-        f = figures(open(path, errors="replace").read(), BENCH_FIGURE)
-        if figure not in f:
-            raise PlotError(f"{path} lacks {figure}")
+        try:
+            f = model_params.parse(open(path, errors="replace").read(), [figure],
+                                   model_params.BENCH_FIGURE)
+        except model_params.ParamError as e:
+            raise PlotError(f"{path}: {e}")
         values.append(f[figure])
     if not values:
         raise PlotError(f"no mismatch samples under {ratio_dir}")
