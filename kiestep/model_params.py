@@ -58,12 +58,13 @@ def parse(log, need, pattern=FIGURE):
     return found
 
 
-def run_deck(workdir, name, text, need, pdk_root, timeout_s=None):
-    """Run one filled deck in workdir/name/ (one ngspice thread); returns its figures."""
+def run_deck(workdir, name, text, need, pattern=FIGURE, *, pdk_root, timeout_s=None):
+    """Run one filled deck in workdir/name/ (one ngspice thread); returns the figures it prints
+    as pattern matches them."""
     wd = os.path.join(workdir, name)
     log = conversion.run_ngspice(wd, "deck.sp", text, pdk_root, timeout_s, ParamError,
                                  bad=("no such vector",))
-    return parse(log, need, BENCH_FIGURE if name == "noise" else FIGURE)
+    return parse(log, need, pattern)
 
 
 def noise_deck(header, netlist_path):
@@ -101,7 +102,7 @@ def cap_size(netlist_text, subckt, instance):
 
 
 def decks(header_text, netlist_path, vdd, temp):
-    """The five runs: name -> (deck text, figures it must print)."""
+    """The six runs: name -> (deck text, figures it must print[, their pattern if not MODEL lines])."""
     header = conversion.corner_header(header_text, vdd, temp)
     netlist_text = open(netlist_path).read()
     c_w, c_l = cap_size(netlist_text, "kiestep_integ", "XCI")
@@ -130,7 +131,8 @@ def decks(header_text, netlist_path, vdd, temp):
                     rundown_need + ["avc_mv", "d1_mv", "d2_mv", "d3_mv", "d4_mv", "vc_mv",
                                     "avf_mv", "vf_mv"]),
         "noise": (noise_deck(header, netlist_path),
-                  ["noise_comp_uv", "noise_integ_uv", "noise_coarse_pa", "noise_fine_pa"]),
+                  ["noise_comp_uv", "noise_integ_uv", "noise_coarse_pa", "noise_fine_pa"],
+                  BENCH_FIGURE),
     }
 
 
@@ -140,7 +142,7 @@ def simulate(header_text, netlist_path, vdd, temp, workdir, pdk_root):
     order = ["rundown", "rundown0", "comp", "noise", "sources", "caps"]   # longest first
     out = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
-        futs = {pool.submit(run_deck, workdir, n, runs[n][0], runs[n][1], pdk_root): n for n in order}
+        futs = {pool.submit(run_deck, workdir, n, *runs[n], pdk_root=pdk_root): n for n in order}
         for fut in concurrent.futures.as_completed(futs):
             out[futs[fut]] = fut.result()
     return out
