@@ -1,5 +1,5 @@
-"""Tests of the comparator bench's offset measure (benches/comp.sp): a known offset planted in
-series with INP, in both signs, and an offset beyond the ramp, which must fail."""
+"""Tests of the comparator benches' offset measure (benches/comp.sp and benches/compth.sp): a known
+offset planted in series with INP, in both signs, and an offset beyond the ramp, which must fail."""
 import os
 import re
 import shutil
@@ -9,50 +9,56 @@ import pytest
 
 from kiestep import conversion, corners
 
-DECK = os.path.join(conversion.ROOT, "benches", "comp.sp")
-DUT = "xdut VDDA 0 INP INN CLKP OUT IB kiestep_comp"
+BENCHES = {"comp": "kiestep_comp", "compth": "kiestep_compth"}
 
 
-def run_planted(tmp_path, offset_mv):
+def run_planted(tmp_path, offset_mv, bench="comp"):
     """The bench at tt with `offset_mv` in series with INP: the comparator trips when INP exceeds
     its own trip point by that much, so the bench must read its offset that much higher."""
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is needed for these tests")
-    text = open(DECK).read()
-    assert DUT in text, "the bench's device line changed; update this test"
-    planted = f"vplant INP INPD dc {offset_mv}m\nxdut VDDA 0 INPD INN CLKP OUT IB kiestep_comp"
+    cell = BENCHES[bench]
+    dut = f"xdut VDDA 0 INP INN CLKP OUT IB {cell}"
+    text = open(os.path.join(conversion.ROOT, "benches", f"{bench}.sp")).read()
+    assert dut in text, "the bench's device line changed; update this test"
+    planted = f"vplant INP INPD dc {offset_mv}m\nxdut VDDA 0 INPD INN CLKP OUT IB {cell}"
     title, body = text.split("\n", 1)
     deck = "\n".join([title, corners.header("tt"),
-                      f".include {conversion.ROOT}/spice/kiestep_comp.spice",
-                      body.replace(DUT, planted)])
-    work = tmp_path / f"plant{offset_mv}"
+                      f".include {conversion.ROOT}/spice/{cell}.spice",
+                      body.replace(dut, planted)])
+    work = tmp_path / f"{bench}_plant{offset_mv}"
     work.mkdir()
-    (work / "comp.sp").write_text(deck)
+    (work / "bench.sp").write_text(deck)
     (work / ".spiceinit").write_text(conversion.spiceinit(corners.pdk_root()))
-    res = subprocess.run(["ngspice", "-b", "comp.sp"], cwd=work, capture_output=True, text=True,
+    res = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=work, capture_output=True, text=True,
                          timeout=300)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", res.stdout, re.M))
     return res.returncode, figures, res.stdout
 
 
+@pytest.fixture(scope="module", params=sorted(BENCHES))
+def bench(request):
+    return request.param
+
+
 @pytest.fixture(scope="module")
-def baseline(tmp_path_factory):
-    rc, figures, out = run_planted(tmp_path_factory.mktemp("comp"), 0)
+def baseline(tmp_path_factory, bench):
+    rc, figures, out = run_planted(tmp_path_factory.mktemp(bench), 0, bench)
     assert rc == 0, out[-2000:]
     return float(figures["vos_mv"])
 
 
 @pytest.mark.parametrize("offset_mv", [4, -7])
-def test_planted_offset_is_read(tmp_path, baseline, offset_mv):
-    rc, figures, out = run_planted(tmp_path, offset_mv)
+def test_planted_offset_is_read(tmp_path, bench, baseline, offset_mv):
+    rc, figures, out = run_planted(tmp_path, offset_mv, bench)
     assert rc == 0, out[-2000:]
     # the ramp steps 0.5 mV a cycle: the measure resolves a quarter of that about the mean
     assert float(figures["vos_mv"]) - baseline == pytest.approx(offset_mv, abs=0.3)
     assert float(figures["t_dec_ns"]) < 4.9
 
 
-def test_offset_beyond_the_ramp_fails(tmp_path):
-    rc, figures, out = run_planted(tmp_path, 20)
+def test_offset_beyond_the_ramp_fails(tmp_path, bench):
+    rc, figures, out = run_planted(tmp_path, 20, bench)
     assert rc != 0
     assert "vos_mv" not in figures or figures["vos_mv"] == ""
     assert "no upward trip" in out or "no downward trip" in out
