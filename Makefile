@@ -43,9 +43,11 @@ unit: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, whole; each one's last line is its verdict.
+# nproc follows taskset and cpusets, so a run confined to two cores asks signoff for two.
 CONFIGS := srcarray crossings kiestep
+JOBS ?= $(shell nproc)
 signoff: layout
-	status=0; for c in $(CONFIGS); do $(SIGNOFF) run signoff/$$c.toml || status=1; done; exit $$status
+	status=0; for c in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) signoff/$$c.toml || status=1; done; exit $$status
 
 # The datasheet's curves and the results table in README.md and doc/datasheet.md, from the runs that
 # `make convert` and `make test` leave in build/ (generated files, committed with their generators).

@@ -2,6 +2,7 @@
 the corner on transistors, with the model's codes for the same two inputs."""
 import concurrent.futures
 import os
+import resource
 import sys
 import time
 
@@ -50,8 +51,9 @@ class Runner:
 
 def main():
     base, header, netlist, vdd, temp, pdk_root = benchenv.corner("adc")
-    # signoff runs the three corners side by side: a third of the cores each, unless set
-    jobs = int(os.environ.get("KIESTEP_JOBS", str(max(1, (os.cpu_count() or 1) // 3))))
+    # signoff runs the three corners side by side: a third of the cores each, unless set.
+    # os.cpu_count() ignores taskset and cpusets; the affinity mask follows them, as nproc does.
+    jobs = int(os.environ.get("KIESTEP_JOBS", str(max(1, len(os.sched_getaffinity(0)) // 3))))
     try:
         vvp = conversion.compile_logic(base)
     except conversion.ConversionError as e:
@@ -59,12 +61,9 @@ def main():
     run = Runner(base, header, netlist, vvp, pdk_root, jobs)
     t_begin = time.time()
 
-    def reads_at(t, extra=()):
-        pts = [(x, t, TRIM_VDD, TRIM_TEMP) for x in trim.TRIM_READS] + list(extra)
-        res = run.wave(pts)
+    def reads_at(t):
+        res = run.wave([(x, t, TRIM_VDD, TRIM_TEMP) for x in trim.TRIM_READS])
         return {x: r["code"] for x, r in zip(trim.TRIM_READS, res)}
-
-    corner_pts = lambda t: [(X5, t, vdd, temp), (X95, t, vdd, temp)]
 
     # The model's parameters come from block simulations at this corner (two ngspice runs at a
     # time), made beside the first wave of conversions.
@@ -81,8 +80,8 @@ def main():
         t1 = trim.trim_from_gain(g32)
     except trim.TrimError as e:
         fail(f"trim failure: {e}")
-    # 3. reads at t (the corner's conversions at t run in the same wave)
-    r1 = reads_at(t1, corner_pts(t1))
+    # 3. reads at t; the corner's conversions wait for the kept trim, so none is run twice
+    r1 = reads_at(t1)
     g1 = trim.gain(r1)
     candidates = [(t1, g1, r1)]
     if not trim.accepted(g1):
@@ -90,13 +89,13 @@ def main():
             t2 = trim.step_toward_one(t1, g1)
         except trim.TrimError as e:
             fail(f"trim failure: {e}")
-        r2 = reads_at(t2, corner_pts(t2))
+        r2 = reads_at(t2)
         candidates.append((t2, trim.gain(r2), r2))
     t_kept, g_kept = trim.better([(c[0], c[1]) for c in candidates])
     r_kept = {c[0]: c[2] for c in candidates}[t_kept]
     off = trim.offset_word(r_kept)
     # 4. the corner's conversions at the kept trim
-    c5, c95 = run.wave(corner_pts(t_kept))
+    c5, c95 = run.wave([(X5, t_kept, vdd, temp), (X95, t_kept, vdd, temp)])
     err5 = trim.error_lsb(X5, c5["code"], off)
     err95 = trim.error_lsb(X95, c95["code"], off)
     # 5. the model's raw codes at the same trim, against the transistors'
@@ -125,6 +124,8 @@ def main():
     print(f"conversions = {len(run.done)}")
     print(f"conversion_wall_max_s = {max(run.walls):.1f}")
     print(f"bench_wall_s = {time.time() - t_begin:.1f}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

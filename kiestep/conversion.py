@@ -70,6 +70,11 @@ def deck(header, netlist, vvp, x, trim, vdd, temp, t_stop=None, dut=None, wave=N
     dcodes = " ".join(f"dc{k}" for k in range(constants.CODE_BITS))
     return f"""* Kiestep conversion: x = {x:.6f} of full scale, TRIM = {trim}, {vdd:g} V, {temp:g} C
 {corner_header(header, vdd, temp)}
+* With an XSPICE instance in the deck ngspice 45 runs at trtol = 1 whatever .option trtol says;
+* xtrtol sets it back to 7. chgtol = 1e-13 C raises the floor of each capacitor's charge tolerance
+* (reltol x chgtol) to 1e-17 C, 1/390 of one LSB's charge. Together they cut a conversion's Newton
+* iterations by about two thirds with the same codes (doc/runs/ci_time.md).
+.option xtrtol=7 chgtol=1e-13
 {dut if dut is not None else CORE.format(netlist=netlist, root=ROOT)}
 
 * supplies through the bench's 0.5 ohm

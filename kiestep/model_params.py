@@ -1,5 +1,8 @@
 """The behavioural model's parameters at one corner, from short ngspice runs of benches/model/."""
 import concurrent.futures
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -285,8 +288,47 @@ def decay_fit(points):
     return -1.0 / slope, (lambda t: math.exp(icpt + slope * t))
 
 
+CACHE = os.path.join(ROOT, "build", "cache", "model_params")
+
+
+def run_key(header_text, netlist_path, vdd, temp, pdk_root):
+    """A digest of everything the six runs read: their decks with the netlist's path taken out, the
+    netlist's and the core's text, this module and the ngspice runner, the kit's path."""
+    h = hashlib.sha256()
+    runs = decks(header_text, netlist_path, vdd, temp)
+    for name in sorted(runs):
+        h.update(name.encode())
+        h.update(runs[name][0].replace(netlist_path, "@NETLIST@").replace(ROOT, "@ROOT@").encode())
+    for path in (netlist_path, os.path.join(ROOT, "spice", "kiestep_core.spice"), __file__,
+                 conversion.__file__):
+        with open(path, "rb") as f:
+            h.update(f.read())
+    h.update(pdk_root.encode())
+    return h.hexdigest()[:20]
+
+
 def params_at_corner(header_text, netlist_path, vdd, temp, workdir, pdk_root):
-    """Run the block simulations at this corner in workdir and return the model's parameters."""
+    """The model's parameters at this corner.
+
+    The adc and model benches both need them at each corner: the first of the two to get here runs
+    the block simulations in its own workdir and stores their raw figures under build/cache/,
+    keyed by all that the runs read, and the other waits for it and reads them (a file lock). The
+    workdir then holds source.txt, naming the run folder that made them."""
     os.makedirs(workdir, exist_ok=True)
-    raw = simulate(header_text, netlist_path, vdd, temp, workdir, pdk_root)
+    key = run_key(header_text, netlist_path, vdd, temp, pdk_root)
+    os.makedirs(CACHE, exist_ok=True)
+    stored = os.path.join(CACHE, key + ".json")
+    with open(os.path.join(CACHE, key + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if os.path.exists(stored):
+            with open(stored) as f:
+                entry = json.load(f)
+            raw = entry["raw"]
+            with open(os.path.join(workdir, "source.txt"), "w") as f:
+                f.write(f"raw figures read from {stored}, simulated in {entry['workdir']}\n")
+        else:
+            raw = simulate(header_text, netlist_path, vdd, temp, workdir, pdk_root)
+            with open(stored + ".tmp", "w") as f:
+                json.dump({"workdir": os.path.abspath(workdir), "raw": raw}, f)
+            os.replace(stored + ".tmp", stored)
     return derive(raw, vdd, temp)

@@ -165,17 +165,18 @@ BENCH`), at tt and 27 C unless stated.
 
 ### Bias
 
-The constant-gm core runs at I0 = 2.5 uA at tt, set by a 30 kohm rppd under four repeated NMOS
+The constant-gm core runs at I0 = 2.36 uA at tt, set by a 30 kohm rppd under four repeated NMOS
 units (I0 R = n Vt ln 4), so I0 tracks 1/R and temperature. We chose rppd for its small
-temperature coefficient (+170 ppm/K). IBN1 sinks 4 I0 (10 uA) and IBN2 and IBN3 sink 2 I0 (5 uA)
+temperature coefficient (+170 ppm/K). IBN1 sinks 4 I0 (9.45 uA at tt) and IBN2 and IBN3 sink 2 I0
 each, into PMOS diodes at about 0.5 to 0.75 V. Every output unit sits under an NMOS cascode,
 because a unit of L 2 um alone gives a gm/gds of only about 30 over that range. The cascode gate
 is I0 Rc (about 0.22 V at tt, 0.15 V at slow and 0.30 V at fast) above a unit's Vgs, which keeps
 the units at 0.1 V of Vds or more. Once the core is on, the start-up detector draws about 0.1 uA.
 
 VCAS is a PMOS diode (W 4 um, L 5 um, Vsg 0.61 V at tt, slow and fast alike) plus I0 Rv across
-rhigh, 0.14 V at tt. I0 spreads 0.68 to 1.44 times over the corners and rhigh (-2300 ppm/K) the
-other way, so I0 Rv holds within about 10 %. A 0.6 pF MIM capacitor holds VCAS against the gate
+rhigh, 0.14 V at tt. I0 spreads 0.56 to 1.71 times its typical value over the corners (IBN1 of
+5.25, 9.45 and 16.15 uA at slow, tt and fast in the start-up bench, schematic), and rhigh
+(-2300 ppm/K) moves the other way, which narrows the spread of I0 Rv. A 0.6 pF MIM capacitor holds VCAS against the gate
 coupling of the array.
 
 ### Integrator
