@@ -15,8 +15,8 @@ xtail_c TAIL IB VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1
 * low at VG.
 xpair_x  T X TAIL TAIL sg13_lv_pmos w=16u l=1u ng=4
 xpair_vg O1 VG TAIL TAIL sg13_lv_pmos w=16u l=1u ng=4
-* self-biased cascode resistor, keeps the pair's drains low
-xcascode_res T A VSSA rppd w=0.5u l=38u
+* self-biased cascode resistor, short because its drop grows with IB and must leave O1 headroom at fast
+xcascode_res T A VSSA rppd w=0.5u l=24u
 * cascodes in weak inversion, low Vdsat for headroom at O1
 xcascode_diode A T S3 VSSA sg13_lv_nmos w=18u l=1u ng=4
 xcascode_out   O1 T S4 VSSA sg13_lv_nmos w=18u l=1u ng=4
@@ -25,8 +25,8 @@ xmirror_diode S3 A VSSA VSSA sg13_lv_nmos w=12u l=2u ng=2
 xmirror_out   S4 A VSSA VSSA sg13_lv_nmos w=12u l=2u ng=2
 
 * ---- second stage
-* common source, small W keeps O1 high enough for the cascode load when fast and hot
-xstage2 VO O1 VSSA VSSA sg13_lv_nmos w=10u l=0.5u ng=2
+* common source, L 1 um raises its Vgs, which is O1, above the cascode load's headroom when fast and hot
+xstage2 VO O1 VSSA VSSA sg13_lv_nmos w=10u l=1u ng=2
 * load, eight units
 xstage2_load_a VO IB VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1
 xstage2_load_b VO IB VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1
