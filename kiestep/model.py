@@ -96,6 +96,18 @@ def first_order_lag(y0, u0, u1, h, tau):
     return u1 - b * tau + (y0 - u0 + b * tau) * math.exp(-h / tau)
 
 
+def finite_gain(p):
+    """OUT - VG per unit of Q/C with the opamp's open-loop gain A0 and feedback factor beta:
+        g = 1 / (1 + 1/(beta A0))
+    Every threshold and the zero crossing see Q/C scaled by g. The counts move only where a
+    threshold decides, because the fine phase ends where Q crosses the same level whatever g is.
+    Without a0 in the parameters the gain is infinite (g = 1)."""
+    a0, beta = p.get("a0", math.inf), p.get("beta", 1.0)
+    if not (a0 > 0 and 0 < beta <= 1):
+        raise ModelError(f"a0 must be positive and beta in (0, 1]: {a0!r}, {beta!r}")
+    return 1.0 / (1.0 + 1.0 / (beta * a0))
+
+
 def integrator_output(a_fast, u, s):
     """OUT - VG seen: the fast share of the loop's response follows at once (its delay is in the
     currents' t_on), the slow share through a first-order lag tau_s:
@@ -141,7 +153,7 @@ def counts_many(params, xs, trim):
     xs = np.atleast_1d(np.asarray(xs, dtype=float))
     if xs.size == 0 or not np.all(np.isfinite(xs)) or np.any(xs < 0) or np.any(xs > 1.2):
         raise ModelError("inputs must be finite fractions of full scale in 0..1.2")
-    T, C = p["t_clk"], p["c"]
+    T, C = p["t_clk"], p["c"] / finite_gain(p)
     i_in = input_current(xs)
     i_c = coarse_current(p, trim)
     i_f = p["i_f"]
@@ -219,6 +231,26 @@ def counts_many(params, xs, trim):
     if not np.all(phase == DONE):
         raise ModelError("a conversion did not finish")
     return nc, nf, ovr.astype(int)
+
+
+def gain_change_pct(params, trim, per_lsb=2000, span_lsb=2.0):
+    """The converter's gain with the parameters' finite A0 against infinite gain, in percent:
+        G = (x95 - x5) / (c95 - c5),   change = (G_inf / G_a0 - 1) x 100
+    x5 and x95 are the inputs where the code first steps past its value at 5 % and 95 % of full
+    scale, found on a grid of per_lsb inputs an LSB over span_lsb LSB from each."""
+    def edges(p):
+        out = []
+        for x0 in (0.05, 0.95):
+            xs = x0 + np.arange(per_lsb * span_lsb) / (per_lsb * constants.FULL_SCALE_CODE)
+            codes = raw_code(*counts_many(p, xs, trim)[:2])
+            step = np.nonzero(codes > codes[0])[0]
+            if step.size == 0:
+                raise ModelError(f"no code step within {span_lsb} LSB of {x0}")
+            out.append((xs[step[0]], codes[step[0]]))
+        (x5, c5), (x95, c95) = out
+        return (x95 - x5) / (c95 - c5)
+    ideal = {k: v for k, v in params.items() if k not in ("a0", "beta")}
+    return (edges(ideal) / edges(params) - 1.0) * 100.0
 
 
 def raw_code(nc, nf):

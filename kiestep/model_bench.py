@@ -8,6 +8,7 @@ It sweeps the input 8 points per LSB from 0 to full scale at TRIM = 32 and print
   missing_codes   codes inside the sweep that no input reads
   t_max_us        the longest conversion, window start to DONE
   noise_est_lsb   the largest input-referred noise over the sweep, an estimate from .noise
+  gain_a0_pct     the converter's gain change from the opamp's finite A0, against infinite gain
 and the parameters. In its run folder it writes model_sweep.csv (one row an input) and
 model_codes.csv (one row a code), from which tools/datasheet_plots.py draws the datasheet's curves.
 It exits non-zero when a simulation or the model fails.
@@ -90,15 +91,17 @@ def main():
         nc, nf, _ = model.counts_many(p, [0.05, 0.95], TRIM)
         c5, c95 = (int(c) for c in model.raw_code(nc, nf))
         n95 = float(model.noise_estimate(p, nc, nf)[1])
+        gain_a0 = model.gain_change_pct(p, TRIM)
     except model.ModelError as e:
         fail(f"model failed: {e}")
     write_tables(workdir, s)
     for k in ("c", "c_r", "i_f", "i_r", "q_reset", "dt_win", "a_fast", "tau_s", "t_on_c", "t_on_f",
               "q_pair_c", "q_pair_f", "v_th", "v_th_window_start", "v_th_replica", "dvg_th", "tau_vg",
               "dv_th_strobe", "tau_p", "vos_zc", "vos_th", "t_strobe",
-              "v_n_comp", "v_n_integ", "s_n_coarse", "s_n_fine"):
+              "v_n_comp", "v_n_integ", "s_n_coarse", "s_n_fine", "beta"):
         print(f"param_{k} = {p[k]:.6g}")
     print(f"param_i_c32 = {p['i_c'][TRIM]:.6g}")
+    print(f"param_a0_db = {20 * np.log10(p['a0']):.3f}")
     print(f"ratio_err_pct = {(constants.FINE_PER_COARSE * p['i_f'] / p['i_c'][TRIM] - 1) * 100:.4f}")
     print(f"model_code5 = {c5}")
     print(f"model_code95 = {c95}")
@@ -110,6 +113,7 @@ def main():
     print(f"ovr_inputs = {int(np.sum(s['ovr']))}")
     print(f"noise_est_lsb = {float(np.max(s['noise_lsb'])):.4f}")
     print(f"noise_est95_lsb = {n95:.4f}")
+    print(f"gain_a0_pct = {gain_a0:.5f}")
     print(f"params_wall_s = {t1 - t0:.1f}")
     print(f"model_wall_s = {time.time() - t1:.1f}")
 

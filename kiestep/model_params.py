@@ -21,6 +21,7 @@ TRIM_SUPER_MAX = 0.25       # allowed superposition error at code 63, in trim st
 FIGURE = re.compile(r"^MODEL (\w+) = (\S+)\s*$")
 BENCH_FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 NOISE_DECK = os.path.join(ROOT, "benches", "noise.sp")
+STB_DECK = os.path.join(ROOT, "benches", "stb.sp")
 
 
 class ParamError(RuntimeError):
@@ -71,6 +72,13 @@ def noise_deck(header, netlist_path):
     """The noise bench (benches/noise.sp) with the corner's lines and the listed cells in place of
     what signoff supplies to it."""
     lines = open(NOISE_DECK).read().splitlines(keepends=True)
+    return lines[0] + header + f".include {netlist_path}\n" + "".join(lines[1:])
+
+
+def stb_deck(header, netlist_path):
+    """The stability bench (benches/stb.sp) with the corner's lines, the listed cells and the
+    project's root in place of what signoff supplies to it."""
+    lines = open(STB_DECK).read().replace("$ROOT", ROOT).splitlines(keepends=True)
     return lines[0] + header + f".include {netlist_path}\n" + "".join(lines[1:])
 
 
@@ -133,13 +141,14 @@ def decks(header_text, netlist_path, vdd, temp):
         "noise": (noise_deck(header, netlist_path),
                   ["noise_comp_uv", "noise_integ_uv", "noise_coarse_pa", "noise_fine_pa"],
                   BENCH_FIGURE),
+        "stb": (stb_deck(header, netlist_path), ["a0_db", "beta_integ"], BENCH_FIGURE),
     }
 
 
 def simulate(header_text, netlist_path, vdd, temp, workdir, pdk_root):
     """Run the decks, at most MAX_PARALLEL at once; returns name -> figures (raw, deck units)."""
     runs = decks(header_text, netlist_path, vdd, temp)
-    order = ["rundown", "rundown0", "comp", "noise", "sources", "caps"]   # longest first
+    order = ["rundown", "rundown0", "comp", "noise", "stb", "sources", "caps"]   # longest first
     out = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
         futs = {pool.submit(run_deck, workdir, n, *runs[n], pdk_root=pdk_root): n for n in order}
@@ -169,9 +178,11 @@ def derive(raw, vdd, temp):
                  comparator
       tau_p, vos_zc, vos_th   from comp.sp; t_strobe from the clock's fall through the core's gating
       v_n_comp, v_n_integ, s_n_coarse, s_n_fine   from the noise bench's .noise terms
+      a0, beta   the opamp's open-loop gain with OUT at VG (the reset loop's gain at 1 Hz) and the
+                 integrate configuration's feedback factor, from the stability bench
     """
-    src, cap, comp, r0, r, nz = (raw[k] for k in ("sources", "caps", "comp", "rundown0", "rundown",
-                                                  "noise"))
+    src, cap, comp, r0, r, nz, stb = (raw[k] for k in ("sources", "caps", "comp", "rundown0",
+                                                       "rundown", "noise", "stb"))
     T = T_CLK
     C = cap["c_ff"] * 1e-15
     C_r = cap["cr_ff"] * 1e-15
@@ -235,6 +246,7 @@ def derive(raw, vdd, temp):
         "t_strobe": r["strobe_ns"] * 1e-9,
         "v_n_comp": nz["noise_comp_uv"] * 1e-6, "v_n_integ": nz["noise_integ_uv"] * 1e-6,
         "s_n_coarse": nz["noise_coarse_pa"] * 1e-12, "s_n_fine": nz["noise_fine_pa"] * 1e-12,
+        "a0": 10 ** (stb["a0_db"] / 20), "beta": stb["beta_integ"],
     }
 
 

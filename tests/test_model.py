@@ -325,3 +325,28 @@ def test_sweep_of_the_ideal_model():
     assert s["code"][0] == 1 and s["code"][-1] == 513
     # each conversion takes 103 + Nc + Nf cycles of 10 ns
     assert s["t_us"] == pytest.approx((103 + s["nc"] + s["nf"]) * 0.01, rel=1e-9)
+
+
+def test_finite_gain_factor():
+    # beta A0 = 0.9 x 1000 = 900: g = 1 / (1 + 1/900) = 900/901
+    assert model.finite_gain(ideal(a0=1000.0, beta=0.9)) == pytest.approx(900 / 901, rel=1e-12)
+    assert model.finite_gain(ideal()) == 1.0
+    with pytest.raises(model.ModelError):
+        model.finite_gain(ideal(a0=-1000.0, beta=0.9))
+    with pytest.raises(model.ModelError):
+        model.finite_gain(ideal(a0=1000.0, beta=1.5))
+
+
+@pytest.mark.parametrize("x", [0.05, 0.5, 0.95])
+def test_finite_gain_keeps_charge_balance(x):
+    # OUT scaled by g = 900/901 moves only where the thresholds decide; the fine phase still ends
+    # where the charge crosses zero, so the code is the ideal one worked by hand.
+    code, _ = model.predict(ideal(a0=1000.0, beta=0.9), x, 32)
+    assert code == by_hand(x)
+
+
+def test_gain_change_from_a0_is_small():
+    # A0 = 40 dB (beta A0 = 90) scales OUT by 1 %, yet the converter's gain moves by far less,
+    # because both ends of the rundown are read at the same OUT level.
+    change = model.gain_change_pct(ideal(a0=100.0, beta=0.9), 32, per_lsb=200)
+    assert abs(change) < 0.01

@@ -180,9 +180,23 @@ coupling of the array.
 
 ### Integrator
 
-The input pair runs at gm/ID 16 (7.5 uA a side, gm 115 uS), and the Miller capacitor of 0.54 pF
-puts gm1 / (2 pi Cc) at 34 MHz at tt. The nulling resistor (about 18 kohm) puts its left-half-plane
-zero near 15 MHz, below the output pole, and lifts the crossover to 43 MHz at tt (59 MHz at slow).
+The integrator is biased from IBN1 (4 I0, which is 5.2 / 9.4 / 16.1 uA at slow / tt / fast), and
+the tail carries 1.5 times that. The pair runs in weak inversion at slow (gm/ID 22) and near moderate
+inversion at fast (gm/ID 11), so its gm and the gain-bandwidth follow the bias current. With the
+Miller capacitor of 0.54 pF and the nulling resistor (about 18 kohm, its left-half-plane zero below
+the output pole), the opamp's unity-gain frequency with the integrate loads (loop gain over the C to
+Cx divider, beta 0.91) is 43 / 63 / 75 MHz at slow / tt / fast. In reset, where C_r and the array
+hang on OUT, the loop crosses at 23 / 33 / 40 MHz with 92 / 83 / 75 degrees of margin. These are
+from the stb testbench in the whole core (`signoff sim signoff/kiestep.toml stb`, schematic).
+
+The open-loop gain with OUT at VG is 63 / 61 / 55 dB at slow / tt / fast. The rundown ends where
+OUT returns to the level it started from, so a finite gain scales OUT at the thresholds but not the
+charge that the fine count measures. The model carries the gain as OUT = (Q/C) / (1 + 1/(beta A0))
+and prints the converter's gain change against an infinite A0 as gain_a0_pct (see the model figures
+below). The second stage has L 1 um, which raises its Vgs (the first stage's output O1) enough to
+keep the output cascode saturated at fast, and the self-biased cascode resistor is 24 um long
+because its drop grows with IB.
+
 The pair has L 1 um because L 2 um gained 3 dB but lost 18 degrees of margin. The output resistor
 (about 80 ohm) is where the stability testbench breaks the loop, and its pole with the load lies
 above 1 GHz. C is 4 pF (52 x 52 um), and the reset switch stays below 300 ohm of R_on at
@@ -221,8 +235,10 @@ at slow (tau 5 ns), and a to-DC trim switch drops a few mV at 0.39 uA.
 
 The stability testbench uses Tian's two injections at the break between VO and OUT. With the
 voltage injection Tv = -v(VO) / v(OUT), with the current injection Ti = i(VO side) / i(OUT side),
-and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2). Two copies of the integrator are measured,
-one in reset and one integrating.
+and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2). Two copies of the whole analog core are
+measured, one idling in reset with C_r on OUT and one integrating, so the integrator takes its bias
+from kiestep_bias and its loads from the array, the steering and both comparators. The opamp's own
+gain is T divided by beta = v(X) / v(OUT) under the voltage injection.
 
 The noise testbench adds four terms in power. These are the zero-crossing comparator's preamp
 noise referred to its input, the noise across C that the opening reset freezes, and the coarse and
