@@ -192,8 +192,16 @@ from the stb testbench in the whole core (`signoff sim signoff/kiestep.toml stb`
 The open-loop gain with OUT at VG is 63 / 61 / 55 dB at slow / tt / fast. The rundown ends where
 OUT returns to the level it started from, so a finite gain scales OUT at the thresholds but not the
 charge that the fine count measures. The model carries the gain as OUT = (Q/C) / (1 + 1/(beta A0))
-and prints the converter's gain change against an infinite A0 as gain_a0_pct (see the model figures
-below). The second stage has L 1 um, which raises its Vgs (the first stage's output O1) enough to
+and prints the converter's gain change against an infinite A0 as gain_a0_pct, which is 0.0001 /
+0.0001 / 0.0000 % at slow / tt / fast (model bench, schematic), well inside the 0.03 % allowed for
+the opamp's gain drift.
+
+After the coarse phase the residue that the fine count runs down lies in 8 .. 40 / 18 .. 50 /
+28 .. 61 LSB at slow / tt / fast for Nc of 8 or more (model bench over all codes, TRIM 32,
+schematic). The window moves up at fast because every part of the lag (the comparators' preamp,
+the coarse current's on-time, the integrator's slow share) is shorter there. Inputs below the
+check threshold (85 / 86 / 87 LSB at fast / tt / slow) run down with fine cycles alone, and these
+are the longest conversions (1.88 / 1.89 / 1.90 us). The second stage has L 1 um, which raises its Vgs (the first stage's output O1) enough to
 keep the output cascode saturated at fast, and the self-biased cascode resistor is 24 um long
 because its drop grows with IB.
 
