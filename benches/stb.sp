@@ -119,24 +119,10 @@ let fc_integ_mhz = fc_loop/1e6
 * divider alone, so A = T/beta. Its unity crossing is the GBW that sets the coarse lag.
 let aol = mag(tloop*ac1.v(xcore_window.out)/ac1.v(xcore_window.x))
 let beta = mag(ac1.v(xcore_window.x)/ac1.v(xcore_window.out))
-let beta_integ = 0
-let gbw = 0
-let k = 1
-while k lt n
-  if gbw = 0
-    if aol[k] lt 1
-      let w = ln(aol[k-1])/(ln(aol[k-1]) - ln(aol[k]))
-      let gbw = f[k-1]*exp(w*ln(f[k]/f[k-1]))
-      let beta_integ = beta[k]
-    end
-  end
-  let k = k + 1
-end
-if gbw = 0
-  echo "stb: integrate loop: the opamp gain does not fall below 1"
-  quit 1
-end
-let gbw_mhz = gbw/1e6
+meas ac gbw_hz when aol=1
+meas ac beta_gbw find beta when aol=1
+let gbw_mhz = gbw_hz/1e6
+let beta_integ = beta_gbw
 
 * ---- figures
 let pm_deg = pm_worst
