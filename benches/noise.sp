@@ -1,28 +1,31 @@
 * noise: input-referred noise of a conversion, an estimate from .noise
 
+* ---- bias, as the core wires it
+* IBN2 feeds the threshold comparator, here at rest with both inputs at VG
+xbias VDDA 0 BIBI BIBC1 BIBC2 BVCAS BVG kiestep_bias
+xcth VDDA 0 BVG BVG VDDA CTHO BIBC1 kiestep_compth
+xctload CTBUF CTHO VDD 0 sg13g2_buf_1
+
 * ---- zero-crossing comparator, preamp active with the latch in reset
-xcomp VDDA 0 CINP CINN VDDA COUT CIB kiestep_comp
+* INN on VG and INP on VG through the noise input
+xcomp VDDA 0 CINP BVG VDDA COUT BIBC2 kiestep_comp
 xcload CBUF COUT VDD 0 sg13g2_buf_1
-vcinp CINP 0 dc {0.2*vdd} ac 1
-vcinn CINN 0 dc {0.2*vdd}
-icib CIB 0 5u
+vcinp CINP BVG dc 0 ac 1
 
 * ---- integrator in reset
 * the rundown drains as a load on X
-xinteg VDDA 0 IX IOUT IVG IIB VDDA IIN 0 kiestep_integ
-vivg IVG 0 dc {0.2*vdd} ac 0
-iiib IIB 0 10u
+xinteg VDDA 0 IX IOUT IVG BIBI VDDA IIN 0 kiestep_integ
+vivg IVG BVG dc 0 ac 0
 iiin IIN 0 1u
 cix IX 0 1.5p
 ciout IOUT 0 0.1p
 
 * ---- source array and steering into a sense resistor at VG
-xarray VDDA 0 SIREF SVCAS SDC SDF SDR SDT0 SDT1 SDT2 SDT3 SDT4 SDT5 kiestep_srcarray
+xarray VDDA 0 SIREF BVCAS SDC SDF SDR SDT0 SDT1 SDT2 SDT3 SDT4 SDT5 kiestep_srcarray
 xsteer VDDA 0 SDC SDF SDR SDT0 SDT1 SDT2 SDT3 SDT4 SDT5 SX SVG SVTH CEN FEN TEN TRST
 + T0 T1 T2 T3 T4 T5 kiestep_steer
 isref SIREF 0 3.125u
-vsvcas SVCAS 0 dc {vdd-0.75}
-vsvg SVG 0 dc {0.2*vdd} ac 1
+vsvg SVG BVG dc 0 ac 1
 * noiseless, so the voltage across it is the sources' noise alone
 rsense SX SVG 1 noisy=0
 * coarse on first, fine on in the second run
