@@ -29,11 +29,18 @@ Integrator (`spice/kiestep_integ.spice`):
   gate drive; IIN fell below ground and 70 fC left X after the window. Fix: no switch in the dump
   current's path; small switches move only the dump device's gate (diode or off).
 - **Reset switch R_on 327 ohm at slow** (budget 300). Fix: W 5 -> 6 um (265 ohm).
-- **Open: A0 62 / 62 / 60 dB (tt / slow / fast) against the 70 dB target.** The NMOS second stage
-  at Vds = VG gives gm/gds of about 17; a longer device costs 10..30 degrees of margin. About 0.1 %
-  gain error, trimmed; its drift over corners about 0.05 % against 0.03 % budgeted.
-- **Open: GBW 36 MHz at fast with a fixed 10 uA bias** (target 40 MHz); the bias block's current
-  rises when hot.
+- **Integrator benched at a fixed 10 uA.** The core's IBN1 is 5.2 / 9.4 / 16.1 uA at slow / tt /
+  fast. At fast the self-biased cascode resistor (L 38 um) dropped 0.21 V and O1, the second
+  stage's Vgs, sat at 0.33 V, so the output cascode was in triode (margin -78 mV) and A0 was 56 dB.
+  Fix: the stability bench runs the whole core on kiestep_bias, the cascode resistor is L 24 um and
+  the second stage L 1 um. The cascode margin is 242 / 140 / 34 mV at slow / tt / fast, the opamp's
+  GBW with the integrate loads 43 / 63 / 75 MHz and pm 92 / 83 / 75 deg (86 and 81 deg at the two
+  cold crossings), from `signoff sim signoff/kiestep.toml stb` at each corner (schematic).
+- **Open: A0 63 / 61 / 55 dB (slow / tt / fast) against the 70 dB target.** The model (its
+  parameters a0 and beta from the stability bench at each corner) puts the converter's gain change
+  from it at 0.0001 % or less against the 0.03 % budgeted, because the rundown ends at the OUT level
+  it started from, so a finite A0 moves the thresholds and not the charge counted (model bench,
+  gain_a0_pct). At slow the mirror runs at Vds 62 mV against a Vdsat of 102 mV.
 
 Bias and comparator (`spice/kiestep_bias.spice`, `spice/kiestep_comp.spice`):
 
