@@ -54,17 +54,14 @@ xreset OUT RST X VSSA sg13_lv_nmos w=6u l=0.13u ng=2
 xsel_or SEL RST WIN VDDA VSSA sg13g2_or2_1
 * input switch, minimum size for little channel charge into X
 xin_switch IIN SEL X VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
-* The dump device's gate is switched, never its current, so the dump still takes the full input
-* at low supply and cold. Its switches see SEL late through three inverters, so the input switch
-* opens before the dump diode forms when WIN falls.
+* The dump's gate follows SEL late through three inverters, so the input switch opens before the
+* dump turns on when WIN falls.
 xsel_delay1 SELB SEL VDDA VSSA sg13g2_inv_1
 xsel_delay2 SELD SELB VDDA VSSA sg13g2_inv_1
 xsel_delay3 SELDB SELD VDDA VSSA sg13g2_inv_1
-* dump diode, off with Vsg = 0 during the window
-xdump IIN G VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1
-* gate-to-drain switch
-xdump_diode_switch G SELDB IIN VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
-* gate pull-up, holds the dump off while SEL
-xdump_off_switch G SELDB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
+* The dump is an NMOS follower from VDDA. In the window its gate sits VG below IIN, which holds its
+* leakage into X to a few pA at ff, 105 C, where a PMOS dump at Vsg 0 leaked 0.67 nA.
+* long and narrow, IIN at 0.49 V with 2.4 uA at ss, -40 C, 1.08 V
+xdump VDDA SELDB IIN VSSA sg13_lv_nmos w=0.5u l=2u ng=1
 
 .ends kiestep_integ

@@ -188,7 +188,12 @@ The pair has L 1 um because L 2 um gained 3 dB but lost 18 degrees of margin. Th
 above 1 GHz. C is 4 pF (52 x 52 um), and the reset switch stays below 300 ohm of R_on at
 1.08 V, slow, -40 C.
 
-When WIN falls, the input switch opens three gate delays before the dump diode forms. In that gap
+Outside the window the input current goes to the dump, an NMOS follower from VDDA (W 0.5 um,
+L 2 um) whose gate is switched to VDDA. It holds IIN at 0.49 V with 2.4 uA at slow and 0.81 V at
+fast. In the window its gate is at VSSA, VG below its source, and it leaks a few pA into X at
+fast, where a PMOS dump at Vsg 0 leaked 0.67 nA (the `leak` testbench, schematic).
+
+When WIN falls, the input switch opens three gate delays before the dump turns on. In that gap
 the sense mirror's 2 uA moves IIN (0.3 pF) by about 1 mV. When RST rises the order is
 make-before-break, and the closing reset switch absorbs it.
 
