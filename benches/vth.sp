@@ -1,10 +1,9 @@
 * vth: movement of the held threshold VTH over the window and the coarse rundown
 
-* The array's legs are ideal and OUT is a bench source, so VTH moves only through the replica, its
-* reset switch and the threshold comparator.
+* OUT is a bench source, so VTH moves only through the replica, its reset switch and the threshold
+* comparator.
 .param vgn={0.2*vdd}
 .param vfs=0.49
-.param iu=0.390625u
 
 * ---- devices under test
 xsteer VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X OUT VTH CEN FEN TEN TRST
@@ -15,21 +14,21 @@ xbcth CTHB CTH VDD 0 sg13g2_buf_1
 * ---- wire loads as in the core
 cwout OUT 0 60f
 cwvth VTH 0 20f
+cwdc DC 0 30f
+cwdf DF 0 20f
+cwvcas VCAS 0 60f
 
 * ---- supplies
 vdda VDDA 0 {vdd}
 vddl VDD 0 {vdd}
 
-* ---- source array legs, ideal
-idc VDDA DC {32*iu}
-idf VDDA DF {iu}
-idr VDDA DR {2*iu}
-idt0 VDDA DT0 {iu/32}
-idt1 VDDA DT1 {iu/16}
-idt2 VDDA DT2 {iu/8}
-idt3 VDDA DT3 {iu/4}
-idt4 VDDA DT4 {iu/2}
-idt5 VDDA DT5 {iu}
+* ---- source array, reference as in the conversion deck
+xarray VDDA 0 IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 kiestep_srcarray
+iref IREF 0 dc 3.125u
+rref IREF 0 1G
+cref IREF 0 0.3p
+
+* ---- virtual ground, trim 32, rundown off
 vx X 0 {vgn}
 vtr5 TRIM5 0 {vdd}
 vtr4 TRIM4 0 0
@@ -40,7 +39,7 @@ vtr0 TRIM0 0 0
 vcen CEN 0 0
 vfen FEN 0 0
 
-* ---- comparator bias, the other outputs sink from VDDA
+* ---- comparator bias and cascode gate, the other outputs sink from VDDA
 xbias VDDA 0 VDDA IB VDDA VCAS VGB kiestep_bias
 
 * ---- clock and its gating, as in the core
