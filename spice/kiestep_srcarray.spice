@@ -100,9 +100,10 @@ xusa ms IREF VDDA VDDA sg13_lv_pmos w=4u l=10u ng=1
 xusb ss IREF ms VDDA sg13_lv_pmos w=4u l=10u ng=1
 
 * ---- cascodes
-* Every cascode has 2 um of width a unit, so the same current per square keeps every unit at the
-* same Vsd.
-* reference cascode, its drain on the gate line
+* Every cascode has 2 um of width a unit, so the same current per square keeps every output unit at
+* the same Vsd.
+* The reference cascode runs in triode at fast, where its units sit 18 mV below the output units in
+* Vsd. That moves only the gain, by 0.03 %.
 xcd IREF VCAS sd VDDA sg13_lv_pmos w=16u l=1u ng=8
 xcc DC VCAS sc VDDA sg13_lv_pmos w=62u l=1u ng=31
 xcf DF VCAS sf VDDA sg13_lv_pmos w=2u l=1u ng=1

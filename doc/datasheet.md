@@ -210,8 +210,12 @@ of about 6.5 (7.9 at slow), and the latch is the zero-crossing comparator's.
 ### Source array and steering
 
 A unit is two PMOS of W 4 um, L 10 um in series (gm/ID 10 at ss, -40 C), which gives a sigma of
-0.27 % on If/Ic. Every cascode has 2 um of width a unit. Wider cascodes put the reference cascode
-in triode at fast, and narrower ones leave the unit below 0.2 V of Vsd at slow.
+0.27 % on If/Ic. Every cascode has 2 um of width a unit, so the output units sit at the same Vsd.
+The reference cascode, whose drain is the gate line, is saturated at tt and slow but runs in
+triode at fast (Vsd 60 mV against a Vdsat of 156 mV, an operating point of the schematic array on
+kiestep_bias). Its units then sit 18 mV below the output units in Vsd, which moves the gain by
+0.03 % and leaves If/Ic unchanged. Wider cascodes make this worse, and narrower ones leave the
+unit below 0.2 V of Vsd at slow.
 
 Every steering switch is a PMOS with its bulk at VDDA and its on-gate at VSSA. The body effect
 (source at the bus, 0.47 to 0.59 V) raises its |Vt| above VG at tt, slow and fast, so the switch
