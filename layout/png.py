@@ -17,4 +17,4 @@ for (layer, datatype), colour in colours.items():
     view.insert_layer(view.end_layers(), props)
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
-view.save_image(png, 1100, 480)
+view.save_image(png, 660, 540)

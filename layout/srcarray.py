@@ -44,22 +44,25 @@ UNIT_PITCH_X = 21.6
 ROW_PITCH = 6.8
 BAR_Y0 = 0.40              # poly bar above the active, joining a device's gates
 BAR_H = 0.50
+EDGE_L = 2.0               # gate of the short dummy at each end of a unit row
+UNIT_SPACE = 0.62          # active to active between units in a row
+DUMMY_SPACE = 0.42         # active to active between a strip and its end dummy
 
-# Core placement, 11 rows of 4, point-symmetric about the centre (row 5, between columns 1 and 2):
-# D reference diode, C coarse, F fine, R threshold replica (two units), T trim unit DT5, S split
-# unit (the fractional trim legs), X dummy. A ring of dummy units surrounds it.
+# Core placement, 9 rows of 5, point-symmetric about the fine unit at the centre: D reference
+# diode, C coarse, F fine, R threshold replica (two units), T trim unit DT5, S split unit (the
+# fractional trim legs), X dummy. The 31st coarse unit pairs with the dummy beside the fine unit,
+# which moves the coarse centroid by 0.2 um. Dummy rows above and below and short edge dummies at
+# both ends of every row complete the array.
 PLACEMENT = [
-    "DCCD",
-    "CCCC",
-    "CCCC",
-    "DCCD",
-    "CFSC",
-    "CRRC",
-    "CTCC",
-    "DCCD",
-    "CCCC",
-    "CCCC",
-    "DCCD",
+    "DCCCD",
+    "CCCCC",
+    "CDCDC",
+    "CCXCC",
+    "TRFRS",
+    "CCCCC",
+    "CDCDC",
+    "CCCCC",
+    "DCCCD",
 ]
 LEG_NET = {"D": "sd", "C": "sc", "F": "sf", "R": "sr", "T": "st5", "S": "ss"}
 # M2 track over a unit row for each leg's drain, from the row's bottom
@@ -175,9 +178,35 @@ def draw_tap_strip(d, x0, x1, y0, y1):
 
 
 def unit_rows():
-    """Rows of unit letters, top first, with the ring of dummies."""
-    ring = "X" * (len(PLACEMENT[0]) + 2)
-    return [ring] + ["X" + r + "X" for r in PLACEMENT] + [ring]
+    """Rows of unit letters, top first, with the dummy rows and the short edge dummies (E)."""
+    ring = "X" * len(PLACEMENT[0])
+    return ["E" + r + "E" for r in [ring] + PLACEMENT + [ring]]
+
+
+EDGE_PITCH = 2 * DIFF_END + EDGE_L + UNIT_SPACE
+
+
+def column_x(c, ncols):
+    """Left edge of column c's active in a row of ncols letters."""
+    if c == 0:
+        return 0.0
+    return EDGE_PITCH + min(c - 1, ncols - 2) * UNIT_PITCH_X
+
+
+def draw_edge_dummy(d, x, y):
+    """A short dummy at a row's end: one gate of EDGE_L, every terminal at VDDA through the
+    row's tap strip below."""
+    x1 = x + 2 * DIFF_END + EDGE_L
+    d.rect(ACTIV, x, y, x1, y + UNIT_W)
+    source_x, drain_x = x + DIFF_END / 2 - 0.02, x1 - DIFF_END / 2 + 0.02
+    yb0, yb1 = y + UNIT_W + BAR_Y0, y + UNIT_W + BAR_Y0 + BAR_H
+    d.rect(GATPOLY, x + DIFF_END, y - GATE_ENDCAP, x + DIFF_END + EDGE_L, yb1)
+    d.contacts(x + DIFF_END + 0.3, x + DIFF_END + EDGE_L - 0.3, yb0 + 0.17, yb1 - 0.17)
+    gy0, gy1 = yb0 + 0.12, yb1 - 0.12
+    d.rect(METAL1, source_x - 0.08, gy0, drain_x + 0.08, gy1)
+    for cx in (source_x, drain_x):
+        d.contacts(cx - 0.08, cx + 0.08, y + 0.07, y + UNIT_W - 0.07)
+        d.vline(METAL1, cx, y + TAP_Y1 - 0.3, gy1, width=0.16)
 
 
 def draw_array(d):
@@ -186,18 +215,23 @@ def draw_array(d):
     rows = unit_rows()
     ends = {net: [] for net in BUSES}
     ncols = len(rows[0])
-    x_right = ncols * UNIT_PITCH_X
+    x_last = column_x(ncols - 1, ncols)
+    x_right = x_last + 2 * DIFF_END + EDGE_L + UNIT_SPACE
     for r, letters in enumerate(rows):
         y = (len(rows) - 1 - r) * ROW_PITCH
         draw_tap_strip(d, -0.6, x_right - 0.4, y + TAP_Y0, y + TAP_Y1)
         ends["VDDA"].append((x_right - 0.75, y + (TAP_Y0 + TAP_Y1) / 2, "tap"))
-        d.rect(PSD, -0.18, y - 0.30, Unit((ncols - 1) * UNIT_PITCH_X, y, True).x1 + 0.18,
+        d.rect(PSD, -0.18, y - 0.30, x_last + 2 * DIFF_END + EDGE_L + 0.18,
                y + UNIT_W + BAR_Y0 + BAR_H + 0.10)
         gate_lines = []
         legs_here = set()
         for c, letter in enumerate(letters):
+            x = column_x(c, ncols)
+            if letter == "E":
+                draw_edge_dummy(d, x, y)
+                continue
             dummy = letter == "X"
-            u = Unit(c * UNIT_PITCH_X, y, dummy)
+            u = Unit(x, y, dummy)
             gy = draw_unit(d, u, dummy)
             if dummy:
                 continue
@@ -225,9 +259,9 @@ def draw_array(d):
             ends["IREF"].append((x_right, gate_y, "track"))
         for net in sorted(legs_here):
             track_y = y + 0.45 + LEG_TRACK[net] * TRACK_PITCH
-            first = min(c for c, letter in enumerate(letters) if letter != "X"
+            first = min(c for c, letter in enumerate(letters) if letter in LEG_NET
                         and LEG_NET[letter] == net)
-            x0 = Unit(first * UNIT_PITCH_X, y).drain_x
+            x0 = Unit(column_x(first, ncols), y).drain_x
             d.hline(METAL2, x0, x_right, track_y)
             ends[net].append((x_right, track_y, "track"))
     y_bottom = TAP_Y0 - 0.2
@@ -235,14 +269,13 @@ def draw_array(d):
     return ends, x_right, y_bottom, y_top
 
 
-def device_row(d, x, y, nets, width, length, gate_net_x=None):
+def device_row(d, x, y, nets, width, length, tracks):
     """A multi-finger PMOS strip at (x, y) with diffusion nets `nets` (one per diffusion, gates
-    between them), fingers `width` wide and `length` long, gates joined by a bar above. Each
-    diffusion's Metal1 column runs down to its net's Metal2 track below the active. Returns
-    ({net: track y}, x_end, gate line (y0, y1), bottom y)."""
-    tracks = {}
-    for net in nets:
-        tracks.setdefault(net, y - 0.45 - len(tracks) * TRACK_PITCH)
+    between them), fingers `width` wide and `length` long, gates joined by a bar above, and a
+    dummy of one gate at each end with every terminal at VDDA. Each diffusion's Metal1 column runs
+    down to its net's Metal2 track (y from `tracks`) below the active. Returns the columns of each
+    net, the strip's right end, the gate line (x of its via, y0, y1) and the dummies' tie-up
+    columns."""
     xs = []
     cx = x
     gates = []
@@ -259,15 +292,17 @@ def device_row(d, x, y, nets, width, length, gate_net_x=None):
         xs.append(col)
     x_end = cx
     d.rect(ACTIV, x, y, x_end, y + width)
-    d.rect(PSD, x - 0.18, y - 0.30, x_end + 0.18, y + width + BAR_Y0 + BAR_H + 0.10)
-    bottom = min(tracks.values()) - PAD / 2
+    dummy_len = 2 * DIFF_END + length
+    x_left = x - DUMMY_SPACE - dummy_len
+    x_right = x_end + DUMMY_SPACE + dummy_len
+    d.rect(PSD, x_left - 0.18, y - 0.30, x_right + 0.18, y + width + BAR_Y0 + BAR_H + 0.10)
     for col, net in zip(xs, nets):
         d.contacts(col - 0.08, col + 0.08, y + 0.07, y + width - 0.07)
         d.vline(METAL1, col, tracks[net] - PAD / 2, y + width, width=0.16)
         d.via1(col, tracks[net])
-    for net, ty in tracks.items():
+    for net in dict.fromkeys(nets):
         cols = [c for c, n in zip(xs, nets) if n == net]
-        d.hline(METAL2, min(cols), max(cols), ty)
+        d.hline(METAL2, min(cols), max(cols), tracks[net])
     yb0, yb1 = y + width + BAR_Y0, y + width + BAR_Y0 + BAR_H
     for gx0, gx1 in gates:
         d.rect(GATPOLY, gx0, y - GATE_ENDCAP, gx1, yb1)
@@ -275,17 +310,32 @@ def device_row(d, x, y, nets, width, length, gate_net_x=None):
     d.contacts(gates[0][0] + 0.1, gates[-1][1] - 0.1, yb0 + 0.17, yb1 - 0.17)
     gy0, gy1 = yb0 + 0.12, yb1 - 0.12
     d.rect(METAL1, gates[0][0], gy0, gates[-1][1], gy1)
-    columns = {net: [c for c, n in zip(xs, nets) if n == net] for net in tracks}
-    return tracks, columns, x_end, (gy0, gy1), yb1 + 0.1
+    # end dummies, tied up to the tap strip above the row
+    ties = []
+    for dx in (x_left, x_end + DUMMY_SPACE):
+        d.rect(ACTIV, dx, y, dx + dummy_len, y + width)
+        d.rect(GATPOLY, dx + DIFF_END, y - GATE_ENDCAP, dx + DIFF_END + length, yb1)
+        d.contacts(dx + DIFF_END + 0.1, dx + DIFF_END + length - 0.1, yb0 + 0.17, yb1 - 0.17)
+        source_x = dx + CONT_SIZE / 2 + 0.07
+        drain_x = dx + dummy_len - CONT_SIZE / 2 - 0.07
+        d.rect(METAL1, source_x - 0.08, gy0, drain_x + 0.08, gy1)
+        for col in (source_x, drain_x):
+            d.contacts(col - 0.08, col + 0.08, y + 0.07, y + width - 0.07)
+            d.vline(METAL1, col, y, gy1, width=0.16)
+        ties.append(source_x)
+    columns = {net: [c for c, n in zip(xs, nets) if n == net] for net in dict.fromkeys(nets)}
+    return columns, x_right, (gates[-1][1] - 0.4, gy0, gy1), ties
 
 
-# Cascodes and splitter, bottom to top: (diffusion nets, finger width, finger length). The
-# 31-finger coarse cascode and the 8-finger reference cascode carry 2 um of width a unit; the
-# splitter is 32 fingers of W 0.5 um, L 8 um in four strips of eight.
+# Cascodes and splitter, bottom to top. The first row holds every leg's cascode side by side
+# (diffusion nets, finger width, finger length); the 31-finger coarse cascode and the 8-finger
+# reference cascode carry 2 um of width a unit. The splitter is 32 fingers of W 0.5 um, L 8 um
+# in four strips of eight, DT4 on the outer two, and DT3, DT2 and DT1 point-symmetric on the
+# inner two; DT0 and the VSSA finger take mirrored ends.
 SPLIT_STRIPS = [
     ["ss", "DT4", "ss", "DT4", "ss", "DT4", "ss", "DT4", "ss"],
-    ["ss", "DT3", "ss", "DT3", "ss", "DT3", "ss", "DT3", "ss"],
-    ["DT0", "ss", "DT2", "ss", "DT2", "ss", "DT1", "ss", "VSSA"],
+    ["DT1", "ss", "DT3", "ss", "DT2", "ss", "DT3", "ss", "DT0"],
+    ["VSSA", "ss", "DT3", "ss", "DT2", "ss", "DT3", "ss", "DT1"],
     ["ss", "DT4", "ss", "DT4", "ss", "DT4", "ss", "DT4", "ss"],
 ]
 
@@ -293,13 +343,79 @@ SPLIT_STRIPS = [
 def cascode_rows():
     coarse = ["sc" if k % 2 == 0 else "DC" for k in range(32)]
     reference = ["sd" if k % 2 == 0 else "IREF" for k in range(9)]
-    rows = [(coarse, 2.0, 1.0), (reference, 2.0, 1.0),
-            (["sf", "DF"], 2.0, 1.0), (["sr", "DR", "sr"], 2.0, 1.0), (["st5", "DT5"], 2.0, 1.0)]
-    rows += [(strip, 0.5, 8.0) for strip in SPLIT_STRIPS]
+    rows = [[(coarse, 2.0, 1.0), (reference, 2.0, 1.0), (["sf", "DF"], 2.0, 1.0),
+             (["sr", "DR", "sr"], 2.0, 1.0), (["st5", "DT5"], 2.0, 1.0)]]
+    rows += [[(strip, 0.5, 8.0)] for strip in SPLIT_STRIPS]
     return rows
 
 
 PIN_NETS = ["DC", "DF", "DR", "DT0", "DT1", "DT2", "DT3", "DT4", "DT5", "VSSA"]
+STRIP_SPACE = 1.0          # active to active between dummies of strips side by side
+
+
+def draw_block(d, block_x, y):
+    """The cascode and splitter rows from y upward. Returns the Metal2 ends of the source nets,
+    the pin nets' tracks, the gate lines, the block's right end and its top."""
+    stack_x = (block_x - 0.7, block_x - 1.5)
+    pin_tracks = {}
+    gate_lines = []
+    m4_ends = []
+    block_right = block_x
+    for strips in cascode_rows():
+        nets_in_row = list(dict.fromkeys(n for nets, _, _ in strips for n in nets))
+        ntracks = len(nets_in_row)
+        width = strips[0][1]
+        y_dev = y + 0.45 + (ntracks - 1) * TRACK_PITCH + PAD
+        tracks = {net: y_dev - 0.45 - k * TRACK_PITCH for k, net in enumerate(nets_in_row)}
+        x = block_x + DUMMY_SPACE + 2 * DIFF_END + strips[0][2] + 0.3
+        row_columns = {}
+        ties = []
+        for nets, width, length in strips:
+            columns, x_end, gate, dummy_ties = device_row(d, x, y_dev, nets, width, length,
+                                                          tracks)
+            for net, cols in columns.items():
+                row_columns.setdefault(net, []).extend(cols)
+            ties += dummy_ties
+            gate_lines.append(gate)
+            x = x_end + STRIP_SPACE + DUMMY_SPACE + 2 * DIFF_END + length
+            row_right = x_end
+        block_right = max(block_right, row_right)
+        top = y_dev + width + BAR_Y0 + BAR_H + 0.1
+        for k, net in enumerate(nets_in_row):
+            if net in BUSES:
+                m4_ends.append((net, min(row_columns[net]), tracks[net], k))
+            else:
+                pin_tracks.setdefault(net, []).append((max(row_columns[net]), tracks[net]))
+        draw_tap_strip(d, block_x - 0.6, row_right + 0.3, top + 0.35, top + 0.85)
+        for tx in ties:
+            d.vline(METAL1, tx, top - 0.5, top + 0.6, width=0.16)
+        d.via1(block_x - 0.25, top + 0.6)
+        m4_ends.append(("VDDA", block_x - 0.25, top + 0.6, ntracks))
+        y = top + 1.2
+    for net, x_from, ty, k in m4_ends:
+        sx = stack_x[k % 2]
+        d.hline(METAL2, sx, x_from, ty, width=PAD)
+        d.via2(sx, ty, pad_above=ISLAND)
+        d.via3(sx, ty, pad_below=ISLAND)
+    return m4_ends, pin_tracks, gate_lines, block_right, y
+
+
+def ptap_ring(d, x0, y0, x1, y1):
+    """A substrate tie ring (active in pSD, outside the NWell) with its Metal1."""
+    w = 0.5
+    for rx0, ry0, rx1, ry1 in ((x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1),
+                               (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)):
+        d.rect(ACTIV, rx0, ry0, rx1, ry1)
+        d.rect(METAL1, rx0 + 0.05, ry0 + 0.05, rx1 - 0.05, ry1 - 0.05)
+    for rx0, ry0, rx1, ry1 in ((x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1)):
+        d.contacts(rx0 + 0.6, rx1 - 0.6, ry0 + 0.09, ry1 - 0.09)
+    for rx0, ry0, rx1, ry1 in ((x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)):
+        d.contacts(rx0 + 0.09, rx1 - 0.09, ry0 + 0.6, ry1 - 0.6)
+    m = 0.18
+    d.rect(PSD, x0 - m, y0 - m, x1 + m, y0 + w + m)
+    d.rect(PSD, x0 - m, y1 - w - m, x1 + m, y1 + m)
+    d.rect(PSD, x0 - m, y0 - m, x0 + w + m, y1 + m)
+    d.rect(PSD, x1 - w - m, y0 - m, x1 + m, y1 + m)
 
 
 def build():
@@ -309,47 +425,24 @@ def build():
     # buses right of the array
     bus_x = {net: x_right + 1.5 + k * 1.0 for k, net in enumerate(BUSES)}
 
-    # cascode block right of the buses, rows stacked from the bottom; its sources reach the buses
-    # on Metal4, over the array's Metal2 tracks
-    block_x = bus_x[BUSES[-1]] + 3.0
-    stack_x = (block_x - 0.7, block_x - 1.5)
-    y = y_bottom + 4.0
-    pin_tracks = {}
-    gate_lines = []
-    block_right = block_x
-    m4_ends = []
-    for nets, width, length in cascode_rows():
-        ntracks = len(dict.fromkeys(nets))
-        y_dev = y + 0.45 + (ntracks - 1) * TRACK_PITCH + PAD
-        tracks, columns, x_end, gate, top = device_row(d, block_x, y_dev, nets, width, length)
-        gate_lines.append((x_end, gate))
-        block_right = max(block_right, x_end)
-        for k, (net, ty) in enumerate(tracks.items()):
-            if net in bus_x:
-                m4_ends.append((net, min(columns[net]), ty, k))
-            else:
-                pin_tracks.setdefault(net, []).append((max(columns[net]), ty))
-        draw_tap_strip(d, block_x - 0.6, x_end + 0.3, top + 0.35, top + 0.85)
-        d.via1(block_x - 0.25, top + 0.6)
-        m4_ends.append(("VDDA", block_x - 0.25, top + 0.6, len(tracks)))
-        y = top + 1.2
+    # cascode block below the array; its sources reach the buses on Metal4, under nothing else
+    block_x = 2.0
+    height = draw_block(Drawing("scratch"), block_x, 0.0)[4]
+    m4_ends, pin_tracks, gate_lines, block_right, _ = draw_block(
+        d, block_x, y_bottom - 1.0 - height)
     for net, x_from, ty, k in m4_ends:
-        sx = stack_x[k % 2]
-        d.hline(METAL2, sx, x_from, ty, width=PAD)
-        d.via2(sx, ty, pad_above=ISLAND)
-        d.via3(sx, ty, pad_below=ISLAND)
-        d.hline(METAL4, bus_x[net], sx, ty)
+        d.hline(METAL4, bus_x[net], block_x - (0.7, 1.5)[k % 2], ty)
         d.via3(bus_x[net], ty)
 
-    # the cascode gates' Metal1 lines join on the VCAS bus right of the block
-    pin_x = block_right + 4.0
-    vcas_x = block_right + 1.5
-    for x_end, (gy0, gy1) in gate_lines:
+    # the cascode gates reach the VCAS bus on Metal2, over the right end dummies
+    bus_end = bus_x[BUSES[-1]]
+    vcas_x = bus_end + 1.5
+    for gx, gy0, gy1 in gate_lines:
         gy = (gy0 + gy1) / 2
-        d.rect(METAL1, x_end - 0.5, gy0, vcas_x, gy1)
-        d.via1(vcas_x, gy, pad_above=ISLAND)
+        d.via1(gx, gy)
+        d.hline(METAL2, gx, vcas_x, gy)
         d.via2(vcas_x, gy, pad_below=ISLAND)
-    gate_ys = [(g[1][0] + g[1][1]) / 2 for g in gate_lines]
+    gate_ys = [(g[1] + g[2]) / 2 for g in gate_lines]
     d.vline(METAL3, vcas_x, min(gate_ys) - PAD / 2, max(gate_ys) + PAD / 2, width=0.4)
     d.pin(METAL3, "VCAS", vcas_x - 0.2, max(gate_ys) - 0.6, vcas_x + 0.2, max(gate_ys))
 
@@ -367,26 +460,35 @@ def build():
         ys = [p[1] for p in points] + [e[2] for e in m4_ends if e[0] == net]
         d.vline(METAL3, x, min(ys) - PAD / 2, max(ys) + PAD / 2, width=0.4)
 
-    # pins: each drain on its own Metal2 track to the right edge; DT4 comes from two strips, which
-    # a Metal3 strap joins at the edge
+    # pins: each drain on its own Metal2 track to the right edge; a leg drawn in two strips is
+    # joined at the edge by a Metal3 strap of its own
+    straps = [net for net, runs in pin_tracks.items() if len(runs) > 1]
+    pin_x = vcas_x + 1.5 + 0.8 * len(straps) + 0.6
     for net, runs in pin_tracks.items():
         for x_from, ty in runs:
             d.hline(METAL2, x_from, pin_x, ty)
         ty = runs[0][1]
         d.pin(METAL2, net, pin_x - 0.6, ty - TRACK_W / 2, pin_x, ty + TRACK_W / 2)
         if len(runs) > 1:
+            strap_x = vcas_x + 1.2 + 0.8 * straps.index(net)
             tys = [r[1] for r in runs]
             for ty in tys:
-                d.via2(pin_x - 1.0, ty)
-            d.vline(METAL3, pin_x - 1.0, min(tys) - PAD / 2, max(tys) + PAD / 2, width=0.4)
+                d.via2(strap_x, ty)
+            d.vline(METAL3, strap_x, min(tys) - PAD / 2, max(tys) + PAD / 2, width=0.4)
     for net in ("IREF", "VDDA"):
         x = bus_x[net]
         ys = [p[1] for p in ends[net]]
         d.pin(METAL3, net, x - 0.2, max(ys) - 0.6, x + 0.2, max(ys))
 
-    # one NWell over everything
+    # one NWell over everything, and a substrate tie ring around it on VSSA
     bb = d.cell.bounding_box()
-    d.rect(NWELL, bb[0][0] - 1.0, bb[0][1] - 1.0, bb[1][0] + 1.0, bb[1][1] + 1.0)
+    nw = (bb[0][0] - 1.0, bb[0][1] - 1.0, bb[1][0] + 1.0, bb[1][1] + 1.0)
+    d.rect(NWELL, *nw)
+    ring = (nw[0] - 0.9, nw[1] - 0.9, nw[2] + 0.9, nw[3] + 0.9)
+    ptap_ring(d, *ring)
+    vssa_y = pin_tracks["VSSA"][0][1]
+    d.hline(METAL2, pin_x, ring[2] - 0.25, vssa_y)
+    d.via1(ring[2] - 0.25, vssa_y)
     return d.cell
 
 

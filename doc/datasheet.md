@@ -143,13 +143,21 @@ row:
 
 ## Source array layout
 
-The rundown source array is the one drawn block (`layout/srcarray.py`, built by `make layout`, 215 x
-90 um). Its 44 units (W 4 um, two gates of L 10 um in series) fill eleven rows of four in a
-common-centroid map. The fine unit, the two replica units, the split and DT5 units sit at the
-centre, the eight reference units in point-symmetric pairs, and the 31 coarse units around them.
-A ring of dummy units surrounds the core. Each unit row has its own ntap strip, a Metal1 gate line
-and the Metal2 drain tracks of the legs it holds, and Metal3 buses on the right join the rows. The
-cascodes and the 32 splitter fingers of the fractional trim legs are placed beside the buses.
+The rundown source array is the one drawn block (`layout/srcarray.py`, built by `make layout`, 135 x
+109 um). Its 44 units (W 4 um, two gates of L 10 um in series) fill nine rows of five in a
+common-centroid map, point-symmetric about the fine unit, which sits at the centre of the array.
+The two replica units sit either side of it, the split and DT5 units at the ends of its row, the
+eight reference units in point-symmetric pairs, and the 31 coarse units around them. The 31st
+coarse unit pairs with a dummy next to the fine unit, which moves the coarse centroid by 0.2 um.
+A dummy row lies above and below the core, and a short dummy (one gate of L 2 um) closes each
+unit row at both ends. Each unit row has its own ntap strip, a Metal1 gate line and the Metal2
+drain tracks of the legs it holds, and Metal3 buses on the right join the rows.
+
+The cascodes are placed below the array, side by side in one row, and the 32 splitter fingers of
+the fractional trim legs in four strips of eight above them. DT4 takes the two outer strips, and
+DT3, DT2 and DT1 are point-symmetric on the two inner ones, so the four legs share one centroid.
+DT0 and the VSSA finger take mirrored ends of the inner strips. Every strip ends in a dummy
+finger at VDDA on each side. A substrate tie ring on VSSA surrounds the NWell.
 
 ![The drawn source array](img/srcarray_layout.png)
 
