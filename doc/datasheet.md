@@ -15,7 +15,7 @@ The macro is not complete: the items of `signoff/pending` are still open (see th
 |---|---|---|
 | VDDA, VSSA | supply | analog supply |
 | VDD, VSS | supply | logic supply, at the same voltage as VDDA |
-| IIN | analog | input: the sense mirror sinks 0 to 2 uA out of this pin. It sits at VG = 0.2 VDDA during reset and window, and at VDDA - Vsg (about 0.6 V) during the rundown |
+| IIN | analog | input: the sense mirror sinks 0 to 2 uA out of this pin. It sits at VG = 0.2 VDDA during reset and window, and at 0.5 to 0.8 V, set by the dump follower, during the rundown |
 | IREF | analog | reference: the host sinks 3.125 uA (8 units of 0.390625 uA) out of this pin |
 | TRIM5..TRIM0 | digital in, static | coarse-current trim: coarse = 31 + TRIM/32 units, TRIM = 32 nominal |
 | CLK | digital in | 100 MHz conversion clock |
