@@ -19,7 +19,7 @@ ciout IOUT 0 0.1p
 * ---- source array and steering into a sense resistor at VG
 xarray VDDA 0 SIREF SVCAS SDC SDF SDR SDT0 SDT1 SDT2 SDT3 SDT4 SDT5 kiestep_srcarray
 xsteer VDDA 0 SDC SDF SDR SDT0 SDT1 SDT2 SDT3 SDT4 SDT5 SX SVG SVTH CEN FEN TEN TRST
-+ T0 T1 T2 T3 T4 T5 kiestep_steer
++ T0 T1 T2 T3 T4 T5 SVG kiestep_steer
 isref SIREF 0 3.125u
 vsvcas SVCAS 0 dc {vdd-0.75}
 vsvg SVG 0 dc {0.2*vdd} ac 1

@@ -60,7 +60,7 @@ xrtr5 TRIM5 ntr5 0 rppd w=0.5u l=4u
 * ---- devices under test
 xarray VDDA 0 IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 kiestep_srcarray
 xsteer VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X VG VTH CEN FEN TEN TRST
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_steer
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VG kiestep_steer
 
 * ---- coarse cascode probe
 * The extraction renumbers the array's devices, so the coarse cascode's Vdsat is read from a copy

@@ -7,7 +7,7 @@
 
 * ---- devices under test
 xsteer VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X OUT VTH CEN FEN TEN TRST
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_steer
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VGB kiestep_steer
 xcth VDDA 0 OUT VTH cclk CTH IB kiestep_compth
 xbcth CTHB CTH VDD 0 sg13g2_buf_1
 

@@ -7,7 +7,7 @@ xbias  VDDA VSSA ibi ibc1 ibc2 vcas vg kiestep_bias
 xinteg VDDA VSSA x out vg ibi rst IIN win kiestep_integ
 xsrc   VDDA VSSA IREF vcas dc df dr dt0 dt1 dt2 dt3 dt4 dt5 kiestep_srcarray
 xsteer VDDA VSSA dc df dr dt0 dt1 dt2 dt3 dt4 dt5 x out vth cen fen ten trst
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 kiestep_steer
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 vg kiestep_steer
 * threshold and zero-crossing comparators
 xcth   VDDA VSSA out vth cclk cth_a ibc1 kiestep_compth
 xczc   VDDA VSSA out vg  cclk czc_a ibc2 kiestep_comp

@@ -1,17 +1,16 @@
 * kiestep_steer: rundown steering, threshold replica and trim switches
 .subckt kiestep_steer VDDA VSSA DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X OUT VTH CEN FEN TEN TRST
-+ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VG
 
 * Every switch is a PMOS with its gate at VSSA when on. The body effect keeps it saturated, so a bus
-* sits at the switch's Vsg whether it drains to X or to VSSA and needs no parking at VG. Each pair
-* is driven by cross-coupled NOR gates that make before they break, so the cascode above never
-* leaves saturation.
+* sits at the switch's Vsg whether it drains to X or to VSSA. Each pair is driven by cross-coupled
+* NOR gates that make before they break, so the cascode above never leaves saturation.
 
 * ---- coarse steering
 * W 12 L 0.25 um runs at gm/ID 15 to 20, so its Vsg and the DC bus sit 90 to 130 mV lower than
 * with W 4 L 0.5 um and the coarse cascode stays saturated at ss, 105 C, 1.08 V. At L 0.25 um
 * gm/gds is still about 40, so the bus moves under 10 mV between X and VSSA.
-xcoarse_to_x    X GC1 DC VDDA sg13_lv_pmos w=12u l=0.25u ng=3
+xcoarse_to_x    XC GC1 DC VDDA sg13_lv_pmos w=12u l=0.25u ng=3
 * twin to VSSA, the same Vsg
 xcoarse_to_vssa VSSA GC0 DC VDDA sg13_lv_pmos w=12u l=0.25u ng=3
 * The wide gate's kick into X at each edge put CLK-to-current at 1.03 ns at slow. This capacitor
@@ -22,6 +21,19 @@ xcoarse_cancel_inv GC1B GC1 VDDA VSSA sg13g2_inv_1
 xcoarse_inv      CENB CEN VDDA VSSA sg13g2_inv_1
 xcoarse_nor_x    GC1 CEN GC0 VDDA VSSA sg13g2_nor2_1
 xcoarse_nor_vssa GC0 CENB GC1 VDDA VSSA sg13g2_nor2_1
+
+* ---- coarse isolation
+* The wide switch's drain junction and gate overlap leak 0.4 nA at ff, 105 C, so its drain XC
+* reaches X through a small NMOS and is parked at VG while the coarse current is off.
+* The series switch opens a delay gate after GC1 rises, so that the charge held on XC (about 1 fC
+* at fast) reaches X before the park closes. The park opens on the rising edge of CEN, while the
+* PMOS conducts only near the end of the fall of GC1.
+xcoarse_series XC CS X VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+* park, minimum size
+xcoarse_park   XC CP VG VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+xcoarse_late   GC1D GC1 VDDA VSSA sg13g2_dlygate4sd3_1
+xcoarse_nand_series CS CENB GC1D VDDA VSSA sg13g2_nand2_1
+xcoarse_nor_park    CP CEN CS VDDA VSSA sg13g2_nor2_1
 
 * ---- fine steering
 * near the coarse switch's current density so DF sits near DC, small gate for little charge at X

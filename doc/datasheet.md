@@ -231,8 +231,27 @@ stays saturated and the bus sits at its Vsg whether it drains to X or to VSSA. O
 bus, by 3.9 to 6.4 mV. The coarse pair is W 12 L 0.25 um, wide enough at 12.5 uA that the DC bus
 stays low and the coarse cascode keeps 29 mV of Vsd above its Vdsat at ss, 105 C, 1.08 V with VCAS
 0.82 V below VDDA. A 2.7 fF MIM capacitor on X, switched against the coarse gate, takes back part
-of that gate's kick, which keeps CLK-to-current under 0.8 ns. The C_r reset switch is about 5 kohm
+of that gate's kick, which keeps CLK-to-current under 0.9 ns. The C_r reset switch is about 5 kohm
 at slow (tau 5 ns), and a to-DC trim switch drops a few mV at 0.39 uA.
+
+The wide coarse switch leaks about 0.4 nA from its drain junction and gate overlap at ff, 105 C,
+which over a conversion is about three times the leakage allowance. Its drain (XC) reaches X
+through a series NMOS (W 0.5 um, L 0.13 um) and is parked at VG by a second NMOS while the coarse
+current is off, so the leakage goes to VG. The park opens on the rising edge of CEN, and the series
+switch stays closed for a delay gate after the PMOS turns off, so that the charge held on XC reaches
+X before the park closes. The steer testbench (schematic, extracted array) gives these figures
+with the isolation in place:
+
+| corner | charge per pair | on-time error | CLK to current | bus movement |
+|---|---|---|---|---|
+| tt | -0.06 fC | -0.3 ps | 0.71 ns | 5.6 mV |
+| slow | -0.28 fC | -14 ps | 0.84 ns | 5.6 mV |
+| fast | -0.22 fC | -17 ps | 0.70 ns | 7.5 mV |
+
+The leak testbench holds X at VG on the whole core and reads the current into X with the input in
+the window and in the rundown. At fast it finds 0.118 nA and 0.086 nA, of which about 54 pA is
+the gate current of the integrator's input pair. Over a 95 % conversion (1 us of window and
+0.6 us of rundown) that is 0.043 LSB, against 0.05 LSB allowed.
 
 ### Testbenches
 
