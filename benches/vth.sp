@@ -1,4 +1,4 @@
-* vth: movement of the held threshold VTH over the window and the coarse rundown
+* vth: the held threshold VTH, its step at the window's start and its movement over the window and coarse
 
 * OUT is a bench source, so VTH moves only through the replica, its reset switch and the threshold
 * comparator.
