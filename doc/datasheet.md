@@ -198,8 +198,9 @@ above 1 GHz. C is 4 pF (52 x 52 um), and the reset switch stays below 300 ohm of
 
 Outside the window the input current goes to the dump, an NMOS follower from VDDA (W 0.5 um,
 L 2 um) whose gate is switched to VDDA. It holds IIN at 0.49 V with 2.4 uA at slow and 0.81 V at
-fast. In the window its gate is at VSSA, VG below its source, and it leaks a few pA into X at
-fast, where a PMOS dump at Vsg 0 leaked 0.67 nA (the `leak` testbench, schematic).
+fast (the `leak` testbench, schematic). In the window its gate is at VSSA, VG below its source,
+and it leaks a few pA into X at fast. The PMOS dump that it replaces sat at Vsg 0 in the window
+and leaked 0.67 nA into X there, in an operating point of the whole core.
 
 When WIN falls, the input switch opens three gate delays before the dump turns on. In that gap
 the sense mirror's 2 uA moves IIN (0.3 pF) by about 1 mV. When RST rises the order is
