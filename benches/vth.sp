@@ -1,4 +1,4 @@
-* vth: the held threshold VTH, its step at the window's start and its movement over the window and coarse
+* vth: the held threshold VTH, its step at the window's start and its movement
 
 * OUT is a bench source, so VTH moves only through the replica, its reset switch and the threshold
 * comparator.
