@@ -15,7 +15,7 @@ The macro is not complete: the items of `signoff/pending` are still open (see th
 |---|---|---|
 | VDDA, VSSA | supply | analog supply |
 | VDD, VSS | supply | logic supply, at the same voltage as VDDA |
-| IIN | analog | input: the sense mirror sinks 0 to 2 uA out of this pin. It sits at VG = 0.2 VDDA during reset and window, and at VDDA - Vsg (about 0.6 V) during the rundown |
+| IIN | analog | input: the sense mirror sinks 0 to 2 uA out of this pin. It sits at VG = 0.2 VDDA during reset and window, and at 0.5 to 0.8 V, set by the dump follower, during the rundown |
 | IREF | analog | reference: the host sinks 3.125 uA (8 units of 0.390625 uA) out of this pin |
 | TRIM5..TRIM0 | digital in, static | coarse-current trim: coarse = 31 + TRIM/32 units, TRIM = 32 nominal |
 | CLK | digital in | 100 MHz conversion clock |
@@ -143,13 +143,21 @@ row:
 
 ## Source array layout
 
-The rundown source array is the one drawn block (`layout/srcarray.py`, built by `make layout`, 215 x
-90 um). Its 44 units (W 4 um, two gates of L 10 um in series) fill eleven rows of four in a
-common-centroid map. The fine unit, the two replica units, the split and DT5 units sit at the
-centre, the eight reference units in point-symmetric pairs, and the 31 coarse units around them.
-A ring of dummy units surrounds the core. Each unit row has its own ntap strip, a Metal1 gate line
-and the Metal2 drain tracks of the legs it holds, and Metal3 buses on the right join the rows. The
-cascodes and the 32 splitter fingers of the fractional trim legs are placed beside the buses.
+The rundown source array is the one drawn block (`layout/srcarray.py`, built by `make layout`, 135 x
+109 um). Its 44 units (W 4 um, two gates of L 10 um in series) fill nine rows of five in a
+common-centroid map, point-symmetric about the fine unit, which sits at the centre of the array.
+The two replica units sit either side of it, the split and DT5 units at the ends of its row, the
+eight reference units in point-symmetric pairs, and the 31 coarse units around them. The 31st
+coarse unit pairs with a dummy next to the fine unit, which moves the coarse centroid by 0.2 um.
+A dummy row lies above and below the core, and a short dummy (one gate of L 2 um) closes each
+unit row at both ends. Each unit row has its own ntap strip, a Metal1 gate line and the Metal2
+drain tracks of the legs it holds, and Metal3 buses on the right join the rows.
+
+The cascodes are placed below the array, side by side in one row, and the 32 splitter fingers of
+the fractional trim legs in four strips of eight above them. DT4 takes the two outer strips, and
+DT3, DT2 and DT1 are point-symmetric on the two inner ones, so the four legs share one centroid.
+DT0 and the VSSA finger take mirrored ends of the inner strips. Every strip ends in a dummy
+finger at VDDA on each side. A substrate tie ring on VSSA surrounds the NWell.
 
 ![The drawn source array](img/srcarray_layout.png)
 
@@ -211,7 +219,13 @@ The pair has L 1 um because L 2 um gained 3 dB but lost 18 degrees of margin. Th
 above 1 GHz. C is 4 pF (52 x 52 um), and the reset switch stays below 300 ohm of R_on at
 1.08 V, slow, -40 C.
 
-When WIN falls, the input switch opens three gate delays before the dump diode forms. In that gap
+Outside the window the input current goes to the dump, an NMOS follower from VDDA (W 0.5 um,
+L 2 um) whose gate is switched to VDDA. It holds IIN at 0.49 V with 2.4 uA at slow and 0.81 V at
+fast (the `leak` testbench, schematic). In the window its gate is at VSSA, VG below its source,
+and it leaks a few pA into X at fast. The PMOS dump that it replaces sat at Vsg 0 in the window
+and leaked 0.67 nA into X there, in an operating point of the whole core.
+
+When WIN falls, the input switch opens three gate delays before the dump turns on. In that gap
 the sense mirror's 2 uA moves IIN (0.3 pF) by about 1 mV. When RST rises the order is
 make-before-break, and the closing reset switch absorbs it.
 
@@ -228,8 +242,12 @@ of about 6.5 (7.9 at slow), and the latch is the zero-crossing comparator's.
 ### Source array and steering
 
 A unit is two PMOS of W 4 um, L 10 um in series (gm/ID 10 at ss, -40 C), which gives a sigma of
-0.27 % on If/Ic. Every cascode has 2 um of width a unit. Wider cascodes put the reference cascode
-in triode at fast, and narrower ones leave the unit below 0.2 V of Vsd at slow.
+0.27 % on If/Ic. Every cascode has 2 um of width a unit, so the output units sit at the same Vsd.
+The reference cascode, whose drain is the gate line, is saturated at tt and slow but runs in
+triode at fast (Vsd 60 mV against a Vdsat of 156 mV, an operating point of the schematic array on
+kiestep_bias). Its units then sit 18 mV below the output units in Vsd, which moves the gain by
+0.03 % and leaves If/Ic unchanged. Wider cascodes make this worse, and narrower ones leave the
+unit below 0.2 V of Vsd at slow.
 
 Every steering switch is a PMOS with its bulk at VDDA and its on-gate at VSSA. The body effect
 (source at the bus, 0.47 to 0.59 V) raises its |Vt| above VG at tt, slow and fast, so the switch
@@ -237,8 +255,27 @@ stays saturated and the bus sits at its Vsg whether it drains to X or to VSSA. O
 bus, by 3.9 to 6.4 mV. The coarse pair is W 12 L 0.25 um, wide enough at 12.5 uA that the DC bus
 stays low and the coarse cascode keeps 29 mV of Vsd above its Vdsat at ss, 105 C, 1.08 V with VCAS
 0.82 V below VDDA. A 2.7 fF MIM capacitor on X, switched against the coarse gate, takes back part
-of that gate's kick, which keeps CLK-to-current under 0.8 ns. The C_r reset switch is about 5 kohm
+of that gate's kick, which keeps CLK-to-current under 0.9 ns. The C_r reset switch is about 5 kohm
 at slow (tau 5 ns), and a to-DC trim switch drops a few mV at 0.39 uA.
+
+The wide coarse switch leaks about 0.4 nA from its drain junction and gate overlap at ff, 105 C,
+which over a conversion is about three times the leakage allowance. Its drain (XC) reaches X
+through a series NMOS (W 0.5 um, L 0.13 um) and is parked at VG by a second NMOS while the coarse
+current is off, so the leakage goes to VG. The park opens on the rising edge of CEN, and the series
+switch stays closed for a delay gate after the PMOS turns off, so that the charge held on XC reaches
+X before the park closes. The steer testbench (schematic, extracted array) gives these figures
+with the isolation in place:
+
+| corner | charge per pair | on-time error | CLK to current | bus movement |
+|---|---|---|---|---|
+| tt | -0.06 fC | -0.3 ps | 0.71 ns | 5.6 mV |
+| slow | -0.28 fC | -14 ps | 0.84 ns | 5.6 mV |
+| fast | -0.22 fC | -17 ps | 0.70 ns | 7.5 mV |
+
+The leak testbench holds X at VG on the whole core and reads the current into X with the input in
+the window and in the rundown. At fast it finds 0.118 nA and 0.086 nA, of which about 54 pA is
+the gate current of the integrator's input pair. Over a 95 % conversion (1 us of window and
+0.6 us of rundown) that is 0.043 LSB, against 0.05 LSB allowed.
 
 ### Testbenches
 
