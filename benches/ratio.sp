@@ -11,16 +11,22 @@ vdda VDDA 0 {vdd}
 xrref IREF niref 0 rppd w=0.5u l=4u
 iref niref 0 3.125u
 
-* ---- cascode gate
-* A source stands in for kiestep_bias, so VCAS does not depend on this testbench's bias current.
-vcas nvcas 0 {vdd-0.75}
-xrcas VCAS nvcas 0 rppd w=0.5u l=4u
+* ---- bias, as the core wires it
+* VCAS and VG come from kiestep_bias; its current outputs go into estimates of the diodes they feed
+xbias VDDA 0 BIBI BIBC1 BIBC2 VCAS VG kiestep_bias
+xlbi_a BIBI BIBI VDDA VDDA sg13_lv_pmos w=22u l=2u ng=2
+xlbi_b BIBI BIBI VDDA VDDA sg13_lv_pmos w=22u l=2u ng=2
+xlbc1 BIBC1 BIBC1 VDDA VDDA sg13_lv_pmos w=22u l=2u ng=2
+xlbc2 BIBC2 BIBC2 VDDA VDDA sg13_lv_pmos w=22u l=2u ng=2
+cvg VG 0 0.3p
 
-* ---- virtual ground, vx measures I(X)
-vx nx 0 {0.2*vdd}
+* ---- virtual ground at VG, as the integrator holds X; vx measures I(X)
+evx nex 0 VG 0 1
+vx nx nex 0
 xrx X nx 0 rppd w=1u l=1u
-vvg nvg 0 {0.2*vdd}
-xrvg VG nvg 0 rppd w=0.5u l=4u
+* OUT, which C_r resets to, from its own follower of VG: the integrator drives it in the core
+eout nout 0 VG 0 1
+xrout OUTI nout 0 rppd w=0.5u l=4u
 
 * ---- logic inputs, TRIM = 32
 vcen ncen 0 {vdd}
@@ -41,7 +47,7 @@ xrtr5 TRIM5 ntr5 0 rppd w=0.5u l=4u
 
 * ---- devices under test
 xarray VDDA 0 IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 kiestep_srcarray
-xsteer VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X VG VTH CEN FEN TEN TRST
+xsteer VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X OUTI VTH CEN FEN TEN TRST
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VG kiestep_steer
 
 .control

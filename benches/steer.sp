@@ -7,19 +7,26 @@
 vdda VDDA 0 {vdd}
 vdd VDD 0 {vdd}
 
-* ---- reference and cascode gate, as in the ratio testbench
+* ---- reference, as in the ratio testbench
 xrref IREF niref 0 rppd w=0.5u l=4u
 iref niref 0 3.125u
-* VDDA - VCAS; --at vcas_drop=0.82 gives the bias's own value at ss, 105 C, 1.08 V
-.param vcas_drop=0.75
-vcas nvcas 0 {vdd-vcas_drop}
-xrcas VCAS nvcas 0 rppd w=0.5u l=4u
 
-* ---- virtual ground, vx measures the current into X
-vx nx 0 {0.2*vdd}
+* ---- bias, as the core wires it
+* VCAS and VG come from kiestep_bias; its current outputs go into estimates of the diodes they feed
+xbias VDDA 0 BIBI BIBC1 BIBC2 VCAS VG kiestep_bias
+xlbi_a BIBI BIBI VDDA VDDA sg13_lv_pmos w=22u l=2u ng=2
+xlbi_b BIBI BIBI VDDA VDDA sg13_lv_pmos w=22u l=2u ng=2
+xlbc1 BIBC1 BIBC1 VDDA VDDA sg13_lv_pmos w=22u l=2u ng=2
+xlbc2 BIBC2 BIBC2 VDDA VDDA sg13_lv_pmos w=22u l=2u ng=2
+cvg VG 0 0.3p
+
+* ---- virtual ground at VG, as the integrator holds X; vx measures the current into X
+evx nex 0 VG 0 1
+vx nx nex 0
 xrx X nx 0 rppd w=1u l=1u
-vvg nvg 0 {0.2*vdd}
-xrvg VG nvg 0 rppd w=0.5u l=4u
+* OUT, which C_r resets to, from its own follower of VG: the integrator drives it in the core
+eout nout 0 VG 0 1
+xrout OUTI nout 0 rppd w=0.5u l=4u
 
 * ---- logic outputs
 * Each register output is a bench source switching tcq after CLK's rising edge at 5 + 10 k ns,
@@ -59,7 +66,7 @@ xrtr5 TRIM5 ntr5 0 rppd w=0.5u l=4u
 
 * ---- devices under test
 xarray VDDA 0 IREF VCAS DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 kiestep_srcarray
-xsteer VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X VG VTH CEN FEN TEN TRST
+xsteer VDDA 0 DC DF DR DT0 DT1 DT2 DT3 DT4 DT5 X OUTI VTH CEN FEN TEN TRST
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VG kiestep_steer
 
 * ---- coarse cascode probe
