@@ -12,9 +12,9 @@ vs1 IBN1 D1 0
 xload1_a D1 D1 VDDL VDDL sg13_lv_pmos w=22u l=2u ng=2
 xload1_b D1 D1 VDDL VDDL sg13_lv_pmos w=22u l=2u ng=2
 vs2 IBN2 D2 0
-xload2 D2 D2 VDDL VDDL sg13_lv_pmos w=22u l=2u ng=2
+xload2 D2 D2 VDDL VDDL sg13_lv_pmos w=11u l=2u
 vs3 IBN3 D3 0
-xload3 D3 D3 VDDL VDDL sg13_lv_pmos w=22u l=2u ng=2
+xload3 D3 D3 VDDL VDDL sg13_lv_pmos w=11u l=2u
 cvcas VCAS VDDL 3p
 cvg VG 0 0.3p
 

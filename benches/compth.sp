@@ -25,10 +25,9 @@ xload OUTB OUT VDD 0 sg13g2_buf_1
 vdda VDDA 0 {vdd}
 vddl VDD  0 {vdd}
 
-* ---- IB: 5 uA sunk by an NMOS mirror like the bias block's output (long L, real output impedance) ----
-iref VDD IBR 5u
-xmbr IBR IBR 0 0 sg13_lv_nmos w=4u l=4u
-xmbo IB  IBR 0 0 sg13_lv_nmos w=4u l=4u
+* ---- IB from the bias block's IBN2, as in the core; the other outputs sink from VDDB ----
+vddb VDDB 0 {vdd}
+xbias VDDB 0 VDDB IB VDDB VCAS VGB kiestep_bias
 
 * ---- clock: pulse -> or2 (reset hold) -> buf_1 -> CLKP ----
 vclk CLKS 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)

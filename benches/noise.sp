@@ -5,7 +5,8 @@ xcomp VDDA 0 CINP CINN VDDA COUT CIB kiestep_comp
 xcload CBUF COUT VDD 0 sg13g2_buf_1
 vcinp CINP 0 dc {0.2*vdd} ac 1
 vcinn CINN 0 dc {0.2*vdd}
-icib CIB 0 5u
+* IB from the bias block's IBN3, as in the core
+xcbias VDDA 0 VDDA VDDA CIB CVCAS CVG kiestep_bias
 
 * ---- integrator in reset
 * the rundown drains as a load on X

@@ -8,6 +8,8 @@ It sweeps the input 8 points per LSB from 0 to full scale at TRIM = 32 and print
   missing_codes   codes inside the sweep that no input reads
   t_max_us        the longest conversion, window start to DONE
   noise_est_lsb   the largest input-referred noise over the sweep, an estimate from .noise
+  th_allow_lo_mv, th_allow_hi_mv   how far the threshold comparator's offset may move below and
+                  above its simulated value before t_max_us, missing_codes or dnl_lsb fails
 and the parameters. In its run folder it writes model_sweep.csv (one row an input) and
 model_codes.csv (one row a code), from which tools/datasheet_plots.py draws the datasheet's curves.
 It exits non-zero when a simulation or the model fails.
@@ -18,7 +20,7 @@ import time
 
 import numpy as np
 
-from kiestep import benchenv, constants, model, model_params
+from kiestep import allowance, benchenv, constants, model, model_params
 
 PER_LSB = 8
 TRIM = 32
@@ -90,7 +92,8 @@ def main():
         nc, nf, _ = model.counts_many(p, [0.05, 0.95], TRIM)
         c5, c95 = (int(c) for c in model.raw_code(nc, nf))
         n95 = float(model.noise_estimate(p, nc, nf)[1])
-    except model.ModelError as e:
+        th_lo, th_hi = allowance.threshold_allowance(p, sweep)
+    except (model.ModelError, allowance.AllowanceError) as e:
         fail(f"model failed: {e}")
     write_tables(workdir, s)
     for k in ("c", "c_r", "i_f", "i_r", "q_reset", "dt_win", "a_fast", "tau_s", "t_on_c", "t_on_f",
@@ -110,6 +113,8 @@ def main():
     print(f"ovr_inputs = {int(np.sum(s['ovr']))}")
     print(f"noise_est_lsb = {float(np.max(s['noise_lsb'])):.4f}")
     print(f"noise_est95_lsb = {n95:.4f}")
+    print(f"th_allow_lo_mv = {th_lo * 1e3:.3f}")
+    print(f"th_allow_hi_mv = {th_hi * 1e3:.3f}")
     print(f"params_wall_s = {t1 - t0:.1f}")
     print(f"model_wall_s = {time.time() - t1:.1f}")
 

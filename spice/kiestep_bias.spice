@@ -38,14 +38,12 @@ xout1_unit_c  O1  N1  VSSA VSSA sg13_lv_nmos w=2.8u l=2u
 xout1_unit_d  O1  N1  VSSA VSSA sg13_lv_nmos w=2.8u l=2u
 * cascode Vgs below the unit's, so the unit keeps its Vds
 xout1_cascode IBN1 VCN O1 VSSA sg13_lv_nmos w=8u l=0.5u
-* IBN2, two units
+* IBN2, one unit
 xout2_unit_a  O2  N1  VSSA VSSA sg13_lv_nmos w=2.8u l=2u
-xout2_unit_b  O2  N1  VSSA VSSA sg13_lv_nmos w=2.8u l=2u
-xout2_cascode IBN2 VCN O2 VSSA sg13_lv_nmos w=4u l=0.5u
-* IBN3, two units
+xout2_cascode IBN2 VCN O2 VSSA sg13_lv_nmos w=2u l=0.5u
+* IBN3, one unit
 xout3_unit_a  O3  N1  VSSA VSSA sg13_lv_nmos w=2.8u l=2u
-xout3_unit_b  O3  N1  VSSA VSSA sg13_lv_nmos w=2.8u l=2u
-xout3_cascode IBN3 VCN O3 VSSA sg13_lv_nmos w=4u l=0.5u
+xout3_cascode IBN3 VCN O3 VSSA sg13_lv_nmos w=2u l=0.5u
 
 * ---- VCAS
 * PMOS diode near its zero-TC point at I0
@@ -59,13 +57,13 @@ xvcas_cascode VCAS VCN OV VSSA sg13_lv_nmos w=4u l=0.5u
 xvcas_decap   VCAS VDDA cap_cmim w=20u l=20u
 
 * ---- VG ladder
-* Five equal units set VG = 0.2 VDDA. They are this low in value so that the charge each C_r reset
-* takes from VG has decayed before the window opens.
-xvg_ladder1 VG   VSSA VSSA rhigh w=1u l=12.6u
-xvg_ladder2 VG   G2   VSSA rhigh w=1u l=12.6u
-xvg_ladder3 G2   G3   VSSA rhigh w=1u l=12.6u
-xvg_ladder4 G3   G4   VSSA rhigh w=1u l=12.6u
-xvg_ladder5 G4   VDDA VSSA rhigh w=1u l=12.6u
+* Five equal units set VG = 0.2 VDDA at 1.5 uA (160 kohm each). VG feeds only gates, so the
+* ladder sets no more than its recovery after power-up (0.6 us with the decoupling)
+xvg_ladder1 VG   VSSA VSSA rhigh w=0.5u l=59u
+xvg_ladder2 VG   G2   VSSA rhigh w=0.5u l=59u
+xvg_ladder3 G2   G3   VSSA rhigh w=0.5u l=59u
+xvg_ladder4 G3   G4   VSSA rhigh w=0.5u l=59u
+xvg_ladder5 G4   VDDA VSSA rhigh w=0.5u l=59u
 xvg_decap   VG   VSSA cap_cmim w=55u l=55u
 
 .ends kiestep_bias

@@ -2,30 +2,41 @@
 .subckt kiestep_comp VDDA VSSA INP INN CLK OUT IB
 
 * bias diode and tail
-* 5 uA diode, gm/ID 16 (0.23 uA/um, L 2 um) so the 1:1.5 mirror holds to gm/gds 160
-xmbias    IB   IB VDDA VDDA sg13_lv_pmos w=22u l=2u ng=2
-* 7.5 uA tail, three of the diode's 11 um fingers; the gain and noise depend on ID x R and the
-* load capacitance, not on the current, so more tail current buys only preamp speed
-xmtail    TAIL IB VDDA VDDA sg13_lv_pmos w=33u l=2u ng=3
+* IB is one bias unit (2.4 uA at tt, 1.3 to 4.0 uA over the corners), gm/ID 16 at L 2 um
+xmbias    IB   IB VDDA VDDA sg13_lv_pmos w=11u l=2u
+* 4.7 uA tail at tt, two of the diode's fingers
+xmtail    TAIL IB VDDA VDDA sg13_lv_pmos w=22u l=2u ng=2
 
 * preamp pair
-* gm/ID 21.7 at 0.14 uA/um, L 1 um: |Vgs| 0.37 V keeps the tail saturated at INN 0.31 V, 1.08 V;
-* Avt/sqrt(WL) 0.43 mV a device
+* INN is VG (0.216 to 0.264 V). gm/ID 24 at 0.09 uA/um, L 1 um, Avt/sqrt(WL) 0.43 mV a device
 xminp     PA INP TAIL VDDA sg13_lv_pmos w=26u l=1u ng=4
 xminn     PB INN TAIL VDDA sg13_lv_pmos w=26u l=1u ng=4
-* rppd 94 kohm (360 squares): 3.75 uA x 94 kohm = 0.35 V common mode, gain gm R about 7.5;
-* rppd rather than rhigh for 10 % spread over corners, not 44 %
-xrloadp   PA VSSA VSSA rppd w=0.5u l=180u
-xrloadn   PB VSSA VSSA rppd w=0.5u l=180u
-* 6 x 6 um MIM with the latch gates sets the preamp pole and so the noise bandwidth
-xcloadp   PA VSSA cap_cmim w=6u l=6u
-xcloadn   PB VSSA cap_cmim w=6u l=6u
+
+* preamp loads
+* The sinks take half of each side's current, so the rppd (198 kohm, 760 squares) gives twice
+* the gain for the same common mode: 0.14 V at slow, 0.22 V at tt and 0.34 V at fast, where the
+* pair keeps 167 mV beyond saturation. Gain gm R about 10, which keeps the latch's offset small
+* at the input. rppd rather than rhigh for 10 % spread over corners, not 44 %
+xrloadp   PA VSSA VSSA rppd w=0.5u l=380u
+xrloadn   PB VSSA VSSA rppd w=0.5u l=380u
+* half of IB into the sinks' diode, L 8 um for matching
+xmsinkref  NS IB VDDA VDDA sg13_lv_pmos w=5.5u l=2u
+xmsinkdiode NS NS VSSA VSSA sg13_lv_nmos w=4u l=8u
+xmsinkp   PA NS VSSA VSSA sg13_lv_nmos w=4u l=8u
+xmsinkn   PB NS VSSA VSSA sg13_lv_nmos w=4u l=8u
+* NMOS diodes across the outputs hold PB below the tail while OUT is far above VG (window and
+* coarse), so xminn stays saturated and its channel charge does not pull on VG. They carry
+* nothing at balance, so they add no offset
+xmclampp  PA PA PB VSSA sg13_lv_nmos w=8u l=0.13u
+xmclampn  PB PB PA VSSA sg13_lv_nmos w=8u l=0.13u
+* No load capacitor: the resistors, the latch gates and the clamps give a 13.5 ns preamp time
+* constant at tt, which sets the noise bandwidth
 
 * latch tail switch, on while CLK is low
 xmlatchtail LT CLK VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2
 
 * latch inputs
-* W 2 L 0.5 um: 2.2 mV a device, 0.3 mV at the input through the preamp gain; wider adds kickback.
+* W 2 L 0.5 um: 2.2 mV a device, 0.2 mV at the input through the preamp gain; wider adds kickback.
 * PA low (INP > INN) makes xmlatchp stronger, so QP wins
 xmlatchp  DP PA LT VDDA sg13_lv_pmos w=2u l=0.5u ng=2
 xmlatchn  DN PB LT VDDA sg13_lv_pmos w=2u l=0.5u ng=2

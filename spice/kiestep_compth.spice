@@ -2,9 +2,11 @@
 .subckt kiestep_compth VDDA VSSA INP INN CLK OUT IB
 
 * bias diode and tail
-* 5 uA diode, gm/ID 16 (0.23 uA/um, L 2 um) so the mirror holds to gm/gds 160
-xmbias    IB   IB VDDA VDDA sg13_lv_pmos w=22u l=2u ng=2
-* 7.5 uA tail, three of the diode's 11 um fingers, for the preamp's bandwidth without a larger R
+* IB is one bias unit (2.4 uA at tt), gm/ID 16 (0.21 uA/um, L 2 um) so the mirror holds to
+* gm/gds 160
+xmbias    IB   IB VDDA VDDA sg13_lv_pmos w=11u l=2u
+* 7.1 uA tail at tt, three of the diode's 11 um fingers, for the preamp's bandwidth without a
+* larger R
 xmtail    TAIL IB VDDA VDDA sg13_lv_pmos w=33u l=2u ng=3
 
 * preamp pair
@@ -18,13 +20,14 @@ xminn     PB INN TAIL VDDA sg13_lv_pmos w=16u l=0.25u ng=4
 xmoverlapn PA INN PA VDDA sg13_lv_pmos w=8u l=0.25u ng=2
 * the same overlaps on PB for a balanced load, gated from VDDA so that OUT carries only the pair
 xmoverlapp PB VDDA PB VDDA sg13_lv_pmos w=8u l=0.25u ng=2
-* rppd 80 kohm (306 squares): 3.75 uA x 80 kohm = 0.3 V common mode, gain gm R about 6.5;
+* rppd 80 kohm (306 squares): 3.5 uA x 80 kohm = 0.28 V common mode at tt, gain gm R about 6.5;
 * rppd rather than rhigh for 10 % spread over corners, not 44 %
 xrloadp   PA VSSA VSSA rppd w=0.5u l=153u
 xrloadn   PB VSSA VSSA rppd w=0.5u l=153u
-* NMOS diodes across the outputs. At ff, 105 C the tail carries 1.4 times its typical current,
-* and without a limit PB would reach the tail and put xminn in triode, where its channel charge
-* follows OUT. They carry nothing at balance, so they add no offset
+* NMOS diodes across the outputs. At ff, 105 C the tail carries 1.7 times its typical current
+* (12.2 against 7.1 uA from the core's bias), and without a limit PB would reach the tail and put
+* xminn in triode, where its channel charge follows OUT. They carry nothing at balance, so they
+* add no offset
 xmclampp  PA PA PB VSSA sg13_lv_nmos w=2u l=0.13u
 xmclampn  PB PB PA VSSA sg13_lv_nmos w=2u l=0.13u
 * No load capacitor: the latch gates and the overlaps set the preamp pole, and a longer time
