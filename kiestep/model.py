@@ -12,7 +12,7 @@ NF_MAX = constants.NF_MAX
 SUBSTEPS = 8                 # time steps from a clock edge to the strobe, and from there to the next
 
 PARAM_KEYS = ("t_clk", "c", "i_c", "i_f", "i_off", "q_reset", "dt_win", "t_on_c", "t_on_f",
-              "q_pair_c", "a_fast", "tau_s", "tau_p", "v_th", "t_th", "dvg_th", "tau_vg", "dv_th_strobe",
+              "q_pair_c", "a_fast", "tau_s", "tau_p", "tau_p_th", "v_th", "t_th", "dvg_th", "tau_vg", "dv_th_strobe",
               "vos_zc", "vos_th", "t_strobe", "c_r", "i_r", "n_add")
 
 
@@ -33,7 +33,7 @@ def check_params(p):
     for k in PARAM_KEYS:
         if k != "i_c" and (not isinstance(p[k], (int, float)) or not math.isfinite(p[k])):
             raise ModelError(f"parameter {k} is not a finite number: {p[k]!r}")
-    for k in ("t_clk", "c", "c_r", "i_f", "i_r", "tau_s", "tau_p", "tau_vg"):
+    for k in ("t_clk", "c", "c_r", "i_f", "i_r", "tau_s", "tau_p", "tau_p_th", "tau_vg"):
         if p[k] <= 0:
             raise ModelError(f"parameter {k} must be positive: {p[k]!r}")
     if not 0.0 <= p["a_fast"] <= 1.0:
@@ -175,7 +175,9 @@ def counts_many(params, xs, trim):
     u = charge(np.full(m, t))
     s = u.copy()
     v = integrator_output(p["a_fast"], u, s)
+    # each comparator's preamp, the zero-crossing one (tau_p) and the threshold one (tau_p_th)
     pre = v.copy()
+    pre_th = v.copy()
     last_cycle = N_WIN + constants.CHECK_CYCLES + NC_MAX + NF_MAX + 1
     h1 = p["t_strobe"] / SUBSTEPS
     h2 = (T - p["t_strobe"]) / SUBSTEPS
@@ -190,11 +192,12 @@ def counts_many(params, xs, trim):
             s = first_order_lag(s, u, u_next, h, p["tau_s"])
             v_next = integrator_output(p["a_fast"], u_next, s)
             pre = first_order_lag(pre, v, v_next, h, p["tau_p"])
+            pre_th = first_order_lag(pre_th, v, v_next, h, p["tau_p_th"])
             t, u, v = t_next, u_next, v_next
             if j == SUBSTEPS - 1:      # the strobe of cycle k
                 thr = threshold(p, t, n_th, k)
                 above = np.where(phase == FINE, decides_above(pre, 0.0, p["vos_zc"]),
-                                 decides_above(pre, thr, p["vos_th"]))
+                                 decides_above(pre_th, thr, p["vos_th"]))
                 n_th = n_th + (phase == CHECK) + (phase == COARSE)
         # the logic acts on the strobe at E_(k+1)
         nxt = k + 1

@@ -98,7 +98,7 @@ def main():
     write_tables(workdir, s)
     for k in ("c", "c_r", "i_f", "i_r", "q_reset", "dt_win", "a_fast", "tau_s", "t_on_c", "t_on_f",
               "q_pair_c", "q_pair_f", "v_th", "v_th_window_start", "v_th_replica", "dvg_th", "tau_vg",
-              "dv_th_strobe", "tau_p", "vos_zc", "vos_th", "t_strobe",
+              "dv_th_strobe", "tau_p", "tau_p_th", "vos_zc", "vos_th", "t_strobe",
               "v_n_comp", "v_n_integ", "s_n_coarse", "s_n_fine"):
         print(f"param_{k} = {p[k]:.6g}")
     print(f"param_i_c32 = {p['i_c'][TRIM]:.6g}")

@@ -123,7 +123,7 @@ def decks(header_text, netlist_path, vdd, temp):
         "caps": (fill("caps.sp", dict(base, C_W=c_w, C_L=c_l, CR_W=cr_w, CR_L=cr_l)),
                  ["c_ff", "cr_ff"]),
         "comp": (fill("comp.sp", base),
-                 ["tau_p_ns", "vos_zc_mv", "lag_zc_mv", "vos_th_mv", "lag_th_mv"]),
+                 ["tau_p_ns", "tau_th_ns", "vos_zc_mv", "lag_zc_mv", "vos_th_mv", "lag_th_mv"]),
         "rundown0": (fill("rundown.sp", dict(replica, IIN="0", TSTOP="300n", WIN_END="250",
                                             T_W="290", RUNDOWN="")), rundown_need),
         "rundown": (fill("rundown.sp", dict(replica, IIN=f"{RUNDOWN_IIN:.6g}", TSTOP="800n",
@@ -167,7 +167,7 @@ def derive(raw, vdd, temp):
                  tau_vg: VG's excess over its operating point then, and its decay (VG recovering from
                  the charge of C_r's reset); dv_th_strobe: its change per strobe of the threshold
                  comparator
-      tau_p, vos_zc, vos_th   from comp.sp; t_strobe from the clock's fall through the core's gating
+      tau_p, tau_p_th, vos_zc, vos_th   from comp.sp (each comparator's preamp and offset); t_strobe from the clock's fall through the core's gating
       v_n_comp, v_n_integ, s_n_coarse, s_n_fine   from the noise bench's .noise terms
     """
     src, cap, comp, r0, r, nz = (raw[k] for k in ("sources", "caps", "comp", "rundown0", "rundown",
@@ -230,7 +230,7 @@ def derive(raw, vdd, temp):
         "v_th": v_th, "t_th": t_th, "dvg_th": vg_b, "tau_vg": tau_vg, "dv_th_strobe": dv_th_strobe,
         "v_th_window_start": r["vth_a_mv"] * 1e-3,
         "v_th_replica": constants.N_CHK * T * i_r / C_r,
-        "tau_p": comp["tau_p_ns"] * 1e-9,
+        "tau_p": comp["tau_p_ns"] * 1e-9, "tau_p_th": comp["tau_th_ns"] * 1e-9,
         "vos_zc": comp["vos_zc_mv"] * 1e-3, "vos_th": comp["vos_th_mv"] * 1e-3,
         "t_strobe": r["strobe_ns"] * 1e-9,
         "v_n_comp": nz["noise_comp_uv"] * 1e-6, "v_n_integ": nz["noise_integ_uv"] * 1e-6,

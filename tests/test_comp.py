@@ -9,7 +9,9 @@ import pytest
 
 from kiestep import conversion, corners
 
-BENCHES = {"comp": "kiestep_comp", "compth": "kiestep_compth"}
+# each bench's cell and its instance line; both benches take IB from kiestep_bias
+BENCHES = {"comp": ("kiestep_comp", "xdut VDDC 0 {inp} INN cclk OUT IB"),
+           "compth": ("kiestep_compth", "xdut VDDA 0 {inp} INN CLKP OUT IB")}
 
 
 def run_planted(tmp_path, offset_mv, bench="comp"):
@@ -17,14 +19,15 @@ def run_planted(tmp_path, offset_mv, bench="comp"):
     its own trip point by that much, so the bench must read its offset that much higher."""
     if not shutil.which("ngspice"):
         pytest.fail("ngspice is needed for these tests")
-    cell = BENCHES[bench]
-    dut = f"xdut VDDA 0 INP INN CLKP OUT IB {cell}"
+    cell, line = BENCHES[bench]
+    dut = f"{line.format(inp='INP')} {cell}"
     text = open(os.path.join(conversion.ROOT, "benches", f"{bench}.sp")).read()
     assert dut in text, "the bench's device line changed; update this test"
-    planted = f"vplant INP INPD dc {offset_mv}m\nxdut VDDA 0 INPD INN CLKP OUT IB {cell}"
+    planted = f"vplant INP INPD dc {offset_mv}m\n{line.format(inp='INPD')} {cell}"
     title, body = text.split("\n", 1)
     deck = "\n".join([title, corners.header("tt"),
                       f".include {conversion.ROOT}/spice/{cell}.spice",
+                      f".include {conversion.ROOT}/spice/kiestep_bias.spice",
                       body.replace(dut, planted)])
     work = tmp_path / f"{bench}_plant{offset_mv}"
     work.mkdir()

@@ -48,7 +48,7 @@ def ideal(v_th_lsb):
     return {
         "t_clk": T, "c": c, "i_c": [constants.FINE_PER_COARSE * LSB_A] * 64, "i_f": LSB_A,
         "i_off": 0.0, "q_reset": 0.0, "dt_win": 0.0, "t_on_c": 0.0, "t_on_f": 0.0, "q_pair_c": 0.0,
-        "a_fast": 1.0, "tau_s": 1e-9, "tau_p": 1e-15, "v_th": v_th_lsb * LSB_A * T / c, "t_th": 0.0,
+        "a_fast": 1.0, "tau_s": 1e-9, "tau_p": 1e-15, "tau_p_th": 1e-15, "v_th": v_th_lsb * LSB_A * T / c, "t_th": 0.0,
         "dvg_th": 0.0, "tau_vg": 1e-6, "dv_th_strobe": 0.0, "vos_zc": 0.0, "vos_th": 0.0,
         "t_strobe": T / 2, "c_r": c / 8, "i_r": LSB_A, "n_add": 0,
     }

@@ -18,7 +18,7 @@ def ideal(**over):
     p = {
         "t_clk": T, "c": c, "i_c": [32 * LSB_A] * 64, "i_f": LSB_A, "i_off": 0.0,
         "q_reset": 0.0, "dt_win": 0.0, "t_on_c": 0.0, "t_on_f": 0.0, "q_pair_c": 0.0,
-        "a_fast": 1.0, "tau_s": 1e-9, "tau_p": 1e-15, "v_th": 88 * LSB_A * T / c, "t_th": 0.0,
+        "a_fast": 1.0, "tau_s": 1e-9, "tau_p": 1e-15, "tau_p_th": 1e-15, "v_th": 88 * LSB_A * T / c, "t_th": 0.0,
         "dvg_th": 0.0, "tau_vg": 1e-6, "dv_th_strobe": 0.0, "vos_zc": 0.0, "vos_th": 0.0, "t_strobe": T / 2,
         "c_r": c / 8, "i_r": LSB_A, "n_add": 0,
     }
@@ -86,6 +86,19 @@ def test_lag_delays_the_zero_crossing():
     base, _ = model.predict(ideal(), x, 32)
     late, _ = model.predict(ideal(a_fast=0.0, tau_s=5e-9), x, 32)
     assert late == base + 1
+
+
+def test_each_comparator_has_its_own_preamp_lag():
+    # 5 ns on the zero-crossing preamp alone makes the fine ramp cross 0.5 LSB late, as above.
+    # 20 ns on the threshold preamp alone lags the coarse ramp by 64 LSB, so coarse runs one cycle
+    # longer (Nc 6 for 5) and the fine count takes it up: the code holds
+    x = (200 + 0.5 - 0.3) / 512
+    base, _ = model.predict(ideal(), x, 32)
+    assert model.predict(ideal(tau_p=5e-9), x, 32)[0] == base + 1
+    assert model.predict(ideal(tau_p_th=20e-9), x, 32)[0] == base
+    nc0, _, _ = model.counts_many(ideal(), [x], 32)
+    nc1, _, _ = model.counts_many(ideal(tau_p_th=20e-9), [x], 32)
+    assert (nc0[0], nc1[0]) == (5, 6)
 
 
 def test_overrange_sets_ovr():

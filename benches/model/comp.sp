@@ -46,12 +46,12 @@ xbt BT OT VDD 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(VDDA) v(cclk) v(OZ) v(OT) v(INPZ) v(INNZ) v(INPT) v(INNT) v(xczc.pa) v(xczc.pb)
+save v(VDDA) v(cclk) v(OZ) v(OT) v(INPZ) v(INNZ) v(INPT) v(INNT) v(xczc.pa) v(xczc.pb) v(xcth.pa) v(xcth.pb)
 tran 20p 1100n 0 200p
 meas tran vsup avg v(VDDA) from=1n to=2n
 let vh = 0.5*vsup
 
-* ---- preamp time constant
+* ---- preamp time constants, each comparator's own
 meas tran d0 find v(xczc.pa) at=29.9n
 meas tran d0b find v(xczc.pb) at=29.9n
 meas tran d1 find v(xczc.pa) at=79n
@@ -63,6 +63,17 @@ let pdiff = v(xczc.pa) - v(xczc.pb)
 meas tran t63 when pdiff=$&d63 cross=1 td=30n
 let tau_p_ns = (t63 - 30.025n)*1e9
 echo "MODEL tau_p_ns = $&tau_p_ns"
+meas tran e0 find v(xcth.pa) at=29.9n
+meas tran e0b find v(xcth.pb) at=29.9n
+meas tran e1 find v(xcth.pa) at=79n
+meas tran e1b find v(xcth.pb) at=79n
+let de0 = e0 - e0b
+let de1 = e1 - e1b
+let e63 = de0 + 0.632*(de1 - de0)
+let tdiff = v(xcth.pa) - v(xcth.pb)
+meas tran t63th when tdiff=$&e63 cross=1 td=30n
+let tau_th_ns = (t63th - 30.025n)*1e9
+echo "MODEL tau_th_ns = $&tau_th_ns"
 let step_mv = 0.04
 
 * ---- zero-crossing comparator offset

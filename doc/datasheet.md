@@ -167,7 +167,7 @@ BENCH`), at tt and 27 C unless stated.
 
 The constant-gm core runs at I0 = 2.5 uA at tt, set by a 30 kohm rppd under four repeated NMOS
 units (I0 R = n Vt ln 4), so I0 tracks 1/R and temperature. We chose rppd for its small
-temperature coefficient (+170 ppm/K). IBN1 sinks 4 I0 (10 uA) and IBN2 and IBN3 sink 2 I0 (5 uA)
+temperature coefficient (+170 ppm/K). IBN1 sinks 4 I0 (10 uA) and IBN2 and IBN3 sink I0 (2.5 uA)
 each, into PMOS diodes at about 0.5 to 0.75 V. Every output unit sits under an NMOS cascode,
 because a unit of L 2 um alone gives a gm/gds of only about 30 over that range. The cascode gate
 is I0 Rc (about 0.22 V at tt, 0.15 V at slow and 0.30 V at fast) above a unit's Vgs, which keeps
@@ -177,6 +177,11 @@ VCAS is a PMOS diode (W 4 um, L 5 um, Vsg 0.61 V at tt, slow and fast alike) plu
 rhigh, 0.14 V at tt. I0 spreads 0.68 to 1.44 times over the corners and rhigh (-2300 ppm/K) the
 other way, so I0 Rv holds within about 10 %. A 0.6 pF MIM capacitor holds VCAS against the gate
 coupling of the array.
+
+VG comes from five equal rhigh units of 160 kohm, which draw 1.5 uA at 1.2 V, with 4.5 pF of MIM
+decoupling. Only gates hang on VG (the integrator's and the zero-crossing comparator's inputs), so
+the ladder's value sets just its recovery time constant of about 0.6 us, and nothing may pull
+charge from VG during a conversion.
 
 ### Integrator
 
@@ -192,15 +197,29 @@ When WIN falls, the input switch opens three gate delays before the dump diode f
 the sense mirror's 2 uA moves IIN (0.3 pF) by about 1 mV. When RST rises the order is
 make-before-break, and the closing reset switch absorbs it.
 
+### Zero-crossing comparator
+
+kiestep_comp compares OUT with VG, so its INN device sits on the VG ladder's decoupling and must
+not pull charge from it. Its IB is one bias unit (2.4 uA at tt) and its tail twice that. NMOS sinks
+take half of each side's current, so the 198 kohm rppd loads give a preamp gain of about 10 at a
+common mode of only 0.14 V at slow, 0.22 V at tt and 0.34 V at fast. The pair then keeps 175 mV
+of Vsd beyond saturation at the zero crossing at fast (351 mV at tt). NMOS diodes across the
+outputs hold PB below the tail while OUT is far above VG, which keeps VG within 0.9 mV over the
+window and a 95 % coarse rundown at every corner (vg bench). The comparator's offset sigma is
+0.67 / 0.80 / 0.68 mV and its current 13.9 / 9.0 / 21.6 uA at tt / slow / fast (`signoff sim
+signoff/kiestep.toml comp vg`, schematic, 20 mismatch samples). The preamp's time constant is
+13.5 ns at tt, which the model reads as tau_p.
+
 ### Threshold comparator
 
 kiestep_compth compares OUT with VTH, which is held on C_r with nothing else driving it, so its
 input pair must move as little charge onto C_r as it can. The channel charge that the pair moves
 as OUT steers the tail grows as L squared, so the pair takes its matching area in width (W 16 um,
 L 0.25 um). NMOS diodes across the preamp outputs stop the INN device from entering triode at ff,
-105 C, where the tail carries 1.4 times its typical current, and gate overlaps from INN to PA
-return the charge that its Cgd takes. The 7.5 uA tail and 80 kohm rppd loads give a preamp gain
-of about 6.5 (7.9 at slow), and the latch is the zero-crossing comparator's.
+105 C, where the tail carries 1.7 times its typical current (12.2 against 7.1 uA from the core's
+bias), and gate overlaps from INN to PA return the charge that its Cgd takes. The 7.1 uA tail and
+80 kohm rppd loads give a preamp gain of about 6.5 (7.9 at slow), and the latch is the
+zero-crossing comparator's.
 
 ### Source array and steering
 
