@@ -10,3 +10,7 @@ With that comparator, one bias unit into each comparator's diode and the VG ladd
 95 % conversion at tt (`python3 -m kiestep.convert --x 0.95 --corner tt`, schematic) draws
 112.3 uA on VDDA, against 129.6 uA before and the 110 uA aimed at. Code 492 (model 491 at TRIM
 32), 1.61 us.
+
+At the eleven crossings (`signoff sim signoff/crossings.toml comp --samples 0`, schematic) the pair
+keeps 175 to 535 mV beyond saturation at the zero crossing, and the comparator draws 10.6 to
+21.6 uA (comp_crossing: 18.61 uA at ff_wcs_hot_1v32, 21.60 uA at ff_bcs_hot_1v32).
