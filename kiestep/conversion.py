@@ -72,10 +72,10 @@ def deck(header, netlist, vvp, x, trim, vdd, temp, t_stop=None, dut=None, wave=N
 {corner_header(header, vdd, temp)}
 * With an XSPICE instance in the deck ngspice 45 runs at trtol = 1 whatever .option trtol says;
 * xtrtol sets it back to 7. chgtol = 1e-13 C raises the floor of each capacitor's charge tolerance
-* (reltol x chgtol) to 3e-17 C, 1/130 of one LSB's charge, and reltol = 3e-4 holds each Newton
-* step at OUT to 0.3 mV, a third of an LSB. With a 1 ns maximum step they cut a conversion's CPU
-* time to about a quarter and left every code of the adc bench as it was (doc/runs/ci_time.md).
-.option xtrtol=7 chgtol=1e-13 reltol=3e-4
+* (reltol x chgtol) to 1e-17 C, 1/390 of one LSB's charge. Together they cut a conversion's CPU
+* time to about a third and left all 30 codes of the adc bench at the three corners as they were;
+* reltol = 3e-4 on top of them moved codes by one LSB (doc/runs/ci_time.md).
+.option xtrtol=7 chgtol=1e-13
 {dut if dut is not None else CORE.format(netlist=netlist, root=ROOT)}
 
 * supplies through the bench's 0.5 ohm
@@ -122,7 +122,7 @@ about [drstn_o dwin dcen dfen dten dtrstn dcmpen {dcodes} ddone dovr dbusy]
 .control
 save v(RSTNL) v(BUSY) v(DONE) v(OVR) {" ".join(f"v({c})" for c in codes.split())} i(vdda) {wave_save}
 stop when v(DONE) > {half:g}
-tran 20p {t_stop:.4e} 0 1n
+tran 20p {t_stop:.4e} 0 0.5n
 meas tran t_start when v(BUSY)={half:g} rise=1
 meas tran t_e0 when v(RSTNL)={half:g} rise=1
 meas tran t_done when v(DONE)={half:g} rise=1
