@@ -3,7 +3,8 @@ Kiestep design review
 
 The plan (blocks, ports, sequence, budgets) was reviewed before design by reviews that worked
 concrete cases through it by hand (first round: R1..R8; second round: S1, S2). Nothing in those
-reviews was simulated. This table keeps each failing case, its severity, the fix (or the reason for
+reviews was simulated. The rows T1..T10 come from a later review that ran each block at the
+operating point that the whole core gives it. This table keeps each failing case, its severity, the fix (or the reason for
 none) and the test or run that covers it. "pending" names a run that is not built yet; it stands in
 ``signoff/pending``.
 
@@ -276,6 +277,96 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        3.33 mV (3.38 / 5.38 mV before), 21.96 uA at fast; t_dec_ns 1.61 ns at slow; ``vth`` at
        tt / slow / fast: 2.29 / 1.81 / 2.90 mV; ``model`` at tt / slow / fast: DNL 0.377 /
        0.374 / 0.255 LSB (0.128 / 0.249 / 0.130 before), 1.88 / 1.90 / 1.86 us.
+   * - T1
+     - (found at review) CI took 203 CPU-minutes; on a loaded machine the adc bench overran its 60
+       minutes at tt and the flow its 20. With an XSPICE instance ngspice 45 runs at trtol = 1.
+     - serious
+     - Conversion decks at xtrtol 7 and chgtol 1e-13 (all 30 codes of the adc bench unchanged at
+       three corners, a third of the CPU time); the corner pair run once at the kept trim; the
+       model's block runs shared by the adc and model benches; signoff given nproc's job count.
+       Open: the comparator offset rows at three corners added about 50 CPU-minutes, and CI stays
+       above 100 CPU-minutes.
+     - doc/runs/ci_time.md; ``.ci/run`` prints its CPU time; pending ci-time.
+   * - T2
+     - (found at review) The zero-crossing comparator was benched with INN at 0.31 V and an ideal
+       5 uA. With the core's VG and bias at fast its pair sat 8 mV from triode, it drew up to
+       29.4 uA, and during coarse it pulled VG down by 7 mV.
+     - serious
+     - Tail of two bias units with 198 kohm loads, NMOS sinks taking half of each side's current
+       and clamps across PA and PB; no load MIM; one bias unit a comparator. The comp bench holds
+       INN on VG from a low-impedance source and takes IB from kiestep_bias.
+     - comp_offset at tt, slow and fast (sigma of 20 samples), comp_current, comp_pair_margin,
+       vg_move (``vg`` bench at fast), fault comp_clamps_missing (fails vg_move).
+   * - T3
+     - (found at review) The threshold comparator's allowance came from the model at slow only,
+       and the model gave both comparators the zero-crossing comparator's preamp lag.
+     - moderate
+     - Each comparator has its own preamp time constant in the model (tau_p_th from
+       benches/model/comp.sp); the model bench searches the allowance at every corner; one row a
+       corner holds three sigma of the offset within it. The compth bench takes IB from
+       kiestep_bias.
+     - threshold_offset_tt, threshold_offset_slow, threshold_offset_fast;
+       doc/runs/threshold_allowance.md; tests/test_allowance.py.
+   * - T4
+     - (found at review) The stability bench fed the integrator 10 uA at every corner; the core
+       gives 5.2 / 9.4 / 16.1 uA. At fast the output cascode was in triode and A0 was 56 dB; the
+       opamp's unity-gain frequency at slow was below 40 MHz.
+     - serious
+     - The stb bench runs two whole cores on kiestep_bias (reset and integrate); cascode resistor
+       L 24 um, second stage L 1 um. A0 stays at 55 to 63 dB: the model carries it and shows a gain
+       change of 0.0001 % or less against the 0.03 % allowed.
+     - pm, pm_crossing, integ_gbw, integ_cascode; gain_a0_pct in the model bench.
+   * - T5
+     - (found at review) Leakage into X at ff, 105 C: 1.25 nA in the window (0.67 nA from the off
+       dump PMOS) and 0.49 nA in the rundown, about 0.4 LSB against 0.05 LSB.
+     - serious
+     - The dump is an NMOS follower whose gate sits VG below IIN in the window; the coarse switch
+       reaches X through a series NMOS and is parked at VG while the coarse current is off.
+     - leak_x (``leak`` bench, whole core, X at VG, both states).
+   * - T6
+     - (found at review) The threshold bench passed a dead replica (vth_step_mv -0.43 mV).
+     - moderate
+     - The vth bench runs the replica on the source array and kiestep_bias; vth_step is judged at
+       every corner within 78 mV +- 20 %.
+     - vth_step; fault replica_half_current.
+   * - T7
+     - (found at review) The array's fine unit sat 12.8 um from the centroid, the strips had no
+       end dummies, DT3 and DT2..DT0 did not share a centroid, the substrate was untied, and the
+       cell was 215 x 90 um.
+     - moderate
+     - Nine-by-five unit map with the fine unit at the centre and the replica units either side,
+       end dummies on every strip, DT3 to DT1 point-symmetric, a VSSA tie ring; 135 x 109 um.
+       Open: the plan's 110 x 90 um (pending srcarray-area).
+     - array_ratio, ratio_mc, faults fine_unit_wide and fine_drain_on_coarse_track, DRC and LVS
+       (``signoff run signoff/srcarray.toml``).
+   * - T8
+     - (found at review) The VG ladder ran at about 13 uA for a reset of C_r to VG that no longer
+       happens; the supply at tt was 129.6 uA.
+     - minor
+     - Ladder of five 160 kohm rhigh units (1.5 uA) with 4.5 pF of decoupling; one bias unit a
+       comparator. One conversion at tt draws 112.3 uA. Open: the 110 uA aimed at (pending
+       iavdd-aim).
+     - iavdd (``adc``), vg_move.
+   * - T9
+     - (found at review) Words that no longer matched the devices: the ladder's reason, the
+       comparator's current at fast (1.73 times its typical, not 1.4), INN and the common mode of
+       kiestep_comp, the bias spread (0.56 to 1.71), the reference cascode xcd in triode at fast,
+       the adc bench's minutes a conversion.
+     - minor
+     - Each mended in its file and the datasheet; xcd's words now say that at fast the reference
+       units sit 18 mV lower in Vsd, which moves the gain by 0.03 % and leaves If/Ic as it is.
+       The bench figures now come from benches biased from kiestep_bias (comp, compth, stb,
+       noise, ratio, steer, vth).
+     - The rows of T2 to T6.
+   * - T10
+     - (found at review) The fine phase at fast: up to 65 fine cycles on the extracted array, and
+       the model's longest code 1.86 to 1.90 us.
+     - moderate
+     - Two attempts (doc/runs/fine_phase_attempt_1.md, _2.md). Open: the model's longest code is
+       1.87 / 1.89 / 1.87 us against the 1.70 us aimed at; the residue window lies at 8 .. 40 /
+       18 .. 50 / 28 .. 61 LSB at slow / tt / fast (datasheet). Most of the lag is the comparators'
+       preamp and the coarse current's on-time, both of which follow the bias current.
+     - model_t_max (at most 2.0 us); pending fine-phase-fast.
 
 Interface changes made during design
 ------------------------------------
@@ -304,7 +395,6 @@ These change the plan's ports or sequence; each was checked against the cases ab
   not VG, through the active-low TRSTN, held in reset while the converter is idle (S12). The
   threshold comparator is kiestep_compth, not a second kiestep_comp. The array's one core dummy
   became the second replica unit.
-- The VG ladder runs at 13 uA (plan: 1 to 2 uA) so that the replica's reset kick decays before the
-  window opens; the analog supply stays well under the 240 uA row.
+- The VG ladder runs at 1.5 uA, as planned (T8); it ran at 13 uA while C_r was reset to VG.
 - The source array's netlist writes every unit as two devices in series with a midpoint of its own,
   as drawn, and leaves out the shorted dummy units, which LVS drops.

@@ -94,7 +94,8 @@ Bias and comparator (`spice/kiestep_bias.spice`, `spice/kiestep_comp.spice`):
   gives about 2.2 mV, and the latch reached the input through a preamp gain of about 4. The pair
   was small because the charge it moves onto C_r as OUT steers it moves VTH. We found that charge
   to be mostly the pair's channel charge, which grows as L squared, and the charge through the
-  INN device's Cgd as PB swings. At ff, 105 C the tail carries 1.4 times its typical current, so
+  INN device's Cgd as PB swings. At ff, 105 C the tail carries 1.7 times its typical current (12.2 against
+  7.07 uA from the core's bias), so
   PB reached the tail, the INN device went into triode and the tail followed OUT (a W 16 L 0.25 um
   pair with 94 kohm loads moved VTH 13.6 mV at fast). Fix: a W 16 L 0.25 um pair, a 7.5 uA tail
   with 80 kohm loads (gain 7.9 at slow, was 4.3), NMOS diodes across PA and PB that keep the INN
@@ -306,3 +307,43 @@ Source array layout (`layout/srcarray.py`):
   devices with a midpoint of its own, as drawn.
 - **KLayout DRC: pSD spacing 0.26 um between units and pSD enclosure at the last unit.** Fix: one
   pSD region for each unit row, sized from the widest (dummy) unit.
+
+Blocks at the core's operating point:
+
+- **Zero-crossing comparator benched at the threshold comparator's conditions.** With INN at
+  0.31 V and an ideal 5 uA the rows passed, but in the core IB reaches 8.04 uA at fast and the
+  preamp's common mode 0.51 V, so during coarse PB reached the tail, the INN device went into
+  triode and pulled VG down by 7 mV. Fix: a two-unit tail with 198 kohm loads, NMOS sinks taking
+  half of each side's current and clamps across PA and PB, benched on VG with IB from
+  kiestep_bias. A first try with 73 kohm loads and clamps alone gave a preamp gain of 5.4 and an
+  offset sigma of 1.65 mV at tt (doc/runs/comp_attempt_1.md).
+- **Model lost codes with the new zero-crossing preamp.** With its 13 ns time constant the model
+  read 17 missing codes at tt and 99 at slow. Cause: the model used the zero-crossing
+  comparator's preamp lag for the threshold decision as well; the threshold preamp's own is 3.3
+  to 3.7 ns. Fix: tau_p_th, measured in benches/model/comp.sp (0 missing codes, DNL 0.25 LSB at
+  slow).
+- **VG ladder at 13 uA.** It was sized for a reset of C_r to VG that no longer happens, and each
+  comparator's bias diode took two units: 129.6 uA at tt. Fix: 1.5 uA ladder, one unit a
+  comparator: 112.3 uA in one conversion at tt.
+- **Leakage into X at fast, 105 C, eight times its allowance.** The off dump PMOS sat at Vsg 0 and
+  leaked 0.67 nA; the 12 um coarse switch, its bulk at VDDA, leaked about 0.4 nA through its drain
+  junction and gate overlap. Tying the switches' bulk to their bus or narrowing them broke
+  saturation or the cascode's headroom (doc/runs/leak_attempt_1.md to _3.md). Fix: an NMOS
+  follower dump, and the coarse switch reaching X through a series NMOS parked at VG while it is
+  off (leak_x 0.043 LSB at fast).
+- **Threshold bench passed a dead replica.** Ideal sources stood in for the array's legs and the
+  step had no row. Fix: the vth bench runs the replica on the source array and kiestep_bias, and
+  vth_step is a row.
+- **Reference cascode xcd in triode at fast** (Vsd 60 mV, Vdsat 156 mV) against its "same Vsd"
+  reason. With this VCAS it cannot be saturated at fast; the reference units then sit 18 mV lower
+  in Vsd, which moves the gain by 0.03 %, and the words were corrected.
+
+CI:
+
+- **CI at 203 CPU-minutes.** The adc bench's conversions ran at trtol = 1, which ngspice 45 forces
+  when a deck holds an XSPICE instance, and ran the corner's two conversions at every trim tried;
+  the model's block runs were made twice a corner. Fix: xtrtol 7 and chgtol 1e-13, the corner pair
+  once, the block runs shared (doc/runs/ci_time.md). reltol 3e-4 with a 1 ns maximum step cut a
+  further third but moved seven of 30 codes by one LSB and stopped two runs with "Timestep too
+  small", so it was not kept. Open: the offset rows at three corners keep CI above 100
+  CPU-minutes.

@@ -1,0 +1,96 @@
+# CI time: conversion deck options and the adc bench's conversions
+
+CI's CPU time is mostly the adc bench's whole conversions: 10 to 14 a corner, each the whole circuit
+on transistors with the extracted source array and the logic under d_cosim. These runs chose the
+conversion deck's options and record what the changes did to every code. All were made on the
+circuit of commit c025acd (schematic blocks, extracted array), one ngspice thread a run.
+
+## Deck options, one conversion
+
+With an XSPICE instance in a deck, ngspice 45 runs at trtol = 1 whatever `.option trtol` says, and
+`xtrtol` sets it. Each variant below adds to the deck as it stood (gear, reltol 1e-4, 0.5 ns
+maximum step). CPU seconds are user plus system time of the one ngspice process.
+
+| variant | 10 % read at TRIM 32, tt: code, CPU (s), timepoints | 95 % at TRIM 36, fast: code, CPU (s), timepoints |
+|---|---|---|
+| xtrtol 7, chgtol 1e-13 (kept) | 55, 109, 11,674 | 490, 102, 11,356 |
+| the same, abstol 1e-11 | 55, 109, 11,678 | |
+| the same, vntol 1e-5 | 55, 107, 11,678 | |
+| the same, 2 ns maximum step | 55, 101, 9,791 | |
+| the same, reltol 3e-4 | 55, 84, 8,619 | 490, 71, 8,518 |
+| the same, reltol 3e-4 and 1 ns maximum step | | 490, 63, 7,375 |
+| the same, reltol 3e-4 and 2 ns maximum step | | 490, 72, 6,869 |
+
+The tt runs shared a loaded machine at the lowest priority, the fast ones ran on idle cores.
+
+reltol 3e-4 with a 1 ns maximum step was then run at all 30 points of the table below: it moved
+three codes at tt and four at slow by one LSB (the half-LSB dither reads at 10 % and 90 %, the 5 % and
+95 % conversions at slow), and one run at tt and one at slow stopped with "Timestep too small". The
+deck keeps xtrtol 7 and chgtol 1e-13 alone.
+
+## Every conversion of the adc bench, before and after
+
+"Before" is the deck without the two options, "after" the deck with them, at the points that the adc
+bench ran at each corner (`signoff sim signoff/kiestep.toml adc --corner C`, commit 9b072c9, which
+differs from c025acd in the bench's code only). The trim path was the same (TRIM 32, then 34 at tt
+and slow, 36 at fast, each accepted at once). The before runs shared a loaded machine at the
+lowest priority, so their CPU time reads somewhat high.
+
+| corner | input | TRIM | V, C | code before / after | t_conv (us) before / after | IAVDD (uA) before / after | CPU before (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.100000 | 32 | 1.2, 27 | 55 / 55 | 1.580 / 1.580 | 129.25 / 129.16 | 292 |
+| tt | 0.100977 | 32 | 1.2, 27 | 55 / 55 | 1.580 / 1.580 | 129.25 / 129.16 | 297 |
+| tt | 0.900000 | 32 | 1.2, 27 | 465 / 465 | 1.650 / 1.650 | 129.82 / 129.75 | 338 |
+| tt | 0.900977 | 32 | 1.2, 27 | 466 / 466 | 1.660 / 1.660 | 129.86 / 129.79 | 346 |
+| tt | 0.050000 | 34 | 1.2, 27 | 29 / 29 | 1.320 / 1.320 | 128.05 / 128.00 | 306 |
+| tt | 0.100000 | 34 | 1.2, 27 | 55 / 55 | 1.580 / 1.580 | 129.25 / 129.16 | 293 |
+| tt | 0.100977 | 34 | 1.2, 27 | 55 / 55 | 1.580 / 1.580 | 129.25 / 129.16 | 291 |
+| tt | 0.900000 | 34 | 1.2, 27 | 465 / 465 | 1.650 / 1.650 | 129.82 / 129.75 | 340 |
+| tt | 0.900977 | 34 | 1.2, 27 | 465 / 465 | 1.650 / 1.650 | 129.82 / 129.75 | 388 |
+| tt | 0.950000 | 34 | 1.2, 27 | 490 / 490 | 1.590 / 1.590 | 129.55 / 129.49 | 372 |
+| slow | 0.100000 | 32 | 1.2, 27 | 55 / 55 | 1.580 / 1.580 | 110.83 / 110.77 | 318 |
+| slow | 0.100977 | 32 | 1.2, 27 | 56 / 56 | 1.590 / 1.590 | 110.87 / 110.80 | 327 |
+| slow | 0.900000 | 32 | 1.2, 27 | 466 / 466 | 1.660 / 1.660 | 111.48 / 111.40 | 358 |
+| slow | 0.900977 | 32 | 1.2, 27 | 466 / 466 | 1.660 / 1.660 | 111.47 / 111.40 | 413 |
+| slow | 0.050000 | 34 | 1.08, -40 | 30 / 30 | 1.330 / 1.330 | 80.68 / 80.63 | 273 |
+| slow | 0.100000 | 34 | 1.2, 27 | 55 / 55 | 1.580 / 1.580 | 110.83 / 110.77 | 319 |
+| slow | 0.100977 | 34 | 1.2, 27 | 56 / 56 | 1.590 / 1.590 | 110.87 / 110.80 | 336 |
+| slow | 0.900000 | 34 | 1.2, 27 | 465 / 465 | 1.650 / 1.650 | 111.43 / 111.36 | 406 |
+| slow | 0.900977 | 34 | 1.2, 27 | 465 / 465 | 1.650 / 1.650 | 111.43 / 111.36 | 408 |
+| slow | 0.950000 | 34 | 1.08, -40 | 491 / 491 | 1.600 / 1.600 | 82.05 / 81.98 | 397 |
+| fast | 0.100000 | 32 | 1.2, 27 | 55 / 55 | 1.580 / 1.580 | 152.92 / 152.84 | 274 |
+| fast | 0.100977 | 32 | 1.2, 27 | 55 / 55 | 1.580 / 1.580 | 152.91 / 152.83 | 237 |
+| fast | 0.900000 | 32 | 1.2, 27 | 466 / 466 | 1.660 / 1.660 | 153.46 / 153.37 | 258 |
+| fast | 0.900977 | 32 | 1.2, 27 | 466 / 466 | 1.660 / 1.660 | 153.45 / 153.36 | 394 |
+| fast | 0.050000 | 36 | 1.32, 105 | 29 / 29 | 1.320 / 1.320 | 205.87 / 205.82 | 225 |
+| fast | 0.100000 | 36 | 1.2, 27 | 55 / 55 | 1.580 / 1.580 | 152.92 / 152.84 | 278 |
+| fast | 0.100977 | 36 | 1.2, 27 | 55 / 55 | 1.580 / 1.580 | 152.91 / 152.83 | 238 |
+| fast | 0.900000 | 36 | 1.2, 27 | 464 / 464 | 1.640 / 1.640 | 153.36 / 153.27 | 386 |
+| fast | 0.900977 | 36 | 1.2, 27 | 465 / 465 | 1.650 / 1.650 | 153.41 / 153.32 | 390 |
+| fast | 0.950000 | 36 | 1.32, 105 | 490 / 490 | 1.590 / 1.590 | 207.47 / 207.41 | 265 |
+
+All 30 codes and conversion times are the same; the supply current moves by at most 0.09 uA. The
+bench's figures (conv5, conv95, t95, iavdd, agree5, agree95) at the three corners read as in CI on
+c211c1f: -0.35 / 0.4 / -0.1 LSB at 5 %, -0.15 / 0.6 / 0.1 LSB at 95 %, 1.59 / 1.6 / 1.59 us,
+129.49 uA at tt (129.6 before), and 0 LSB of disagreement with the model. The before runs took
+3263 / 3555 / 2945 CPU-s at tt / slow / fast; the whole adc bench after took 1158 / 1115 / 1279
+CPU-s, the model's block runs included.
+
+## The bench
+
+- The corner's 5 % and 95 % conversions run once, at the kept trim; before, they also ran at
+  every trim tried.
+- The model's block runs at a corner (seven short decks, about 3 CPU-minutes) are made once and
+  shared by the adc and model benches (`kiestep/model_params.py`).
+- signoff gets the job count from `nproc`, and the adc bench a third of the cores it may run on
+  a corner, so a run confined by `taskset` runs no more simulations than it has cores.
+
+## Where the time goes
+
+`signoff run -j 2 signoff/kiestep.toml` on commit 9b072c9, confined to two cores (`taskset -c
+0,1`), took 3527 s and 6679 CPU-s (111 CPU-minutes). Wall time of each bench's runs, two at a
+time: adc 1476 / 1230 / 1301 s (tt / slow / fast), comp 20 samples 492 s, compth 20 samples
+436 s, ratio 100 samples 320 s, model 147 / 132 / 138 s, flow 285 s, vth 31 to 34 s a corner, the
+faults 468 s. The rows that now judge both comparators' offsets at three corners add about 80
+runs of 33 to 40 CPU-s each (`signoff sim ... comp compth --corner fast --samples 4`, commit
+062013a); a 1 ns maximum step in those benches left their time as it was.
