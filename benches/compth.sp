@@ -3,18 +3,23 @@
 * INP comes from a bench source through 10 kohm (about the integrator's closed-loop output impedance).
 * CLK: bench pulse, 100 MHz, 100 ps edges, through a kit or2 (bench gate holding the comparator in
 * reset while the input steps, as CMPEN gating does) and a kit buffer, to the comparator's CLK pin.
-* The first run finds the sample's own trip point from two ramps; the second, 140 ns long, steps
-* the input 1 mV either side of that trip point for the decision times.
-* Schedule (CLK falls at 5 ns + k x 10 ns):
-*   0..40 ns      INP = trip - 1 mV, decisions 0
-*   40..80 ns     held in reset, INP steps to trip + 1 mV; decision at 85 ns: t_dec for +1 mV
-*   90..130 ns    held in reset, INP steps to trip - 1 mV; decision at 135 ns: t_dec for -1 mV
-*   140..740 ns   INP ramps INN - 15 mV -> INN + 15 mV (0.5 mV a cycle): upward trip
-*   740..1340 ns  INP ramps back to INN - 15 mV: downward trip; vos = mean of the two (lag cancels)
-*   1340..1510 ns INP = INN + 16 mV; INN sampled at the end of reset in cycles 140 and 150: q_kick;
-*                 supply current averaged over the same 10 cycles: iavg
+* Three runs of the same deck. Run 1 finds the sample's trip point from two coarse ramps (3 mV a
+* cycle), run 2 from two fine ramps about it (0.5 mV a cycle); run 3 steps the input 1 mV either
+* side of that trip point for the decision times, then holds it 16 mV above for the kickback and
+* the supply current.
+* Schedule (T0 = 20 ns, T1 = T0 + 2 tr, CLK falls at 5 ns + k x 10 ns):
+*   0..T0          INP = INN + vc - vs, decisions 0
+*   T0..T0+tr      INP ramps to INN + vc + vs: upward trip
+*   T0+tr..T1      INP ramps back to INN + vc - vs: downward trip; vos = mean of the two (lag cancels)
+*   T1..T1+40      held in reset, INP steps to INN + vc + 1 mV; decision at T1 + 45 ns: t_dec for +1 mV
+*   T1+50..T1+90   held in reset, INP steps to INN + vc - 1 mV; decision at T1 + 95 ns: t_dec for -1 mV
+*   T1+100..T1+220 INP = INN + vc + 16 mV; INN sampled at the end of reset 10 cycles apart: q_kick;
+*                  supply current averaged over the same 10 cycles: iavg
+* run 1: vc 0, vs 18 mV, tr 120 ns, to T1; run 2: vc the coarse trip, vs 3.5 mV, tr 140 ns, to T1;
+* run 3: vc the fine trip, INP held at vc - 1 mV to T1 (ku -1, tr 10 ns), to T1 + 220 ns.
 .param vinn={0.2*vdd + 0.075}
-.param vtrip=0
+.param vc=0 vs=18m ku=1 tr=120n t0=20n
+.param t1={t0 + 2*tr}
 
 * ---- device under test ----
 xdut VDDA 0 INP INN CLKP OUT IB kiestep_compth
@@ -31,14 +36,15 @@ xbias VDDB 0 VDDB IB VDDB VCAS VGB kiestep_bias
 
 * ---- clock: pulse -> or2 (reset hold) -> buf_1 -> CLKP ----
 vclk CLKS 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
-vhold HOLD 0 pwl(0 0 40.5n 0 40.6n {vdd} 80.5n {vdd} 80.6n 0 90.5n 0 90.6n {vdd} 130.5n {vdd} 130.6n 0)
+vhold HOLD 0 pwl(0 0 {t1+0.5n} 0 {t1+0.6n} {vdd} {t1+40.5n} {vdd} {t1+40.6n} 0 {t1+50.5n} 0
++ {t1+50.6n} {vdd} {t1+90.5n} {vdd} {t1+90.6n} 0)
 xor CLKG CLKS HOLD VDD 0 sg13g2_or2_1
 xbuf CLKP CLKG VDD 0 sg13g2_buf_1
 
 * ---- INP: source through 10 kohm ----
-vinp INPS 0 pwl(0 {vinn+vtrip-1m} 40.5n {vinn+vtrip-1m} 40.6n {vinn+vtrip+1m} 90.5n {vinn+vtrip+1m}
-+ 90.6n {vinn+vtrip-1m} 140n {vinn+vtrip-1m} 140.1n {vinn-15m} 740n {vinn+15m} 1340n {vinn-15m}
-+ 1340.5n {vinn-15m} 1340.6n {vinn+16m})
+vinp INPS 0 pwl(0 {vinn+vc-vs} {t0} {vinn+vc-vs} {t0+tr} {vinn+vc+ku*vs} {t1} {vinn+vc-vs}
++ {t1+0.5n} {vinn+vc-vs} {t1+0.6n} {vinn+vc+1m} {t1+50.5n} {vinn+vc+1m} {t1+50.6n} {vinn+vc-1m}
++ {t1+100.5n} {vinn+vc-1m} {t1+100.6n} {vinn+vc+16m})
 rinp INPS INP 10k
 
 * ---- INN: C_r, 1 pF held by nothing ----
@@ -50,64 +56,79 @@ cinn INN 0 1p
 .control
 set num_threads=1
 
-* ---- run 1: the trip point from the two ramps
-tran 100p 1510n
-meas tran vsup avg v(VDDA) from=1n to=2n
-let vhalf = 0.5*vsup
-let vhi = 0.9*vsup
-let vlo = 0.1*vsup
+* ---- runs 1 and 2, the trip point from two ramps, coarse then fine
 * input just before the CLK edge of the first decision of each ramp that flips OUT (before that
-* decision's kickback), less half a step; the preamp's lag cancels in the mean
-* a measure that finds nothing keeps its old value, so each starts out of range
-let tup = 1
-let tdw = 1
-meas tran tup when v(OUT)=$&vhalf rise=1 td=141n
-meas tran tdw when v(OUT)=$&vhalf fall=1 td=741n
-if tup > 740n
-  echo "error: no upward trip within the upward ramp (offset beyond +-15 mV?)"
-  quit 1
+* decision's kickback), less half a step; the preamp's lag cancels in the mean. A measure that
+* finds nothing keeps its old value, so each starts out of range; a trip at the ramp's first
+* decision may lie before the ramp, so it fails too.
+* run 1's vc, vs, tr and t0, as the .param line gives them; kept as strings, since each run makes
+* its own plot and a vector made in one is not seen from the next
+set vcs = 0
+set vss = 18m
+set trs = 120n
+set t0s = 20n
+set pass = 1
+repeat 2
+  let tend = $t0s + 2*$trs
+  tran 100p $&tend
+  meas tran vsup avg v(VDDA) from=1n to=2n
+  let vhalf = 0.5*vsup
+  let tup = 1
+  let tdw = 1
+  let tdu = $t0s + 10n
+  let tdd = $t0s + $trs + 10n
+  meas tran tup when v(OUT)=$&vhalf rise=1 td=$&tdu
+  meas tran tdw when v(OUT)=$&vhalf fall=1 td=$&tdd
+  if tup > $t0s + $trs
+    echo "error: no upward trip within the upward ramp (offset beyond +-14 mV?)"
+    quit 1
+  end
+  if tdw > tend
+    echo "error: no downward trip within the downward ramp (offset beyond +-14 mV?)"
+    quit 1
+  end
+  let tupw = tup - 10n
+  let tdww = tdw - 10n
+  meas tran tcu when v(CLKP)=$&vhalf fall=1 td=$&tupw
+  meas tran tcd when v(CLKP)=$&vhalf fall=1 td=$&tdww
+  let tsu = tcu - 0.2n
+  let tsd = tcd - 0.2n
+  meas tran dupp find v(INP) at=$&tsu
+  meas tran dupn find v(INN) at=$&tsu
+  meas tran ddwp find v(INP) at=$&tsd
+  meas tran ddwn find v(INN) at=$&tsd
+  let half = $vss*10n/$trs
+  let dup = dupp - dupn
+  let ddw = ddwp - ddwn
+  let trip = 0.5*((dup - half) + (ddw + half))
+  let lag = 0.5*((dup - half) - (ddw + half))
+  if $pass eq 1
+    * the fine ramp, 0.5 mV a cycle about the coarse trip
+    set vcs = "$&trip"
+    set vss = 3.5m
+    set trs = 140n
+    alterparam vc = $vcs
+    alterparam vs = $vss
+    alterparam tr = $trs
+    reset
+  end
+  set pass = 2
 end
-if tdw > 1340n
-  echo "error: no downward trip within the downward ramp (offset beyond +-15 mV?)"
-  quit 1
-end
-let tupw = tup - 10n
-let tdww = tdw - 10n
-meas tran tcu when v(CLKP)=$&vhalf fall=1 td=$&tupw
-meas tran tcd when v(CLKP)=$&vhalf fall=1 td=$&tdww
-let tsu = tcu - 0.2n
-let tsd = tcd - 0.2n
-meas tran dupp find v(INP) at=$&tsu
-meas tran dupn find v(INN) at=$&tsu
-meas tran ddwp find v(INP) at=$&tsd
-meas tran ddwn find v(INN) at=$&tsd
-let dup = dupp - dupn
-let ddw = ddwp - ddwn
-let vos_mv = 0.5*((dup - 0.25m) + (ddw + 0.25m))*1e3
-let lag_mv = 0.5*((dup - 0.25m) - (ddw + 0.25m))*1e3
-* kickback: net charge per cycle left on the 1 pF INN, same phase 10 cycles apart
-meas tran vk1 find v(INN) at=1404.8n
-meas tran vk2 find v(INN) at=1504.8n
-* peak kickback on INN in that window, for information (it returns at the next reset edge)
-meas tran vkmax max v(INN) from=1400n to=1500n
-meas tran vkmin min v(INN) from=1400n to=1500n
-let kick_pp_mv = (vkmax - vkmin)*1e3
-let q_kick_fc = 1e-12*(vk2 - vk1)/10*1e15
-* average supply current over those 10 cycles
-meas tran idd avg vdda#branch from=1400n to=1500n
-let iavg_ua = -idd*1e6
+let vos_mv = trip*1e3
+let lag_mv = lag*1e3
 
-* ---- run 2: decision times 1 mV either side of the trip point
-* each run makes its own plot, so run 1's figures are kept in variables
-let trip_v = vos_mv*1e-3
+* ---- run 3: decision times 1 mV either side of the trip point, then kickback and current
+* each run makes its own plot, so the figures so far are kept in variables
 set vos_s = "$&vos_mv"
 set lag_s = "$&lag_mv"
-set kick_s = "$&q_kick_fc"
-set iavg_s = "$&iavg_ua"
-set kickpp_s = "$&kick_pp_mv"
-alterparam vtrip = $&trip_v
+alterparam vc = $&trip
+alterparam vs = 1m
+alterparam ku = -1
+alterparam tr = 10n
 reset
-tran 100p 140n
+let tstop = $t0s + 240n
+tran 100p $&tstop
+let t1s = $t0s + 20n
 meas tran vsup2 avg v(VDDA) from=1n to=2n
 let vhalf = 0.5*vsup2
 let vhi = 0.9*vsup2
@@ -116,10 +137,12 @@ let tcp2 = 0
 let top2 = 1
 let tcn2 = 0
 let ton2 = 1
-meas tran tcp2 when v(CLKP)=$&vhalf fall=1 td=84n
-meas tran top2 when v(OUT)=$&vhi rise=1 td=84n
-meas tran tcn2 when v(CLKP)=$&vhalf fall=1 td=134n
-meas tran ton2 when v(OUT)=$&vlo fall=1 td=134n
+let tdp0 = t1s + 44n
+let tdn0 = t1s + 94n
+meas tran tcp2 when v(CLKP)=$&vhalf fall=1 td=$&tdp0
+meas tran top2 when v(OUT)=$&vhi rise=1 td=$&tdp0
+meas tran tcn2 when v(CLKP)=$&vhalf fall=1 td=$&tdn0
+meas tran ton2 when v(OUT)=$&vlo fall=1 td=$&tdn0
 let tdp = (top2 - tcp2)*1e9
 let tdn = (ton2 - tcn2)*1e9
 * a decision later than the next CLK rising edge is a failure, not a figure
@@ -136,13 +159,29 @@ if tdn > tdp
   let t_dec_ns = tdn
 end
 
+* kickback: net charge per cycle left on the 1 pF INN, same phase 10 cycles apart
+let tk1 = t1s + 114.8n
+let tk2 = t1s + 214.8n
+meas tran vk1 find v(INN) at=$&tk1
+meas tran vk2 find v(INN) at=$&tk2
+* peak kickback on INN in that window, for information (it returns at the next reset edge)
+let tw0 = t1s + 110n
+let tw1 = t1s + 210n
+meas tran vkmax max v(INN) from=$&tw0 to=$&tw1
+meas tran vkmin min v(INN) from=$&tw0 to=$&tw1
+let kick_pp_mv = (vkmax - vkmin)*1e3
+let q_kick_fc = 1e-12*(vk2 - vk1)/10*1e15
+* average supply current over those 10 cycles
+meas tran idd avg vdda#branch from=$&tw0 to=$&tw1
+let iavg_ua = -idd*1e6
+
 echo "t_dec_ns = $&t_dec_ns"
 echo "t_dec_pos_ns = $&tdp"
 echo "t_dec_neg_ns = $&tdn"
 echo "vos_mv = $vos_s"
 echo "lag_mv = $lag_s"
-echo "q_kick_fc = $kick_s"
-echo "iavg_ua = $iavg_s"
-echo "kick_pp_mv = $kickpp_s"
+echo "q_kick_fc = $&q_kick_fc"
+echo "iavg_ua = $&iavg_ua"
+echo "kick_pp_mv = $&kick_pp_mv"
 .endc
 .end

@@ -1,5 +1,5 @@
 """Tests of the comparator benches' offset measure (benches/comp.sp and benches/compth.sp): a known
-offset planted in series with INP, in both signs, and an offset beyond the ramp, which must fail."""
+offset planted in series with INP, in both signs, and an offset beyond the coarse ramp, which must fail."""
 import os
 import re
 import shutil
@@ -55,7 +55,7 @@ def baseline(tmp_path_factory, bench):
 def test_planted_offset_is_read(tmp_path, bench, baseline, offset_mv):
     rc, figures, out = run_planted(tmp_path, offset_mv, bench)
     assert rc == 0, out[-2000:]
-    # the ramp steps 0.5 mV a cycle: the measure resolves a quarter of that about the mean
+    # the fine ramp steps 0.5 mV a cycle: the measure resolves a quarter of that about the mean
     assert float(figures["vos_mv"]) - baseline == pytest.approx(offset_mv, abs=0.3)
     assert float(figures["t_dec_ns"]) < 4.9
 

@@ -94,3 +94,33 @@ time: adc 1476 / 1230 / 1301 s (tt / slow / fast), comp 20 samples 492 s, compth
 faults 468 s. The rows that now judge both comparators' offsets at three corners add about 80
 runs of 33 to 40 CPU-s each (`signoff sim ... comp compth --corner fast --samples 4`, commit
 062013a); a 1 ns maximum step in those benches left their time as it was.
+
+## The comparator benches: a coarse ramp, then a fine one
+
+The comp and compth benches found each sample's trip point from one pair of ramps at 0.5 mV a
+cycle over +-15 mV (1.5 us of simulated time with the decision-time run). They now run three
+shorter transients: a coarse pair of ramps at 3 mV a cycle over +-18 mV, a fine pair at 0.5 mV a
+cycle over +-3.5 mV about the coarse trip, and the decision-time steps with the supply current and
+kickback after them (0.82 us in all). The reading keeps the fine ramp's resolution; the offset that
+the coarse ramp can still read is about +-14 mV (+-14.3 mV before), and one beyond it fails the
+run (tests/test_comp.py plants 20 mV).
+
+Both decks were run at the same 20 seeds, `signoff sim signoff/kiestep.toml BENCH --corner C
+--samples 20` (schematic), on commit 0695836 ("before") and on the same commit with the new decks
+("after"), each confined to three cores of an otherwise idle machine beside the other. CPU is the
+user time of the whole command, its nominal run included.
+
+| bench | corner | sigma before / after (mV) | mean before / after (mV) | 3 sigma about the mean, before / after (mV) | largest change of one sample (mV) | CPU before / after (s, 20 samples) |
+|---|---|---|---|---|---|---|
+| comp | tt | 0.667 / 0.633 | 0.224 / 0.263 | 2.22 / 2.16 | 0.20 | 1056 / 589 |
+| comp | slow | 0.801 / 0.802 | 0.733 / 0.722 | 3.14 / 3.13 | 0.23 | 1020 / 505 |
+| comp | fast | 0.682 / 0.688 | 0.215 / 0.198 | 2.26 / 2.26 | 0.19 | 1013 / 521 |
+| compth | tt | 2.600 / 2.590 | 0.719 / 0.725 | 8.52 / 8.50 | 0.18 | 875 / 419 |
+| compth | slow | 2.671 / 2.666 | 1.074 / 1.075 | 9.09 / 9.07 | 0.24 | 876 / 460 |
+| compth | fast | 2.597 / 2.588 | 0.482 / 0.499 | 8.27 / 8.26 | 0.18 | 875 / 444 |
+
+No sample moved by more than 0.24 mV, within the two readings' quantization (each resolves a
+quarter of 0.5 mV about the mean of its two ramps, and the ramps sample the input at different
+phases). Every row holds as before: comp_offset 0.63 / 0.80 / 0.69 mV sigma against 1.5 mV, and
+the threshold comparator's 3 sigma 8.50 / 9.07 / 8.26 mV against 12.5 / 9.75 / 14.5 mV. The six
+runs of 20 samples took 5715 CPU-s before and 2938 after: about 46 CPU-minutes less for CI.
