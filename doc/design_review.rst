@@ -283,9 +283,9 @@ none) and the test or run that covers it. "pending" names a run that is not buil
      - serious
      - Conversion decks at xtrtol 7 and chgtol 1e-13 (all 30 codes of the adc bench unchanged at
        three corners, a third of the CPU time); the corner pair run once at the kept trim; the
-       model's block runs shared by the adc and model benches; signoff given nproc's job count.
-       Open: the comparator offset rows at three corners added about 50 CPU-minutes, and CI stays
-       above 100 CPU-minutes.
+       model's block runs shared by the adc and model benches; signoff given nproc's job count;
+       the comparator benches read the trip from a coarse ramp, then a fine one (half their CPU
+       time, every sample within 0.24 mV). Open: CI stays above 100 CPU-minutes.
      - doc/runs/ci_time.md; ``.ci/run`` prints its CPU time; pending ci-time.
    * - T2
      - (found at review) The zero-crossing comparator was benched with INN at 0.31 V and an ideal
