@@ -3,22 +3,20 @@
 * INP comes from a bench source through 10 kohm (about the integrator's closed-loop output impedance).
 * CLK: bench pulse, 100 MHz, 100 ps edges, through a kit or2 (bench gate holding the comparator in
 * reset while the input steps, as CMPEN gating does) and a kit buffer, to the comparator's CLK pin.
-* Three runs of the same deck. Run 1 finds the sample's trip point from two coarse ramps (3 mV a
-* cycle), run 2 from two fine ramps about it (0.5 mV a cycle); run 3 steps the input 1 mV either
-* side of that trip point for the decision times, then holds it 16 mV above for the kickback and
-* the supply current.
-* Schedule (T0 = 20 ns, T1 = T0 + 2 tr, CLK falls at 5 ns + k x 10 ns):
-*   0..T0          INP = INN + vc - vs, decisions 0
-*   T0..T0+tr      INP ramps to INN + vc + vs: upward trip
-*   T0+tr..T1      INP ramps back to INN + vc - vs: downward trip; vos = mean of the two (lag cancels)
+* Runs 1 to 9 find the sample's trip point by bisection: in each, INP stands still at INN plus an
+* offset (vofs), the comparator is reset from 0.1 to 5 ns and decides on the CLK edge at 5 ns, and
+* OUT is read at 7.5 ns; the next offset halves the interval that holds the trip, from +-16 mV
+* to 1/16 mV. Run 10 steps the input 1 mV either side of that trip point for the decision
+* times, then holds it 16 mV above for the kickback and the supply current.
+* Run 10's schedule (T0 = 20 ns, T1 = T0 + 2 tr = 40 ns, CLK falls at 5 ns + k x 10 ns):
+*   0..T1          INP = INN + vc - 1 mV, so OUT starts low as the +1 mV decision needs
 *   T1..T1+40      held in reset, INP steps to INN + vc + 1 mV; decision at T1 + 45 ns: t_dec for +1 mV
 *   T1+50..T1+90   held in reset, INP steps to INN + vc - 1 mV; decision at T1 + 95 ns: t_dec for -1 mV
 *   T1+100..T1+220 INP = INN + vc + 16 mV; INN sampled at the end of reset 10 cycles apart: q_kick;
 *                  supply current averaged over the same 10 cycles: iavg
-* run 1: vc 0, vs 18 mV, tr 120 ns, to T1; run 2: vc the coarse trip, vs 3.5 mV, tr 140 ns, to T1;
-* run 3: vc the fine trip, INP held at vc - 1 mV to T1 (ku -1, tr 10 ns), to T1 + 220 ns.
+* with vc the trip point from the bisection.
 .param vinn={0.2*vdd + 0.075}
-.param vc=0 vs=18m ku=1 tr=120n t0=20n
+.param vc=0 vs=0 ku=1 tr=10n t0=20n
 .param t1={t0 + 2*tr}
 
 * ---- device under test ----
@@ -42,7 +40,8 @@ xor CLKG CLKS HOLD VDD 0 sg13g2_or2_1
 xbuf CLKP CLKG VDD 0 sg13g2_buf_1
 
 * ---- INP: source through 10 kohm ----
-vinp INPS 0 pwl(0 {vinn+vc-vs} {t0} {vinn+vc-vs} {t0+tr} {vinn+vc+ku*vs} {t1} {vinn+vc-vs}
+vofs INPO 0 dc 0
+vinp INPS INPO pwl(0 {vinn+vc-vs} {t0} {vinn+vc-vs} {t0+tr} {vinn+vc+ku*vs} {t1} {vinn+vc-vs}
 + {t1+0.5n} {vinn+vc-vs} {t1+0.6n} {vinn+vc+1m} {t1+50.5n} {vinn+vc+1m} {t1+50.6n} {vinn+vc-1m}
 + {t1+100.5n} {vinn+vc-1m} {t1+100.6n} {vinn+vc+16m})
 rinp INPS INP 10k
@@ -56,79 +55,60 @@ cinn INN 0 1p
 .control
 set num_threads=1
 
-* ---- runs 1 and 2, the trip point from two ramps, coarse then fine
-* input just before the CLK edge of the first decision of each ramp that flips OUT (before that
-* decision's kickback), less half a step; the preamp's lag cancels in the mean. A measure that
-* finds nothing keeps its old value, so each starts out of range; a trip at the ramp's first
-* decision may lie before the ramp, so it fails too.
-* run 1's vc, vs, tr and t0, as the .param line gives them; kept as strings, since each run makes
-* its own plot and a vector made in one is not seen from the next
-set vcs = 0
-set vss = 18m
-set trs = 120n
-set t0s = 20n
-set pass = 1
-repeat 2
-  let tend = $t0s + 2*$trs
-  tran 100p $&tend
+* ---- runs 1 to 9, the trip point by bisection
+* Each run starts from its own operating point with INP still (INN held at its level by .ic), so
+* the preamp has settled and no lag enters the reading. The trip is the mean of INP - INN (read
+* just before the deciding CLK edge) over the two runs that bracket it, the last that read high
+* and the last that read low; 9 runs leave them 1/16 mV apart. If every run reads the same way,
+* the trip lies beyond +-16 mV and the bench fails. Values are kept as strings, since each run
+* makes its own plot and a vector made in one is not seen from the next.
+set los = -16m
+set his = 16m
+set dhs = 0
+set dls = 0
+set nh = 0
+set nl = 0
+repeat 9
+  let mid = 0.5*($los + $his)
+  alter vofs dc = $&mid
+  tran 100p 8n
   meas tran vsup avg v(VDDA) from=1n to=2n
-  let vhalf = 0.5*vsup
-  let tup = 1
-  let tdw = 1
-  let tdu = $t0s + 10n
-  let tdd = $t0s + $trs + 10n
-  meas tran tup when v(OUT)=$&vhalf rise=1 td=$&tdu
-  meas tran tdw when v(OUT)=$&vhalf fall=1 td=$&tdd
-  if tup > $t0s + $trs
-    echo "error: no upward trip within the upward ramp (offset beyond +-14 mV?)"
-    quit 1
+  meas tran vo find v(OUT) at=7.5n
+  meas tran dp find v(INP) at=4.8n
+  meas tran dn find v(INN) at=4.8n
+  let d = dp - dn
+  if vo > 0.5*vsup
+    set his = "$&mid"
+    set dhs = "$&d"
+    let nh = $nh + 1
+    set nh = "$&nh"
+  else
+    set los = "$&mid"
+    set dls = "$&d"
+    let nl = $nl + 1
+    set nl = "$&nl"
   end
-  if tdw > tend
-    echo "error: no downward trip within the downward ramp (offset beyond +-14 mV?)"
-    quit 1
-  end
-  let tupw = tup - 10n
-  let tdww = tdw - 10n
-  meas tran tcu when v(CLKP)=$&vhalf fall=1 td=$&tupw
-  meas tran tcd when v(CLKP)=$&vhalf fall=1 td=$&tdww
-  let tsu = tcu - 0.2n
-  let tsd = tcd - 0.2n
-  meas tran dupp find v(INP) at=$&tsu
-  meas tran dupn find v(INN) at=$&tsu
-  meas tran ddwp find v(INP) at=$&tsd
-  meas tran ddwn find v(INN) at=$&tsd
-  let half = $vss*10n/$trs
-  let dup = dupp - dupn
-  let ddw = ddwp - ddwn
-  let trip = 0.5*((dup - half) + (ddw + half))
-  let lag = 0.5*((dup - half) - (ddw + half))
-  if $pass eq 1
-    * the fine ramp, 0.5 mV a cycle about the coarse trip
-    set vcs = "$&trip"
-    set vss = 3.5m
-    set trs = 140n
-    alterparam vc = $vcs
-    alterparam vs = $vss
-    alterparam tr = $trs
-    reset
-  end
-  set pass = 2
 end
+if $nh = 0
+  echo "error: OUT read low at every offset up to +16 mV (offset beyond +-16 mV?)"
+  quit 1
+end
+if $nl = 0
+  echo "error: OUT read high at every offset down to -16 mV (offset beyond +-16 mV?)"
+  quit 1
+end
+let trip = 0.5*($dhs + $dls)
 let vos_mv = trip*1e3
-let lag_mv = lag*1e3
 
-* ---- run 3: decision times 1 mV either side of the trip point, then kickback and current
-* each run makes its own plot, so the figures so far are kept in variables
+* ---- run 10: decision times 1 mV either side of the trip point, then kickback and current
 set vos_s = "$&vos_mv"
-set lag_s = "$&lag_mv"
 alterparam vc = $&trip
 alterparam vs = 1m
 alterparam ku = -1
-alterparam tr = 10n
 reset
-let tstop = $t0s + 240n
-tran 100p $&tstop
-let t1s = $t0s + 20n
+alter vofs dc = 0
+tran 100p 260n
+let t1s = 40n
 meas tran vsup2 avg v(VDDA) from=1n to=2n
 let vhalf = 0.5*vsup2
 let vhi = 0.9*vsup2
@@ -179,7 +159,6 @@ echo "t_dec_ns = $&t_dec_ns"
 echo "t_dec_pos_ns = $&tdp"
 echo "t_dec_neg_ns = $&tdn"
 echo "vos_mv = $vos_s"
-echo "lag_mv = $lag_s"
 echo "q_kick_fc = $&q_kick_fc"
 echo "iavg_ua = $&iavg_ua"
 echo "kick_pp_mv = $&kick_pp_mv"

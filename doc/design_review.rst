@@ -173,7 +173,7 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        converter simulates the extracted array (capacitance only).
      - signoff/srcarray.toml: drc, lvs, array_ratio (tt, slow, fast); fault
        fine_drain_on_coarse_track (caught by lvs); fault fine_unit_wide (caught by ratio_mc on the
-       extracted array).
+       extracted array; since T1 by array_ratio in signoff/srcarray.toml).
 
    * - S11
      - The rundown buses dip at each switch edge (DC 40 mV, DF 32 mV, recovering in 10 ns) against
@@ -210,7 +210,7 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        fast) before the DNL passes 0.3 LSB or a conversion 2.0 us (the model with its offset moved,
        parameters of the run below).
      - fault c_r_half_size (C_r left at 0.5 pF, the size for one replica unit, so the threshold
-       doubles; caught by model_t_max); rows model_t_max (at most 2.0 us) and model_dnl (stretch): 1.88 / 1.90 / 1.87 us and
+       doubles; caught by model_t_max, since T1 by vth_step on the short vthstep bench); rows model_t_max (at most 2.0 us) and model_dnl (stretch): 1.88 / 1.90 / 1.87 us and
        0.123 / 0.124 / 0.121 LSB at tt / slow / fast, fine cycles after coarse 21..61 / 17..63 /
        23..65 (``signoff sim signoff/kiestep.toml model``, model on the extracted array). On
        transistors the hand-over from Nc = 3 to 4 comes lower than in the model (135.0 LSB and
@@ -284,8 +284,14 @@ none) and the test or run that covers it. "pending" names a run that is not buil
      - Conversion decks at xtrtol 7 and chgtol 1e-13 (all 30 codes of the adc bench unchanged at
        three corners, a third of the CPU time); the corner pair run once at the kept trim; the
        model's block runs shared by the adc and model benches; signoff given nproc's job count;
-       the comparator benches read the trip from a coarse ramp, then a fine one (half their CPU
-       time, every sample within 0.24 mV). Open: CI stays above 100 CPU-minutes.
+       the comparator benches read the trip point by bisection, nine short runs from a settled
+       input (under a quarter of the CPU time of the first single ramps; every row held, the
+       spread within 0.03 mV); the model's block runs found under one key by both benches (the
+       comment line that names the bench left out of the key; before, each corner's runs were
+       made twice); the faults that move the threshold's step rerun a short step bench
+       (vthstep, the first 135 ns of vth), and fine_unit_wide is caught by the array's own row.
+       Found on the way: with C_r halved the model stopped with an error (no code step near
+       95 %), which the faults check counts as no catch.
      - doc/runs/ci_time.md; ``.ci/run`` prints its CPU time; pending ci-time.
    * - T2
      - (found at review) The zero-crossing comparator was benched with INN at 0.31 V and an ideal
@@ -337,8 +343,8 @@ none) and the test or run that covers it. "pending" names a run that is not buil
      - Nine-by-five unit map with the fine unit at the centre and the replica units either side,
        end dummies on every strip, DT3 to DT1 point-symmetric, a VSSA tie ring; 135 x 109 um.
        Open: the plan's 110 x 90 um (pending srcarray-area).
-     - array_ratio, ratio_mc, faults fine_unit_wide and fine_drain_on_coarse_track, DRC and LVS
-       (``signoff run signoff/srcarray.toml``).
+     - array_ratio, ratio_mc, faults fine_unit_wide (caught by array_ratio) and
+       fine_drain_on_coarse_track, DRC and LVS (``signoff run signoff/srcarray.toml``).
    * - T8
      - (found at review) The VG ladder ran at about 13 uA for a reset of C_r to VG that no longer
        happens; the supply at tt was 129.6 uA.

@@ -305,14 +305,18 @@ CACHE = os.path.join(ROOT, "build", "cache", "model_params")
 
 def run_key(header_text, netlist_path, vdd, temp, pdk_root):
     """A digest of everything the six runs read: their decks with the netlist's path taken out, the
-    netlist's and the core's text, this module and the ngspice runner, the kit's path."""
+    netlist's and the core's text, this module and the ngspice runner, the kit's path. Comment
+    lines of the netlist are left out: signoff heads each bench's copy of the cells with a comment
+    naming the bench, and the adc and model benches must find the same key."""
     h = hashlib.sha256()
     runs = decks(header_text, netlist_path, vdd, temp)
     for name in sorted(runs):
         h.update(name.encode())
         h.update(runs[name][0].replace(netlist_path, "@NETLIST@").replace(ROOT, "@ROOT@").encode())
-    for path in (netlist_path, os.path.join(ROOT, "spice", "kiestep_core.spice"), __file__,
-                 conversion.__file__):
+    with open(netlist_path, "rb") as f:
+        h.update(b"".join(line for line in f.read().splitlines(keepends=True)
+                          if not line.lstrip().startswith(b"*")))
+    for path in (os.path.join(ROOT, "spice", "kiestep_core.spice"), __file__, conversion.__file__):
         with open(path, "rb") as f:
             h.update(f.read())
     h.update(pdk_root.encode())

@@ -1,5 +1,6 @@
 """Tests of the comparator benches' offset measure (benches/comp.sp and benches/compth.sp): a known
-offset planted in series with INP, in both signs, and an offset beyond the coarse ramp, which must fail."""
+offset planted in series with INP, in both signs, and an offset beyond the bisection's +-16 mV,
+which must fail."""
 import os
 import re
 import shutil
@@ -55,13 +56,15 @@ def baseline(tmp_path_factory, bench):
 def test_planted_offset_is_read(tmp_path, bench, baseline, offset_mv):
     rc, figures, out = run_planted(tmp_path, offset_mv, bench)
     assert rc == 0, out[-2000:]
-    # the fine ramp steps 0.5 mV a cycle: the measure resolves a quarter of that about the mean
-    assert float(figures["vos_mv"]) - baseline == pytest.approx(offset_mv, abs=0.3)
+    # the bisection ends with the trip between two readings 1/16 mV apart; a factor of 2 or a
+    # swapped sign misses by 4 mV or more
+    assert float(figures["vos_mv"]) - baseline == pytest.approx(offset_mv, abs=0.1)
     assert float(figures["t_dec_ns"]) < 4.9
 
 
-def test_offset_beyond_the_ramp_fails(tmp_path, bench):
-    rc, figures, out = run_planted(tmp_path, 20, bench)
+@pytest.mark.parametrize("offset_mv", [20, -20])
+def test_offset_beyond_the_bisection_fails(tmp_path, bench, offset_mv):
+    rc, figures, out = run_planted(tmp_path, offset_mv, bench)
     assert rc != 0
     assert "vos_mv" not in figures or figures["vos_mv"] == ""
-    assert "no upward trip" in out or "no downward trip" in out
+    assert "at every offset" in out

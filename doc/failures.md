@@ -347,3 +347,17 @@ CI:
   further third but moved seven of 30 codes by one LSB and stopped two runs with "Timestep too
   small", so it was not kept. Open: the offset rows at three corners keep CI above 100
   CPU-minutes.
+- **The model's block runs were still made twice a corner.** Each bench's copy of the cells opens
+  with a comment naming the bench, and the cache key hashed the whole file, so the adc and model
+  benches found different keys (six entries for three corners in the cache of CI on f07a369, about
+  3 CPU-minutes a corner). Fix: comment lines are left out of the key; a test holds two copies
+  that differ only in that line to one key.
+- **Fault c_r_half_size was no catch.** With C_r halved the model stopped with an error (no code
+  step within 2 LSB of 95 %, while working out the gain's drift) instead of giving model_t_max a
+  value, and the faults check counts an error as no catch (CI on f07a369, 2 cores). Fix: the
+  fault is caught at its cause, by vth_step (154 mV at fast, limit 93.75 mV), now measured on a
+  short bench of the first 135 ns of the vth bench (the same figure to 0.01 mV at three corners).
+- **The comparator benches' ramps.** The coarse and fine ramps still spent about 10 CPU-s a
+  sample on clock cycles before the decision-time run. Fix: the trip point by bisection, nine
+  short runs from a settled input (doc/runs/ci_time.md); the spread moved by at most 0.03 mV, and
+  the mean at slow by -0.38 mV, where the ramps carried the slowest preamp's lag.

@@ -124,3 +124,43 @@ quarter of 0.5 mV about the mean of its two ramps, and the ramps sample the inpu
 phases). Every row holds as before: comp_offset 0.63 / 0.80 / 0.69 mV sigma against 1.5 mV, and
 the threshold comparator's 3 sigma 8.50 / 9.07 / 8.26 mV against 12.5 / 9.75 / 14.5 mV. The six
 runs of 20 samples took 5715 CPU-s before and 2938 after: about 46 CPU-minutes less for CI.
+
+## The comparator benches: the trip point by bisection
+
+The coarse and fine ramps above still took about 10 CPU-s a sample of clock cycles before the
+decision-time run. The comp and compth benches now find the trip point by bisection instead: nine
+short runs, each from its own operating point with INP standing still at INN plus an offset, the
+comparator reset from 0.1 to 5 ns, one decision on the CLK edge at 5 ns and OUT read at 7.5 ns;
+each run halves the interval that holds the trip, from +-16 mV to 1/16 mV, and the trip is the
+mean of INP - INN (read 0.2 ns before the deciding edge) over the last run that read high and the
+last that read low. The decision-time run with the supply current and kickback after it is as
+before. An offset beyond +-16 mV reads the same way in every run and fails the bench
+(tests/test_comp.py plants +20 and -20 mV, and reads planted offsets of +4 and -7 mV within
+0.1 mV). The input pair margin and the preamp's common mode are read in the last run, at the trip.
+
+The two methods measure slightly different things. Each bisection run decides on an input that has
+stood still for 5 ns, which is the comparator's static offset. Each ramp read the input at the
+decision that flipped OUT, with the preamp lagging the ramp; the mean of the upward and downward
+ramps cancels that lag only where it is the same both ways. At slow, where the preamp is slowest,
+the ramp mean read about 0.4 mV higher in the mean of the 20 samples and 0.6 mV higher in the
+nominal run (0.71 against 0.11 mV); the spread is the same within 0.03 mV.
+
+Both decks were run at the same 20 seeds, `signoff sim signoff/kiestep.toml BENCH --corner C`
+(schematic, -j 6 on six otherwise idle cores), on commit f07a369 ("ramps") and on the same commit
+with the bisection decks ("bisection"). The row figures are signoff's: sigma for comp_offset,
+the mean's magnitude plus 3 sigma for the threshold rows.
+
+| bench | corner | row figure, ramps / bisection (mV) | sigma, ramps / bisection (mV) | mean, ramps / bisection (mV) | largest change of one sample (mV) | largest change less the mean change (mV) |
+|---|---|---|---|---|---|---|
+| comp | tt | 0.633 / 0.626 | 0.633 / 0.626 | 0.263 / 0.201 | 0.24 | 0.20 |
+| comp | slow | 0.802 / 0.824 | 0.802 / 0.824 | 0.722 / 0.341 | 0.63 | 0.25 |
+| comp | fast | 0.688 / 0.640 | 0.688 / 0.640 | 0.198 / 0.118 | 0.33 | 0.26 |
+| compth | tt | 8.50 / 8.49 | 2.590 / 2.591 | 0.725 / 0.713 | 0.13 | 0.13 |
+| compth | slow | 9.07 / 9.18 | 2.666 / 2.694 | 1.075 / 1.099 | 0.16 | 0.14 |
+| compth | fast | 8.26 / 8.22 | 2.588 / 2.588 | 0.499 / 0.456 | 0.15 | 0.11 |
+
+Every row holds: comp_offset 0.63 / 0.82 / 0.64 mV against 1.5 mV, the threshold rows 8.49 /
+9.18 / 8.22 mV against 12.5 / 9.75 / 14.5 mV. CPU time of 20 samples and the nominal run (user
+time of the whole command): comp at tt 434 / 242 s, comp at slow 438 / 217 s, compth at slow
+383 / 183 s, so the six runs of 20 samples take about 1300 CPU-s instead of 2938, about 27
+CPU-minutes less for CI.
