@@ -368,10 +368,13 @@ none) and the test or run that covers it. "pending" names a run that is not buil
      - (found at review) The fine phase at fast: up to 65 fine cycles on the extracted array, and
        the model's longest code 1.86 to 1.90 us.
      - moderate
-     - Two attempts (doc/runs/fine_phase_attempt_1.md, _2.md). Open: the model's longest code is
-       1.87 / 1.89 / 1.87 us against the 1.70 us aimed at; the residue window lies at 8 .. 40 /
-       18 .. 50 / 28 .. 61 LSB at slow / tt / fast (datasheet). Most of the lag is the comparators'
-       preamp and the coarse current's on-time, both of which follow the bias current.
+     - Three attempts (doc/runs/fine_phase_attempt_1.md to _3.md). Open: the model's longest
+       code is 1.89 / 1.90 / 1.89 us at tt / slow / fast against the 1.70 us aimed at (model bench
+       in CI on f07a369); the residue window for Nc >= 8 lies at 35 .. 67 / 27 .. 59 / 41 .. 73
+       LSB. Most of the lag is the zero-crossing preamp (13.2 ns at tt) and the coarse current's
+       on-time, both of which follow the bias current. In the model, preamps twice as fast with
+       N_CHK 8 and N_ADD 3 keep every code at 1.72 / 1.73 / 1.72 us; one check cycle fewer loses
+       codes at slow, where the window sits 12 LSB below fast's.
      - model_t_max (at most 2.0 us); pending fine-phase-fast.
 
 Interface changes made during design

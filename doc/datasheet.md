@@ -210,12 +210,14 @@ and prints the converter's gain change against an infinite A0 as gain_a0_pct, wh
 0.0001 / 0.0000 % at slow / tt / fast (model bench, schematic), well inside the 0.03 % allowed for
 the opamp's gain drift.
 
-After the coarse phase the residue that the fine count runs down lies in 8 .. 40 / 18 .. 50 /
-28 .. 61 LSB at slow / tt / fast for Nc of 8 or more (model bench over all codes, TRIM 32,
-schematic). The window moves up at fast because every part of the lag (the comparators' preamp,
-the coarse current's on-time, the integrator's slow share) is shorter there. Inputs below the
-check threshold (85 / 86 / 87 LSB at fast / tt / slow) run down with fine cycles alone, and these
-are the longest conversions (1.88 / 1.89 / 1.90 us). The second stage has L 1 um, which raises its Vgs (the first stage's output O1) enough to
+After the coarse phase the residue that the fine count runs down lies in 27 .. 59 / 35 .. 67 /
+41 .. 73 LSB at slow / tt / fast for Nc of 8 or more (model bench over all codes, TRIM 32, in CI on
+f07a369: schematic blocks, extracted source array; tools/fine_phase_study.py on that run's block
+runs). The window moves up at fast because every part of the lag (the comparators' preamp, the
+coarse current's on-time, the integrator's slow share) is shorter there. Inputs below the check
+threshold run down with fine cycles alone, up to 87 / 86 / 86 at slow / tt / fast, and these are
+the longest conversions (1.90 / 1.89 / 1.89 us; 1.70 us is aimed at, doc/runs/fine_phase_attempt_1.md
+to _3.md). The second stage has L 1 um, which raises its Vgs (the first stage's output O1) enough to
 keep the output cascode saturated at fast, and the self-biased cascode resistor is 24 um long
 because its drop grows with IB.
 
