@@ -291,7 +291,9 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        made twice); the faults that move the threshold's step rerun a short step bench
        (vthstep, the first 135 ns of vth), and fine_unit_wide is caught by the array's own row.
        Found on the way: with C_r halved the model stopped with an error (no code step near
-       95 %), which the faults check counts as no catch.
+       95 %), which the faults check counts as no catch. Open: CI on two cores took 123
+       CPU-minutes and 3862 s (e9f50ad; 152 CPU-minutes and 4775 s on f07a369), most of it the
+       adc bench's 30 conversions.
      - doc/runs/ci_time.md; ``.ci/run`` prints its CPU time; pending ci-time.
    * - T2
      - (found at review) The zero-crossing comparator was benched with INN at 0.31 V and an ideal

@@ -81,40 +81,49 @@ source array.
 
 <!-- results table: begin -->
 <!-- written by tools/results_table.py from build/signoff/*/spec/values.csv -->
-Figures of CI on c211c1f (`signoff run` of each configuration).
+Figures of CI on e9f50ad (`signoff run` of each configuration).
 
 | configuration | row | limit | tt | slow | fast | other | netlist |
 |---|---|---|---|---|---|---|---|
-| kiestep | conv5_tt | -2 .. 2 LSB | -0.35 |  |  |  | schematic |
-| kiestep | conv95_tt | -2 .. 2 LSB | -0.15 |  |  |  | schematic |
-| kiestep | conv5 | -3 .. 3 LSB | -0.35 | 0.4 | -0.1 |  | schematic |
-| kiestep | conv95 | -3 .. 3 LSB | -0.15 | 0.6 | 0.1 |  | schematic |
-| kiestep | t95 | <= 2 us | 1.59 | 1.6 | 1.59 |  | schematic |
-| kiestep | iavdd | <= 240 uA | 129.6 |  |  |  | schematic |
+| kiestep | conv5_tt | -2 .. 2 LSB | -0.1 |  |  |  | schematic |
+| kiestep | conv95_tt | -2 .. 2 LSB | 0.1 |  |  |  | schematic |
+| kiestep | conv5 | -3 .. 3 LSB | -0.1 | -0.6 | 1.4 |  | schematic |
+| kiestep | conv95 | -3 .. 3 LSB | 0.1 | 0.6 | 0.6 |  | schematic |
+| kiestep | t95 | <= 2 us | 1.61 | 1.62 | 1.61 |  | schematic |
+| kiestep | iavdd | <= 240 uA | 112.2 |  |  |  | schematic |
 | kiestep | agree5 | <= 1 LSB | 0 | 0 | 0 |  | schematic |
-| kiestep | agree95 | <= 1 LSB | 0 | 0 | 0 |  | schematic |
-| kiestep | pm | >= 55 deg | 76.17 | 74.26 | 72.45 |  | schematic |
+| kiestep | agree95 | <= 1 LSB | 0 | 1 | 0 |  | schematic |
+| kiestep | pm | >= 55 deg | 83.16 | 92.58 | 75.53 |  | schematic |
 | kiestep | bias_start | >= 1 uA | 9.448 | 5.253 | 16.15 |  | schematic |
 | kiestep | ratio_mc | >= 0.95  |  |  |  | slow, mean of 100 samples: 1 | schematic |
 | kiestep | logic_bench | <= 0  | 0 |  |  |  | configured |
 | kiestep | logic_reset | <= 0  | 0 |  |  |  | configured |
 | kiestep | flow_drc | <= 0  | 0 |  |  |  | configured |
 | kiestep | flow_slack | >= 0 ns | 0.092 |  |  |  | configured |
-| kiestep | model_dnl | <= 0.5 (stretch) LSB | 0.2522 | 0.3739 | 0.1295 |  | schematic |
-| kiestep | noise | <= 0.3 (stretch) LSB | 0.2253 | 0.1941 | 0.2705 |  | schematic |
-| kiestep | comp_offset | <= 1.5 mV |  |  |  | tt, sigma of 20 samples: 1.052 | schematic |
-| kiestep | threshold_offset | <= 2.67 mV |  |  |  | tt, sigma of 20 samples: 2.374 | schematic |
-| kiestep | vth_hold | <= 6.25 mV | 2.289 | 1.806 | 2.897 |  | schematic |
-| kiestep | vth_reset | <= 1 mV | 0.0026 | 0.0777 | 0.0032 |  | schematic |
+| kiestep | model_dnl | <= 0.5 (stretch) LSB | 0.123 | 0.3731 | 0.2553 |  | schematic |
+| kiestep | noise | <= 0.3 (stretch) LSB | 0.1858 | 0.1653 | 0.2182 |  | schematic |
+| kiestep | integ_gbw | >= 40 MHz | 62.93 | 43.27 | 75.82 |  | schematic |
+| kiestep | integ_cascode | >= 0 mV | 139.7 | 242.2 | 33.13 |  | schematic |
+| kiestep | leak_x | <= 0.05 LSB | 0.005059 | 0.0008987 | 0.04172 |  | schematic |
+| kiestep | comp_offset | <= 1.5 mV |  |  |  | tt, sigma of 20 samples: 0.6259; slow, sigma of 20 samples: 0.8243; fast, sigma of 20 samples: 0.6402 | schematic |
+| kiestep | comp_current | <= 25 uA | 13.91 | 9.051 | 21.63 |  | schematic |
+| kiestep | comp_pair_margin | >= 50 mV | 348.4 | 482.9 | 166.5 |  | schematic |
+| kiestep | vg_move | <= 1 mV | 0.8137 | 0.7183 | 0.8873 |  | schematic |
+| kiestep | threshold_offset_tt | <= 12.5 mV |  |  |  | tt, 3sigma of 20 samples: 8.486 | schematic |
+| kiestep | threshold_offset_slow | <= 9.75 mV |  |  |  | slow, 3sigma of 20 samples: 9.181 | schematic |
+| kiestep | threshold_offset_fast | <= 14.5 mV |  |  |  | fast, 3sigma of 20 samples: 8.22 | schematic |
+| kiestep | vth_hold | <= 6.25 mV | 2.258 | 1.775 | 2.864 |  | schematic |
+| kiestep | vth_step | 62.5 .. 93.75 mV | 73.73 | 67.44 | 81.05 |  | schematic |
+| kiestep | vth_reset | <= 1 mV | 0.0176 | 0.1097 | 0.0099 |  | schematic |
 | kiestep | brownout | >= 1 uA | 9.448 | 5.253 | 16.15 |  | schematic |
-| kiestep | model_t_max | <= 2 us | 1.88 | 1.9 | 1.86 |  | schematic |
+| kiestep | model_t_max | <= 2 us | 1.89 | 1.9 | 1.89 |  | schematic |
 | kiestep | model_missing | <= 0  | 0 | 0 | 0 |  | schematic |
-| kiestep | model_inl | <= 1 (stretch) LSB | 0.2666 | 0.4084 | 0.3088 |  | schematic |
-| kiestep | model_noise | <= 0.3 (stretch) LSB | 0.2263 | 0.2028 | 0.2577 |  | schematic |
+| kiestep | model_inl | <= 1 (stretch) LSB | 0.1655 | 0.4677 | 0.2578 |  | schematic |
+| kiestep | model_noise | <= 0.3 (stretch) LSB | 0.1914 | 0.1839 | 0.208 |  | schematic |
 | srcarray | array_ratio | <= 1 % | 0.002057 | 0.006514 | 0.007044 |  | extracted |
-| crossings | pm_crossing | >= 55 deg |  |  |  | ss_wcs_cold_1v32: 68.77; ff_wcs_cold_1v32: 66.6 | schematic |
+| crossings | pm_crossing | >= 55 deg |  |  |  | ss_wcs_cold_1v32: 86.15; ff_wcs_cold_1v32: 81.16 | schematic |
 | crossings | vcas_crossing | 0.69 .. 0.81 V |  |  |  | ss_wcs_hot_1v08: 0.818; ss_wcs_hot_1v32: 0.863; ss_bcs_hot_1v08: 0.8228; ss_bcs_hot_1v32: 0.8678; ff_wcs_cold_1v08: 0.6481; ff_wcs_cold_1v32: 0.6752; ff_bcs_cold_1v08: 0.6426; ff_bcs_cold_1v32: 0.6679 | schematic |
-| crossings | comp_crossing | <= 25 uA |  |  |  | ff_wcs_hot_1v32: 21.38; ff_bcs_hot_1v32: 21.77 | schematic |
+| crossings | comp_crossing | <= 25 uA |  |  |  | ff_wcs_hot_1v32: 18.65; ff_bcs_hot_1v32: 21.63 | schematic |
 <!-- results table: end -->
 
 ## Curves
@@ -241,12 +250,13 @@ make-before-break, and the closing reset switch absorbs it.
 kiestep_comp compares OUT with VG, so its INN device sits on the VG ladder's decoupling and must
 not pull charge from it. Its IB is one bias unit (2.4 uA at tt) and its tail twice that. NMOS sinks
 take half of each side's current, so the 198 kohm rppd loads give a preamp gain of about 10 at a
-common mode of only 0.14 V at slow, 0.22 V at tt and 0.34 V at fast. The pair then keeps 175 mV
-of Vsd beyond saturation at the zero crossing at fast (351 mV at tt). NMOS diodes across the
+common mode of only 0.14 V at slow, 0.22 V at tt and 0.34 V at fast. The pair then keeps 166 mV
+of Vsd beyond saturation at the zero crossing at fast (348 mV at tt). NMOS diodes across the
 outputs hold PB below the tail while OUT is far above VG, which keeps VG within 0.9 mV over the
 window and a 95 % coarse rundown at every corner (vg bench). The comparator's offset sigma is
-0.67 / 0.80 / 0.68 mV and its current 13.9 / 9.0 / 21.6 uA at tt / slow / fast (`signoff sim
-signoff/kiestep.toml comp vg`, schematic, 20 mismatch samples). The preamp's time constant is
+0.63 / 0.82 / 0.64 mV and its current 13.9 / 9.1 / 21.6 uA at tt / slow / fast (CI on e9f50ad,
+schematic blocks, 20 mismatch samples; the comp bench finds each sample's trip point by bisection
+from a settled input). The preamp's time constant is
 13.5 ns at tt, which the model reads as tau_p.
 
 ### Threshold comparator

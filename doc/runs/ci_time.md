@@ -164,3 +164,58 @@ Every row holds: comp_offset 0.63 / 0.82 / 0.64 mV against 1.5 mV, the threshold
 time of the whole command): comp at tt 434 / 242 s, comp at slow 438 / 217 s, compth at slow
 383 / 183 s, so the six runs of 20 samples take about 1300 CPU-s instead of 2938, about 27
 CPU-minutes less for CI.
+
+## CI on two cores, before and after
+
+`.ci/run` on a fresh clone with an empty HOME, confined to two cores (`taskset -c 0,1`), on
+commit f07a369 (comparator ramps) and on commit e9f50ad (the changes below). The lines are what CI
+printed (its wall time, `times`, and tools/bench_times.py's wall time of each bench run; each run
+is one ngspice or Python process on one core, two at a time).
+
+| | f07a369 | e9f50ad |
+|---|---|---|
+| CI wall time | 4775 s | 3862 s |
+| CI CPU time, user + system of all it ran | 150.9 + 1.1 min | 122.3 + 1.0 min |
+| kiestep verdict | SIGNOFF FAIL (fault c_r_half_size: the model stopped with an error) | SIGNOFF PASS, 31 of 31 rows, 6 of 6 faults |
+| srcarray, crossings | PASS, OPEN (vcas_crossing only) | PASS (2 of 2 faults), OPEN (vcas_crossing only) |
+| unit tests | 156 passed, 155 s | 163 passed, 105 s |
+| adc tt / slow / fast | 1197 / 1113 / 1094 s | 1639 / 1356 / 1219 s |
+| comp, 63 runs / compth, 60 runs | 1387 / 1115 s | 757 / 592 s |
+| model tt / slow / fast | 204 / 203 / 143 s | 18 / 17 / 17 s |
+| ratio, 100 runs | 341 s | 399 s |
+| vth / vthstep, three corners | 292 s / - | 363 / 39 s |
+| flow | 222 s | 261 s |
+| faults | 662 s | 135 s (kiestep), 5 s (srcarray) |
+
+The changes:
+
+- the comparator benches find the trip point by bisection (the section above): 2502 s to 1349 s;
+- the model's block runs are made once a corner: the cache key now leaves out the comment line
+  that names the bench in each bench's copy of the cells, so the model bench reads what the adc
+  bench made (before, the cache held six entries for three corners): 550 s to 52 s;
+- the faults: c_r_half_size is caught by vth_step on a short bench of the vth deck's first 135 ns
+  (vthstep, 12 to 14 s a corner; on f07a369 it reran the model's block runs and then failed to
+  give model_t_max a value), replica_half_current reruns the same short bench instead of vth, and
+  fine_unit_wide is caught by the array's own row array_ratio (signoff/srcarray.toml) instead of
+  100 mismatch samples of ratio: 662 s to 140 s.
+
+The same ten conversions a corner took longer in the second run: 1219 to 1639 s against 1094 to
+1197 s, with the same codes, trims and figures. For about ten minutes during the adc bench at tt
+and slow, scratch model runs (tools/fine_phase_study.py, five at a time) and a unit test run used
+the machine's other cores, and single conversions then took up to 348 s against about 100 s
+later in the same run; the adc bench at fast, which ran after them, still took 1219 s against
+1094 s. CPU time on this machine moves by 10 to 20 % from run to run with what else it runs, so
+the adc bench is 54 to 69 of CI's CPU-minutes. With it at its f07a369 figure, CI would read about
+110 CPU-minutes: still above the 100 allowed.
+
+What is left is mostly the 30 whole conversions of the adc bench (about 100 CPU-s each on an idle
+core, the whole circuit on transistors with the extracted array; in the 95 % conversion of
+`make convert`, profiled with ngspice's `rusage`, the devices' evaluation was nine tenths of the
+time, at about 3.7 Newton iterations a time point and 54 time points a clock cycle in the window),
+then the flow, the comparators' 120 mismatch samples, ratio's 100 and vth.
+The trim procedure needs its four reads at TRIM 32 and four at the trim it computes, and the
+corner its 5 % and 95 % conversions: ten conversions a corner at three corners. A 0.5 ns maximum
+step in the vth deck (0.2 ns now) saved at most 7 % of its time and a 1 ns one at most a fifth,
+and at 1 ns the deck gave no figures at tt and slow; reltol 1e-3 in the comparator benches' ramp
+decks cut their time by a third but moved kickback by 5 % and decision time by 1 %. Neither was
+kept.
