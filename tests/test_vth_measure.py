@@ -12,19 +12,19 @@ SOURCES = os.path.join(ROOT, "tests", "cases", "vth", "sources.inc")
 FIGURE = re.compile(r"^(vth_\w+) = (\S+)\s*$")
 
 
-def measure_text():
-    text = open(BENCH).read()
-    start = text.index("let vth_mv")
+def measure_text(bench=BENCH, start_at="let vth_mv"):
+    """The text of a vth deck's control block from its first measure (start_at) to its end."""
+    text = open(bench).read()
+    start = text.index(start_at)
     end = text.index(".endc", start)
     return text[start:end]
 
 
-def run(tmp_path, vbase=0.3, wdev=0.0, cdev=0.0, rep=0.0, tfall=1250e-9, tstop=1480e-9):
-    """Figures and exit code of the measure on sources: VTH at vbase with a triangle of wdev in the
-    window, cdev in the coarse rundown, and rep after the second reset; CTH falls at tfall."""
-    deck = (f"* vth measure case\n.param vbase={vbase} wdev={wdev} cdev={cdev} rep={rep} "
-            f"tfall={tfall}\n.include {SOURCES}\n.control\ntran 0.1n {tstop} 0 0.5n\n"
-            + measure_text() + ".endc\n.end\n")
+def run_case(tmp_path, params, measure, tstop):
+    """Figures and exit code of a measure run by ngspice on tests/cases/vth/sources.inc with the
+    .param line `params`, from 0 to tstop."""
+    deck = (f"* vth measure case\n.param {params}\n.include {SOURCES}\n.control\n"
+            f"tran 0.1n {tstop} 0 0.5n\n" + measure + ".endc\n.end\n")
     path = tmp_path / "case.sp"
     path.write_text(deck)
     res = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60,
@@ -35,6 +35,13 @@ def run(tmp_path, vbase=0.3, wdev=0.0, cdev=0.0, rep=0.0, tfall=1250e-9, tstop=1
         if m:
             out[m.group(1)] = float(m.group(2))
     return res.returncode, out, res.stdout + res.stderr
+
+
+def run(tmp_path, vbase=0.3, wdev=0.0, cdev=0.0, rep=0.0, tfall=1250e-9, tstop=1480e-9):
+    """Figures and exit code of the measure on sources: VTH at vbase with a triangle of wdev in the
+    window, cdev in the coarse rundown, and rep after the second reset; CTH falls at tfall."""
+    return run_case(tmp_path, f"vbase={vbase} wdev={wdev} cdev={cdev} rep={rep} tfall={tfall}",
+                    measure_text(), tstop)
 
 
 def test_known_answer(tmp_path):
