@@ -17,9 +17,9 @@ xbias VDDA 0 VDDA VDDA IB VCAS VGB kiestep_bias
 
 * ---- schedule
 * Runs 1 to 9 find the sample's trip point by bisection: in each, INP stands still at VG plus an
-* offset (vofs), the comparator is reset from 0.1 to 5 ns and decides on the CLK edge at 5 ns, and
-* OUT is read at 7.5 ns; the next offset halves the interval that holds the trip, from +-16 mV
-* to 1/16 mV. Run 10 (T0 = 20 ns, T1 = T0 + 2 tr, CLK falls at 5 + 10k ns):
+* offset (vofs), the comparator is in reset from the operating point to 5 ns, decides on the CLK
+* edge at 5 ns, and OUT is read at 7.5 ns; the next offset halves the interval that holds the
+* trip, from +-16 mV to 1/16 mV. Run 10 (T0 = 20 ns, T1 = T0 + 2 tr, CLK falls at 5 + 10k ns):
 *   0..T1          INP = vc - 1 mV, so OUT starts low as the +1 mV decision needs
 *   T1..T1+40      held in reset, INP steps to vc + 1 mV; decision at T1 + 45 ns: t_dec for +1 mV
 *   T1+50..T1+90   held in reset, INP steps to vc - 1 mV; decision at T1 + 95 ns: t_dec for -1 mV
@@ -27,13 +27,20 @@ xbias VDDA 0 VDDA VDDA IB VCAS VGB kiestep_bias
 * with vc the trip point from the bisection.
 .param vc=0 vs=0 ku=1 tr=10n t0=20n
 .param t1={t0 + 2*tr}
+* decide = 1: runs 1 to 10; decide = 0: the bisection alone (runs 1 to 9), for the rows
+* over mismatch samples, which read only the offset (signoff/kiestep.toml sets it there)
+.param decide=1
+.csparam decide={decide}
 
 * ---- clock and its gating, as in the core
 * CMPEN holds the comparator in reset while the input steps.
 vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clk_s clk_r 50
 xclkbuf CLK clk_r VDD 0 sg13g2_buf_4
-vcmpen CMPEN 0 pwl(0 {vdd} {t1+0.1n} {vdd} {t1+0.15n} 0 {t1+40.1n} 0 {t1+40.15n} {vdd}
+* CMPEN also holds the reset at the operating point: with the latch deciding there, the operating
+* point could be a balanced latch or a decided one, and each read the trip differently (by up to
+* 0.25 mV at fast, doc/runs/ci_time.md). It rises at 1 ns, inside CLK's reset half.
+vcmpen CMPEN 0 pwl(0 0 1n 0 1.05n {vdd} {t1+0.1n} {vdd} {t1+0.15n} 0 {t1+40.1n} 0 {t1+40.15n} {vdd}
 + {t1+50.1n} {vdd} {t1+50.15n} 0 {t1+90.1n} 0 {t1+90.15n} {vdd})
 xiclk clkb CLK VDD 0 sg13g2_inv_1
 xncl cclk clkb CMPEN VDD 0 sg13g2_nand2_2
@@ -118,8 +125,16 @@ end
 let trip = 0.5*($dhs + $dls)
 let vos_mv = trip*1e3
 
-* ---- run 10, decision times 1 mV either side of the trip point, then current and kickback
 set vos_s = "$&vos_mv"
+echo "vos_mv = $vos_s"
+echo "pair_margin_mv = $margin_s"
+echo "preamp_cm_mv = $cm_s"
+
+* Run 10 serves the rows judged on the nominal run; the mismatch rows of the offset
+* (decide = 0) end here.
+if decide > 0.5
+
+* ---- run 10, decision times 1 mV either side of the trip point, then current and kickback
 alterparam vc = $&trip
 alterparam vs = 1m
 alterparam ku = -1
@@ -172,10 +187,8 @@ let iavg_ua = -idd*1e6
 echo "t_dec_ns = $&t_dec_ns"
 echo "t_dec_pos_ns = $&tdp"
 echo "t_dec_neg_ns = $&tdn"
-echo "vos_mv = $vos_s"
 echo "iavg_ua = $&iavg_ua"
 echo "kick_pp_mv = $&kick_pp_mv"
-echo "pair_margin_mv = $margin_s"
-echo "preamp_cm_mv = $cm_s"
+end
 .endc
 .end

@@ -4,9 +4,9 @@
 * CLK: bench pulse, 100 MHz, 100 ps edges, through a kit or2 (bench gate holding the comparator in
 * reset while the input steps, as CMPEN gating does) and a kit buffer, to the comparator's CLK pin.
 * Runs 1 to 9 find the sample's trip point by bisection: in each, INP stands still at INN plus an
-* offset (vofs), the comparator is reset from 0.1 to 5 ns and decides on the CLK edge at 5 ns, and
-* OUT is read at 7.5 ns; the next offset halves the interval that holds the trip, from +-16 mV
-* to 1/16 mV. Run 10 steps the input 1 mV either side of that trip point for the decision
+* offset (vofs), the comparator is in reset from the operating point to 5 ns, decides on the CLK
+* edge at 5 ns, and OUT is read at 7.5 ns; the next offset halves the interval that holds the
+* trip, from +-16 mV to 1/16 mV. Run 10 steps the input 1 mV either side of that trip point for the decision
 * times, then holds it 16 mV above for the kickback and the supply current.
 * Run 10's schedule (T0 = 20 ns, T1 = T0 + 2 tr = 40 ns, CLK falls at 5 ns + k x 10 ns):
 *   0..T1          INP = INN + vc - 1 mV, so OUT starts low as the +1 mV decision needs
@@ -18,6 +18,10 @@
 .param vinn={0.2*vdd + 0.075}
 .param vc=0 vs=0 ku=1 tr=10n t0=20n
 .param t1={t0 + 2*tr}
+* decide = 1: runs 1 to 10; decide = 0: the bisection alone (runs 1 to 9), for the rows
+* over mismatch samples, which read only the offset (signoff/kiestep.toml sets it there)
+.param decide=1
+.csparam decide={decide}
 
 * ---- device under test ----
 xdut VDDA 0 INP INN CLKP OUT IB kiestep_compth
@@ -34,7 +38,9 @@ xbias VDDB 0 VDDB IB VDDB VCAS VGB kiestep_bias
 
 * ---- clock: pulse -> or2 (reset hold) -> buf_1 -> CLKP ----
 vclk CLKS 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
-vhold HOLD 0 pwl(0 0 {t1+0.5n} 0 {t1+0.6n} {vdd} {t1+40.5n} {vdd} {t1+40.6n} 0 {t1+50.5n} 0
+* HOLD also holds the reset at the operating point, where a deciding latch could settle balanced
+* or decided and read the trip differently; it falls at 1 ns, inside the pulse's reset half.
+vhold HOLD 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 {t1+0.5n} 0 {t1+0.6n} {vdd} {t1+40.5n} {vdd} {t1+40.6n} 0 {t1+50.5n} 0
 + {t1+50.6n} {vdd} {t1+90.5n} {vdd} {t1+90.6n} 0)
 xor CLKG CLKS HOLD VDD 0 sg13g2_or2_1
 xbuf CLKP CLKG VDD 0 sg13g2_buf_1
@@ -100,8 +106,14 @@ end
 let trip = 0.5*($dhs + $dls)
 let vos_mv = trip*1e3
 
-* ---- run 10: decision times 1 mV either side of the trip point, then kickback and current
 set vos_s = "$&vos_mv"
+echo "vos_mv = $vos_s"
+
+* Run 10 serves the rows judged on the nominal run; the mismatch rows of the offset
+* (decide = 0) end here.
+if decide > 0.5
+
+* ---- run 10: decision times 1 mV either side of the trip point, then kickback and current
 alterparam vc = $&trip
 alterparam vs = 1m
 alterparam ku = -1
@@ -158,9 +170,9 @@ let iavg_ua = -idd*1e6
 echo "t_dec_ns = $&t_dec_ns"
 echo "t_dec_pos_ns = $&tdp"
 echo "t_dec_neg_ns = $&tdn"
-echo "vos_mv = $vos_s"
 echo "q_kick_fc = $&q_kick_fc"
 echo "iavg_ua = $&iavg_ua"
 echo "kick_pp_mv = $&kick_pp_mv"
+end
 .endc
 .end

@@ -1,6 +1,9 @@
 * leak: current into the virtual ground X in the window and in the rundown, with X at VG
 
 .include $ROOT/spice/kiestep_core.spice
+* the whole core's operating point at the slow process needs more than the default 100 Newton
+* iterations (doc/failures.md)
+.option itl1=300
 
 * window and rundown times of a 95 % conversion (t95 is 1.6 us)
 .csparam t_window=1u t_rundown=0.6u lsb=3.90625f

@@ -4,6 +4,9 @@ Kiestep integrator loop gain by Tian's method, reset and integrate, in the analo
 * the break is exact. Each configuration is a whole core, so the integrator is biased by
 * kiestep_bias and loaded by the array, the steering, the replica and both comparators.
 .include $ROOT/spice/kiestep_core.spice
+* the whole core's operating point at the slow process needs more than the default 100 Newton
+* iterations (doc/failures.md)
+.option itl1=300
 
 * ---- logic levels
 * TRIM = 32 in both cores, comparator clocks held

@@ -75,7 +75,12 @@ def deck(header, netlist, vvp, x, trim, vdd, temp, t_stop=None, dut=None, wave=N
 * (reltol x chgtol) to 1e-17 C, 1/390 of one LSB's charge. Together they cut a conversion's CPU
 * time to about a third and left all 30 codes of the adc bench at the three corners as they were;
 * reltol = 3e-4 on top of them moved codes by one LSB (doc/runs/ci_time.md).
+* The maximum time step stays 0.5 ns: at 1 ns a conversion at fast stopped with "Timestep too
+* small" at 5.5 ns (doc/runs/ci_time.md).
 .option xtrtol=7 chgtol=1e-13
+* The whole core's operating point at the slow process needs more than the default 100 Newton
+* iterations (doc/failures.md); signoff's options leave itl1 at its default for the block benches.
+.option itl1=300
 {dut if dut is not None else CORE.format(netlist=netlist, root=ROOT)}
 
 * supplies through the bench's 0.5 ohm

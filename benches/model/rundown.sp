@@ -3,6 +3,9 @@
 .include @NETLIST@
 .include @CORE@
 .option rshunt=1e12
+* the whole core's operating point at the slow process needs more than the default 100 Newton
+* iterations (doc/failures.md)
+.option itl1=300
 
 * ---- core, every block on transistors
 xcore VDDA 0 VDD 0 CLK IIN IREF RSTNL WINL CENL FENL TENL TRSTNL CMPENL CTH CZC

@@ -361,3 +361,12 @@ CI:
   sample on clock cycles before the decision-time run. Fix: the trip point by bisection, nine
   short runs from a settled input (doc/runs/ci_time.md); the spread moved by at most 0.03 mV, and
   the mean at slow by -0.38 mV, where the ramps carried the slowest preamp's lag.
+- **The zero-crossing comparator's bench read three samples at fast differently with the
+  operating point's iteration limit.** With itl1 300 the first bisection run's operating point
+  was found by Newton's method, with itl1 100 by gmin stepping, and samples 1, 10 and 16 at fast
+  read offsets up to 0.25 mV apart and a preamp common mode 14 mV apart (`signoff run` on
+  112aac6 against the same with itl1 left at 100). Cause: the bench's CLK and CMPEN left the
+  latch deciding at the operating point, where a balanced latch (90 uA from VDDC) and a decided
+  one (10 uA) both solve the circuit, and 5 ns of reset did not wash out which one the run began
+  from. Fix: CMPEN (compth: HOLD) holds the reset at the operating point and lets go at 1 ns,
+  inside the clock's reset half; both iteration limits then give the same 88 figures at fast.
