@@ -291,10 +291,18 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        made twice); the faults that move the threshold's step rerun a short step bench
        (vthstep, the first 135 ns of vth), and fine_unit_wide is caught by the array's own row.
        Found on the way: with C_r halved the model stopped with an error (no code step near
-       95 %), which the faults check counts as no catch. Open: CI on two cores took 123
-       CPU-minutes and 3862 s (e9f50ad; 152 CPU-minutes and 4775 s on f07a369), most of it the
-       adc bench's 30 conversions.
-     - doc/runs/ci_time.md; ``.ci/run`` prints its CPU time; pending ci-time.
+       95 %), which the faults check counts as no catch. Block benches at ngspice's default
+       operating-point iteration limit (300 only spent 200 failed Newton iterations before gmin
+       stepping), the whole-core decks keeping 300; the comparator benches' decision-time run on
+       the nominal run only, the offset rows' samples ending after the bisection (22 to 9
+       CPU-minutes). Found on the way: the comparator benches left the latch deciding at the
+       operating point, where a balanced and a decided latch both solve the circuit, and three
+       samples at fast read up to 0.25 mV apart with the iteration limit; the reset now holds at
+       the operating point. Open: CI on two cores took 118 CPU-minutes and 3729 s (1a6f89c; 123
+       on e9f50ad, 152 on f07a369), 76 of them the adc bench's 30 conversions and block runs,
+       at a time when the machine ran the same conversion deck 28 % slower than three hours before.
+     - doc/runs/ci_time.md; ``.ci/run`` prints its CPU time; tests/test_comp.py (decide = 0
+       reads a planted offset as the whole bench does); pending ci-time.
    * - T2
      - (found at review) The zero-crossing comparator was benched with INN at 0.31 V and an ideal
        5 uA. With the core's VG and bias at fast its pair sat 8 mV from triode, it drew up to

@@ -51,7 +51,7 @@ model, whose parameters are simulated at the corner with the extracted array.
 
 <!-- results table: begin -->
 <!-- written by tools/results_table.py from build/signoff/*/spec/values.csv -->
-Figures of CI on e9f50ad (`signoff run` of each configuration).
+Figures of CI on 1a6f89c (`signoff run` of each configuration).
 
 | configuration | row | limit | tt | slow | fast | other | netlist |
 |---|---|---|---|---|---|---|---|
@@ -75,13 +75,13 @@ Figures of CI on e9f50ad (`signoff run` of each configuration).
 | kiestep | integ_gbw | >= 40 MHz | 62.93 | 43.27 | 75.82 |  | schematic |
 | kiestep | integ_cascode | >= 0 mV | 139.7 | 242.2 | 33.13 |  | schematic |
 | kiestep | leak_x | <= 0.05 LSB | 0.005059 | 0.0008987 | 0.04172 |  | schematic |
-| kiestep | comp_offset | <= 1.5 mV |  |  |  | tt, sigma of 20 samples: 0.6259; slow, sigma of 20 samples: 0.8243; fast, sigma of 20 samples: 0.6402 | schematic |
-| kiestep | comp_current | <= 25 uA | 13.91 | 9.051 | 21.63 |  | schematic |
-| kiestep | comp_pair_margin | >= 50 mV | 348.4 | 482.9 | 166.5 |  | schematic |
+| kiestep | comp_offset | <= 1.5 mV |  |  |  | tt decide=0, sigma of 20 samples: 0.614; slow decide=0, sigma of 20 samples: 0.7482; fast decide=0, sigma of 20 samples: 0.6646 | schematic |
+| kiestep | comp_current | <= 25 uA | 13.91 | 9.049 | 21.63 |  | schematic |
+| kiestep | comp_pair_margin | >= 50 mV | 343.9 | 472.2 | 165.5 |  | schematic |
 | kiestep | vg_move | <= 1 mV | 0.8137 | 0.7183 | 0.8873 |  | schematic |
-| kiestep | threshold_offset_tt | <= 12.5 mV |  |  |  | tt, 3sigma of 20 samples: 8.486 | schematic |
-| kiestep | threshold_offset_slow | <= 9.75 mV |  |  |  | slow, 3sigma of 20 samples: 9.181 | schematic |
-| kiestep | threshold_offset_fast | <= 14.5 mV |  |  |  | fast, 3sigma of 20 samples: 8.22 | schematic |
+| kiestep | threshold_offset_tt | <= 12.5 mV |  |  |  | tt decide=0, 3sigma of 20 samples: 8.418 | schematic |
+| kiestep | threshold_offset_slow | <= 9.75 mV |  |  |  | slow decide=0, 3sigma of 20 samples: 9.16 | schematic |
+| kiestep | threshold_offset_fast | <= 14.5 mV |  |  |  | fast decide=0, 3sigma of 20 samples: 8.152 | schematic |
 | kiestep | vth_hold | <= 6.25 mV | 2.258 | 1.775 | 2.864 |  | schematic |
 | kiestep | vth_step | 62.5 .. 93.75 mV | 73.73 | 67.44 | 81.05 |  | schematic |
 | kiestep | vth_reset | <= 1 mV | 0.0176 | 0.1097 | 0.0099 |  | schematic |
@@ -96,20 +96,21 @@ Figures of CI on e9f50ad (`signoff run` of each configuration).
 | crossings | comp_crossing | <= 25 uA |  |  |  | ff_wcs_hot_1v32: 18.65; ff_bcs_hot_1v32: 21.63 | schematic |
 <!-- results table: end -->
 
-The table and the datasheet's curves are from `.ci/run` on a fresh clone of commit e9f50ad with an
+The table and the datasheet's curves are from `.ci/run` on a fresh clone of commit 1a6f89c with an
 empty HOME, confined to two cores (`taskset -c 0,1`, as a 2-core machine runs it; 2026-12-24):
-3862 s of wall time and 123 CPU-minutes (user and system time of all it ran), 163 unit tests
+3729 s of wall time and 118 CPU-minutes (user and system time of all it ran), 172 unit tests
 passed, `make convert` read code 493 (1.62 us, 112.3 uA), srcarray and kiestep ended SIGNOFF
 PASS (kiestep with 31 of 31 rows and 6 of 6 faults, srcarray with 2 of 2 faults), and crossings
-ended SIGNOFF OPEN, its one failing row being vcas_crossing, which is listed. Commits after
-e9f50ad change the docs, the pending list and a model study tool with its tests
-(`tools/fine_phase_study.py`), and no bench, circuit or configuration. Each die is trimmed at its
-corner's process, at 1.2 V and 27 C, and holds that trim at the corner.
+ended SIGNOFF OPEN, its one failing row being vcas_crossing, which is listed. Every figure of
+every bench other than the two comparator benches read as in `.ci/run` on 112aac6 (six cores), the commit before
+(`doc/runs/ci_time.md`, round 4). Commits after 1a6f89c change the docs and the pending list,
+and no bench, circuit or configuration. Each die is trimmed at its corner's process, at 1.2 V and
+27 C, and holds that trim at the corner.
 
 **The macro is not complete.** Rows not yet met and parts not yet built stand in `signoff/pending`,
 which CI prints, and a verdict line of SIGNOFF PASS does not cover them. They are: VDDA - VCAS at
 eight crossings (row vcas_crossing, out of reach with this generator after three recorded attempts,
-`doc/runs/vcas_attempt_*.md`); CI's own time, 123 CPU-minutes on two cores against the 100 that
+`doc/runs/vcas_attempt_*.md`); CI's own time, 118 CPU-minutes on two cores against the 100 that
 CI allows, most of it the adc bench's 30 whole conversions on transistors (`doc/runs/ci_time.md`);
 the longest conversion, 1.89 / 1.90 / 1.89 us in the model against the 1.70 us aimed at, after
 three recorded attempts (`doc/runs/fine_phase_attempt_*.md`; row model_t_max, at most 2.0 us, is

@@ -81,7 +81,7 @@ source array.
 
 <!-- results table: begin -->
 <!-- written by tools/results_table.py from build/signoff/*/spec/values.csv -->
-Figures of CI on e9f50ad (`signoff run` of each configuration).
+Figures of CI on 1a6f89c (`signoff run` of each configuration).
 
 | configuration | row | limit | tt | slow | fast | other | netlist |
 |---|---|---|---|---|---|---|---|
@@ -105,13 +105,13 @@ Figures of CI on e9f50ad (`signoff run` of each configuration).
 | kiestep | integ_gbw | >= 40 MHz | 62.93 | 43.27 | 75.82 |  | schematic |
 | kiestep | integ_cascode | >= 0 mV | 139.7 | 242.2 | 33.13 |  | schematic |
 | kiestep | leak_x | <= 0.05 LSB | 0.005059 | 0.0008987 | 0.04172 |  | schematic |
-| kiestep | comp_offset | <= 1.5 mV |  |  |  | tt, sigma of 20 samples: 0.6259; slow, sigma of 20 samples: 0.8243; fast, sigma of 20 samples: 0.6402 | schematic |
-| kiestep | comp_current | <= 25 uA | 13.91 | 9.051 | 21.63 |  | schematic |
-| kiestep | comp_pair_margin | >= 50 mV | 348.4 | 482.9 | 166.5 |  | schematic |
+| kiestep | comp_offset | <= 1.5 mV |  |  |  | tt decide=0, sigma of 20 samples: 0.614; slow decide=0, sigma of 20 samples: 0.7482; fast decide=0, sigma of 20 samples: 0.6646 | schematic |
+| kiestep | comp_current | <= 25 uA | 13.91 | 9.049 | 21.63 |  | schematic |
+| kiestep | comp_pair_margin | >= 50 mV | 343.9 | 472.2 | 165.5 |  | schematic |
 | kiestep | vg_move | <= 1 mV | 0.8137 | 0.7183 | 0.8873 |  | schematic |
-| kiestep | threshold_offset_tt | <= 12.5 mV |  |  |  | tt, 3sigma of 20 samples: 8.486 | schematic |
-| kiestep | threshold_offset_slow | <= 9.75 mV |  |  |  | slow, 3sigma of 20 samples: 9.181 | schematic |
-| kiestep | threshold_offset_fast | <= 14.5 mV |  |  |  | fast, 3sigma of 20 samples: 8.22 | schematic |
+| kiestep | threshold_offset_tt | <= 12.5 mV |  |  |  | tt decide=0, 3sigma of 20 samples: 8.418 | schematic |
+| kiestep | threshold_offset_slow | <= 9.75 mV |  |  |  | slow decide=0, 3sigma of 20 samples: 9.16 | schematic |
+| kiestep | threshold_offset_fast | <= 14.5 mV |  |  |  | fast decide=0, 3sigma of 20 samples: 8.152 | schematic |
 | kiestep | vth_hold | <= 6.25 mV | 2.258 | 1.775 | 2.864 |  | schematic |
 | kiestep | vth_step | 62.5 .. 93.75 mV | 73.73 | 67.44 | 81.05 |  | schematic |
 | kiestep | vth_reset | <= 1 mV | 0.0176 | 0.1097 | 0.0099 |  | schematic |
@@ -250,13 +250,13 @@ make-before-break, and the closing reset switch absorbs it.
 kiestep_comp compares OUT with VG, so its INN device sits on the VG ladder's decoupling and must
 not pull charge from it. Its IB is one bias unit (2.4 uA at tt) and its tail twice that. NMOS sinks
 take half of each side's current, so the 198 kohm rppd loads give a preamp gain of about 10 at a
-common mode of only 0.14 V at slow, 0.22 V at tt and 0.34 V at fast. The pair then keeps 166 mV
-of Vsd beyond saturation at the zero crossing at fast (348 mV at tt). NMOS diodes across the
+common mode of only 0.14 V at slow, 0.22 V at tt and 0.34 V at fast. The pair then keeps 165 mV
+of Vsd beyond saturation at the zero crossing at fast (344 mV at tt). NMOS diodes across the
 outputs hold PB below the tail while OUT is far above VG, which keeps VG within 0.9 mV over the
 window and a 95 % coarse rundown at every corner (vg bench). The comparator's offset sigma is
-0.63 / 0.82 / 0.64 mV and its current 13.9 / 9.1 / 21.6 uA at tt / slow / fast (CI on e9f50ad,
+0.61 / 0.75 / 0.66 mV and its current 13.9 / 9.0 / 21.6 uA at tt / slow / fast (CI on 1a6f89c,
 schematic blocks, 20 mismatch samples; the comp bench finds each sample's trip point by bisection
-from a settled input). The preamp's time constant is
+from a settled input, with the latch held in reset from the operating point). The preamp's time constant is
 13.5 ns at tt, which the model reads as tau_p.
 
 ### Threshold comparator

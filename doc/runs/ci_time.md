@@ -219,3 +219,94 @@ step in the vth deck (0.2 ns now) saved at most 7 % of its time and a 1 ns one a
 and at 1 ns the deck gave no figures at tt and slow; reltol 1e-3 in the comparator benches' ramp
 decks cut their time by a third but moved kickback by 5 % and decision time by 1 %. Neither was
 kept.
+
+## Round 4: the operating point's iteration limit, and run 10 on the nominal run only
+
+Each of these runs was made on commit 112aac6 or on it with the change named, one ngspice thread
+a run; CPU is the user time of the one ngspice process.
+
+**Where the small benches' time went.** Every block bench's operating point starts with Newton's
+method from zero; with signoff's `itl1=300` a failing first attempt spent 300 iterations before
+gmin stepping found the point, where ngspice's default gives up after 100. In the ratio bench
+(three operating points on the extracted array, slow) that was 1734 Newton iterations and 5.2 s
+of analysis; with itl1 100, 1134 iterations and 2.6 s, and the same ratio to the last digit. In
+the comparator bench at tt (ten operating points) it was 12.9 CPU-s against 17.4 (the runs shared
+the machine with a CI run), with every figure the same. `.option noopiter` (straight to gmin
+stepping) took ratio to 831 iterations but moved its figures in the fourth digit, so it was not
+kept. The decks of the whole core (the conversion, the model's rundown, leak and stb) keep itl1
+300 in their own `.option` line, which doc/failures.md's slow-process conversions needed; signoff's
+options now leave itl1 at its default for the block benches.
+
+**What the change found.** `signoff run signoff/kiestep.toml` on 112aac6 with and without itl1 300
+(8 cores, schematic blocks and extracted array) gave the same figures in every run of every bench
+(ratio's 100 samples, vth, vthstep, vg, stb, leak, noise, steer, the model at tt and slow, the
+adc bench's conversions at tt and slow) except three of the zero-crossing comparator's samples at
+fast: samples 1, 10 and 16 read offsets 0.16, 0.25 and 0.22 mV apart and a preamp common mode up
+to 14 mV apart. The bench left the latch deciding at the operating point, where a balanced latch
+(90 uA from VDDC) and a decided one (10 uA) both solve the circuit; Newton's method found one,
+gmin stepping the other, and 5 ns of reset did not wash out which. The comparator benches now
+hold the reset at the operating point (CMPEN, and compth's HOLD, let go at 1 ns, inside the
+clock's reset half). With that, `signoff sim signoff/kiestep.toml comp compth --corner fast
+--samples 20` gave the same 88 figures with itl1 300 and with the default.
+
+Against the bench as it was (CI on 112aac6), the reset at the operating point moved the
+zero-crossing comparator's samples at fast by up to 0.34 mV and its preamp common mode up by
+about 15 mV in four samples, and the threshold comparator's by up to 0.14 mV. The rows:
+
+| row (tt / slow / fast) | CI on 112aac6 | reset at the operating point, itl1 100 |
+|---|---|---|
+| comp_offset, sigma of 20 samples (mV) | 0.626 / 0.824 / 0.640 | 0.614 / 0.748 / 0.665 |
+| threshold rows, mean's magnitude plus 3 sigma (mV) | 8.49 / 9.18 / 8.22 | 8.42 / 9.16 / 8.15 |
+| comp_current (uA) | 13.91 / 9.05 / 21.63 | 13.91 / 9.05 / 21.63 |
+| comp_pair_margin (mV) | 348.4 / 482.9 / 166.5 | 343.9 / 472.2 / 165.5 |
+
+(`signoff sim signoff/kiestep.toml comp compth --corner C --samples 20`, schematic, for the right
+column; the threshold rows' limits are 12.5 / 9.75 / 14.5 mV.)
+
+**Run 10 on the nominal run only.** Each sample ran the whole bench, the nine bisection runs and
+then run 10 (250 ns of clocked decisions for the decision times, the supply current and the
+kickback), though the rows over samples read only the offset; run 10 was about 5 of the 9 CPU-s
+of a threshold comparator sample. The decks now take a parameter `decide` (1 by default), and the
+offset rows set `at = {decide = 0}`, so their samples stop after the bisection; the rows of run
+10 read the nominal run as before. A zero-crossing comparator sample at tt then took 3.8 CPU-s.
+tests/test_comp.py reads a planted +4 mV with decide = 0 within 0.1 mV of the whole bench.
+
+**Tried and not kept.** A maximum step of 0.25 to 1 ns in run 10 (0.1 ns, the print step, now)
+cut the threshold comparator's run 10 by at most 15 % and moved the decision time in the fourth
+digit. In the conversion deck a 1 ns maximum step (0.5 ns now) cut one conversion's CPU time by
+8 % (98.6 against 107.5 s, 10 % at 2 ns) with the same code, but in the adc bench at fast the
+conversion of 0.900977 at TRIM 32 stopped with "Timestep too small" at 5.5 ns.
+
+**CI on two cores.** `.ci/run` on a fresh clone of 1a6f89c with an empty HOME, confined to two
+cores (`taskset -c 0,1`), with nothing else running on the machine: 3729 s of wall time and
+116.6 + 1.0 = 117.6 CPU-minutes (123.3 on e9f50ad); SIGNOFF PASS for kiestep (31 of 31 rows, 6
+of 6 faults) and srcarray, crossings OPEN on vcas_crossing alone, 172 unit tests passed, `make
+convert` code 493. Every figure of every run of every bench other than comp and compth (the 30
+conversions' codes, conversion times and supply currents, ratio's 100 samples, vth, vthstep, vg,
+stb, leak, noise, steer, the model at three corners) was the same as in `.ci/run` on 112aac6 (a
+fresh clone on six cores).
+
+| bench (wall time of its runs, one process a run, two at a time) | e9f50ad | 1a6f89c |
+|---|---|---|
+| comp, 63 runs / compth, 60 runs | 757 / 592 s | 340 / 195 s |
+| ratio, 100 runs | 399 s | 393 s |
+| adc tt / slow / fast | 1639 / 1356 / 1219 s | 1515 / 1447 / 1495 s |
+| flow | 261 s | 322 s |
+| vth, three corners | 363 s | 406 s |
+
+The comparator benches now take 9 CPU-minutes instead of 22. The adc bench's own count of its
+CPU time (bench_cpu_s, its conversions and the model's block runs) was 1507 / 1448 / 1595 s at tt
+/ slow / fast, 76 of CI's 118 CPU-minutes: about 140 CPU-s a conversion.
+
+**The machine's own speed.** After that CI run, with nothing else of this project running, the
+deck of one 10 % conversion at TRIM 32, tt (the deck measured at 107.5 CPU-s at the start of this
+round, beside two other conversions and a CI run on six cores) took 137.6 CPU-s alone on one
+core, 138.7 and 144.2 s as two side by side on two cores, and 129 to 142 s as three on two cores
+beside two on two others: the same code, 57, each time. So sharing the cores did not raise the
+CPU time; the machine ran the same deck about 28 % slower than three hours before. CI's CPU time
+on this machine therefore moves by a quarter or more from hour to hour with nothing in the
+project changed, and 118 CPU-minutes measured in the slower state would scale to about 92 at the
+earlier speed; that is an estimate, not a run, and ci-time stays pending until a two-core run
+reads under 100. The count of work that does not depend on the machine's speed, the Newton
+iterations, fell where this round changed it (ratio 1734 to 1134 a sample; comparator samples
+from ten transient runs to nine short ones).
