@@ -6,8 +6,8 @@
 * Runs 1 to 9 find the sample's trip point by bisection: in each, INP stands still at INN plus an
 * offset (vofs), the comparator is in reset from the operating point to 5 ns, decides on the CLK
 * edge at 5 ns, and OUT is read at 7.5 ns; the next offset halves the interval that holds the
-* trip, from +-16 mV to 1/16 mV. Run 10 steps the input 1 mV either side of that trip point for the decision
-* times, then holds it 16 mV above for the kickback and the supply current.
+* trip, from +-16 mV to 1/16 mV. Run 10 steps the input 1 mV either side of that trip point for
+* the decision times, then holds it 16 mV above for the kickback and the supply current.
 * Run 10's schedule (T0 = 20 ns, T1 = T0 + 2 tr = 40 ns, CLK falls at 5 ns + k x 10 ns):
 *   0..T1          INP = INN + vc - 1 mV, so OUT starts low as the +1 mV decision needs
 *   T1..T1+40      held in reset, INP steps to INN + vc + 1 mV; decision at T1 + 45 ns: t_dec for +1 mV
@@ -40,8 +40,8 @@ xbias VDDB 0 VDDB IB VDDB VCAS VGB kiestep_bias
 vclk CLKS 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 * HOLD also holds the reset at the operating point, where a deciding latch could settle balanced
 * or decided and read the trip differently; it falls at 1 ns, inside the pulse's reset half.
-vhold HOLD 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 {t1+0.5n} 0 {t1+0.6n} {vdd} {t1+40.5n} {vdd} {t1+40.6n} 0 {t1+50.5n} 0
-+ {t1+50.6n} {vdd} {t1+90.5n} {vdd} {t1+90.6n} 0)
+vhold HOLD 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 {t1+0.5n} 0 {t1+0.6n} {vdd} {t1+40.5n} {vdd}
++ {t1+40.6n} 0 {t1+50.5n} 0 {t1+50.6n} {vdd} {t1+90.5n} {vdd} {t1+90.6n} 0)
 xor CLKG CLKS HOLD VDD 0 sg13g2_or2_1
 xbuf CLKP CLKG VDD 0 sg13g2_buf_1
 
