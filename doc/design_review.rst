@@ -295,7 +295,9 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        operating-point iteration limit (300 only spent 200 failed Newton iterations before gmin
        stepping), the whole-core decks keeping 300; the comparator benches' decision-time run on
        the nominal run only, the offset rows' samples ending after the bisection (22 to 9
-       CPU-minutes). Found on the way: the comparator benches left the latch deciding at the
+       CPU-minutes), with a row compth_current so that the threshold comparator's nominal run,
+       and its check that each decision settles before the next reset, still runs. Found on the
+       way: the comparator benches left the latch deciding at the
        operating point, where a balanced and a decided latch both solve the circuit, and three
        samples at fast read up to 0.25 mV apart with the iteration limit; the reset now holds at
        the operating point. Open: CI on two cores took 118 CPU-minutes and 3729 s (1a6f89c; 123

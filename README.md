@@ -104,7 +104,9 @@ PASS (kiestep with 31 of 31 rows and 6 of 6 faults, srcarray with 2 of 2 faults)
 ended SIGNOFF OPEN, its one failing row being vcas_crossing, which is listed. Every figure of
 every bench other than the two comparator benches read as in `.ci/run` on 112aac6 (six cores), the commit before
 (`doc/runs/ci_time.md`, round 4). Commits after 1a6f89c change the docs and the pending list,
-and no bench, circuit or configuration. Each die is trimmed at its corner's process, at 1.2 V and
+and add the row compth_current (the threshold comparator's current, at most 25 uA, which also
+makes that bench's nominal run); it is not yet in the table above, and `signoff sim` read 14.97 /
+9.62 / 23.33 uA at tt / slow / fast on the schematic; no bench or circuit changed. Each die is trimmed at its corner's process, at 1.2 V and
 27 C, and holds that trim at the corner.
 
 **The macro is not complete.** Rows not yet met and parts not yet built stand in `signoff/pending`,

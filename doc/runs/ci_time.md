@@ -268,7 +268,13 @@ then run 10 (250 ns of clocked decisions for the decision times, the supply curr
 kickback), though the rows over samples read only the offset; run 10 was about 5 of the 9 CPU-s
 of a threshold comparator sample. The decks now take a parameter `decide` (1 by default), and the
 offset rows set `at = {decide = 0}`, so their samples stop after the bisection; the rows of run
-10 read the nominal run as before. A zero-crossing comparator sample at tt then took 3.8 CPU-s.
+10 read the nominal run as before. The threshold comparator had no row on run 10: its run 10 ran
+only inside the samples, where it also failed the bench when a 1 mV decision did not settle
+before the next reset. After CI on 1a6f89c, where the compth bench made no nominal run and so no
+run 10, a row compth_current (at most the plan's 25 uA a comparator) was added, which makes the
+nominal run at each corner: 14.97 / 9.62 / 23.33 uA at tt / slow / fast, with 1.09 / 1.51 /
+1.02 ns decisions (`signoff sim signoff/kiestep.toml compth --corner tt,slow,fast --samples 0`,
+schematic). In CI on 112aac6 the samples at fast drew 22.45 to 24.49 uA. A zero-crossing comparator sample at tt then took 3.8 CPU-s.
 tests/test_comp.py reads a planted +4 mV with decide = 0 within 0.1 mV of the whole bench.
 
 **Tried and not kept.** A maximum step of 0.25 to 1 ns in run 10 (0.1 ns, the print step, now)
