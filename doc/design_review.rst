@@ -3,7 +3,7 @@ Kiestep design review
 
 The plan (blocks, ports, sequence, budgets) was reviewed before design by reviews that worked
 concrete cases through it by hand (first round: R1..R8; second round: S1, S2). Nothing in those
-reviews was simulated. The rows T1..T10 come from a later review that ran each block at the
+reviews was simulated. The rows T1..T11 come from a later review that ran each block at the
 operating point that the whole core gives it. This table keeps each failing case, its severity, the fix (or the reason for
 none) and the test or run that covers it. "pending" names a run that is not built yet; it stands in
 ``signoff/pending``.
@@ -388,6 +388,12 @@ none) and the test or run that covers it. "pending" names a run that is not buil
        N_CHK 8 and N_ADD 3 keep every code at 1.72 / 1.73 / 1.72 us; one check cycle fewer loses
        codes at slow, where the window sits 12 LSB below fast's.
      - model_t_max (at most 2.0 us); pending fine-phase-fast.
+   * - T11
+     - Conversions soon after power-up or a supply dip read wrong: IREF's 3.125 uA alone
+       settles the array's gate line.
+     - moderate
+     - The datasheet gives a 15 us wait.
+     - doc/runs/powerup_wait.md: START at 15 us, three corners.
 
 Interface changes made during design
 ------------------------------------

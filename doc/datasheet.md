@@ -44,6 +44,10 @@ check cycle follows, and Nc coarse and Nf fine cycles run the charge down. A loa
 CODE, and DONE rises one cycle later, 103 + Nc + Nf cycles after the window opened. While the
 converter is idle, the integrator and C_r are held in reset.
 
+After power-up, and after the supply returns from a dip, a conversion is valid only once VDDA,
+VDD and IREF have been present for at least 15 us, because IREF's 3.125 uA alone charges the
+source array's gate line. Earlier conversions read wrong, as far as over range.
+
 ![One conversion at typical](img/conversion_95_tt.png)
 
 The host subtracts its offset word from CODE, rounds, and then saturates to nine bits. A corrected

@@ -199,6 +199,15 @@ Whole circuit (`spice/kiestep_core.spice`, conversion at typical):
   at its full value in the input dump failed, also with more iterations, gmin and source stepping.
   Fix: the conversion deck lets the sense current rise over its first 20 ns, long before the
   window opens, so every operating point is the one at zero input.
+- **No wait was given between power-up and the first valid conversion.** START is taken as soon
+  as RST_N is high, while the source array's currents are still settling. Cause: the supply ramp
+  lifts the array's common gate line (IREF) to about the supply, and only the host's 3.125 uA
+  pulls it back to its operating voltage: 195 mV away 1 us after the ramp began at tt, and at
+  fast still 1.58 mV away at 7 us. The start-up and brown-out benches look only at the bias
+  block's current. Fix: the datasheet gives a 15 us wait after power-up or a dip; at 15 us each
+  corner read its settled code (doc/runs/powerup_wait.md). Found on the way: the conversion
+  deck's ideal IREF source, in an operating point with the supplies at 0 V, put the pin at
+  -3.58 V at slow, where no host's sink can; those runs model the sink as one that stops at VSSA.
 
 Model (`kiestep/model.py`, `kiestep/model_params.py`, `benches/model/`):
 
