@@ -45,7 +45,8 @@ CODE, and DONE rises one cycle later, 103 + Nc + Nf cycles after the window open
 converter is idle, the integrator and C_r are held in reset.
 
 After power-up, and after the supply returns from a dip, a conversion is valid only once VDDA,
-VDD and IREF have been present for at least 15 us, because IREF's 3.125 uA alone charges the
+VDD and IREF have been present for at least 15 us (runs at tt, slow and fast on transistors with
+the extracted source array, doc/runs/powerup_wait.md), because IREF's 3.125 uA alone charges the
 source array's gate line. Earlier conversions read wrong, as far as over range.
 
 ![One conversion at typical](img/conversion_95_tt.png)

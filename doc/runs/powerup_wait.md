@@ -46,8 +46,7 @@ from its value at 15 us:
 At 10 us the codes already equal the settled ones, but at fast the gate line is still 0.125 mV
 from its final value, falling by a factor of about 2.4 a microsecond; by 12 us it is within
 0.022 mV at every corner. The datasheet gives 15 us: the runs that set it read each corner's
-settled code.
-A slower supply ramp and a supply dip were not run.
+settled code. A slower supply ramp and a supply dip were not run.
 
 ## The ideal sink: not the host's
 
